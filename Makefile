@@ -1,0 +1,66 @@
+# Cobtrel build and test
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := xo_core xo_bias xo_aac xo_clkbuf xo_trigger
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all netlist osdi rtl sim test test-own signoff clean
+.DELETE_ON_ERROR:
+
+all: netlist osdi rtl
+
+# Netlist the leaves
+netlist: $(NETLISTS)
+
+# Turn xschem's commented top .subckt into a real one, so ngspice and signoff read it alike
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
+	@rm -f $(@D)/$*.raw.spice
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# Compile the SCR model
+osdi: build/scr.osdi
+
+build/scr.osdi: veriloga/scr.va
+	@mkdir -p $(@D)
+	openvaf -o $@ $<
+
+# Compile the sequencer for d_cosim
+rtl: build/xo_seq.vvp
+
+build/xo_seq.vvp: rtl/xo_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# Run the main bench at typical
+sim: all
+	signoff sim signoff/cobtrel.toml hold --corner tt
+
+# Test the own measurement code
+test-own:
+	$(PYTHON) -m pytest -q tests
+
+# Sign off every configuration
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; code=$$?; \
+	  cat build/$$(basename $$config .toml).signoff.log; \
+	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: all test-own signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+"""Waveform measures of the crystal benches"""
+
+import math
+import os
+import sys
+
+import numpy
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as stream:
+        header = stream.readline().split()
+        if not header:
+            raise MeasureError(f"{path}: empty file")
+        try:
+            table = numpy.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable line ({error})") from None
+    if table.shape[0] < 2 or table.shape[1] != len(header):
+        raise MeasureError(f"{path}: {table.shape[1] if table.size else 0} columns for {len(header)} names, {table.shape[0]} rows")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name.lower(): table[:, index] for index, name in enumerate(header)}
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times where value crosses level in one direction."""
+    above = value >= level
+    index = numpy.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def cycle_bounds(time, value, start, count):
+    """count consecutive cycles of value from start, bounded by its rising crossings of its own mean."""
+    window = time >= start
+    if numpy.count_nonzero(window) < 2:
+        raise MeasureError(f"the run ends before {start:g} s")
+    edges = crossings(time[window], value[window], float(numpy.mean(value[window])))
+    if len(edges) < count + 1:
+        raise MeasureError(f"only {max(len(edges) - 1, 0)} cycles after {start:g} s, {count} wanted")
+    return edges[: count + 1]
+
+
+def peak_to_peak(time, value, bounds):
+    """Peak-to-peak of value in each cycle between consecutive bounds."""
+    result = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        inside = (time >= begin) & (time < end)
+        if not numpy.any(inside):
+            raise MeasureError(f"no sample between {begin:g} and {end:g} s")
+        result.append(float(numpy.ptp(value[inside])))
+    return numpy.array(result)
+
+
+def cycle_means(time, value, bounds):
+    """Time average of value over each cycle."""
+    return numpy.array([window_mean(time, value, begin, end) for begin, end in zip(bounds[:-1], bounds[1:])])
+
+
+def window_mean(time, value, begin, end):
+    """Time average of value from begin to end, by the trapezoidal rule on the samples."""
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasureError(f"window {begin:g} to {end:g} s lies outside the run")
+    grid = numpy.concatenate(([begin], time[(time > begin) & (time < end)], [end]))
+    return float(numpy.trapezoid(numpy.interp(grid, time, value), grid) / (end - begin))
+
+
+def clock_edges(time, clock, threshold):
+    rises = crossings(time, clock, threshold, True)
+    falls = crossings(time, clock, threshold, False)
+    return rises, falls
+
+
+def duty_cycles(rises, falls):
+    """High time over period, in percent, for every whole cycle that starts on a rising edge."""
+    result = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling edges in the cycle from {begin:g} s")
+        result.append(100.0 * (inside[0] - begin) / (end - begin))
+    return numpy.array(result)
+
+
+def frequency_error_ppm(rises, nominal):
+    """Mean frequency over the rising edges, as parts per million from nominal."""
+    if len(rises) < 3:
+        raise MeasureError(f"{len(rises)} rising edges, too few for a frequency")
+    frequency = (len(rises) - 1) / (rises[-1] - rises[0])
+    return (frequency / nominal - 1.0) * 1e6
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def hold_figures(columns, vdd, nominal=25e6, start=2e-6, cycles=300, last=100):
+    """Figures of the hold bench, as (name, value) pairs in printing order.
+
+    The amplitude is taken over the cycles held from start, and the clock
+    frequency over the last cycles of the run, once the loop has settled.
+    """
+    time, xin, xout = columns["time"], columns["v(xin)"], columns["v(xout)"]
+    figures = []
+
+    # Amplitude over the held cycles
+    bounds = cycle_bounds(time, xin - xout, start, cycles)
+    swing = peak_to_peak(time, xin, bounds)
+    figures += [("xin_vpp_min", swing.min()), ("xin_vpp_max", swing.max())]
+    inside = (time >= bounds[0]) & (time <= bounds[-1])
+    figures.append(("xout_min_v", float(xout[inside].min())))
+    offsets = 1e3 * cycle_means(time, xin - xout, bounds)
+    figures += [("xdiff_mean_mv_min", offsets.min()), ("xdiff_mean_mv_max", offsets.max())]
+    figures.append(("icore_v", window_mean(time, columns["v(xdut.icore)"], bounds[-101], bounds[-1])))
+
+    # Supply current over the last 100 cycles
+    figures.append(("idd_run_ua", -1e6 * window_mean(time, columns["i(vsup)"], bounds[-101], bounds[-1])))
+
+    # Release of the clock
+    ready = crossings(time, columns["v(ready)"], vdd / 2)
+    rises, falls = clock_edges(time, columns["v(clk_out)"], vdd / 2)
+    if len(ready):
+        figures.append(("ready_rise_us", 1e6 * ready[0]))
+    if len(rises) < 3:
+        print(f"note: CLK_OUT gave {len(rises)} rising edges, so no clock figure is printed")
+        return figures
+    figures.append(("clk_release_us", 1e6 * rises[0]))
+    settled = rises[2:]
+    if len(settled) < 2 * last + 1:
+        raise MeasureError(f"{len(settled)} clock cycles after release, {2 * last + 1} wanted")
+    duty = duty_cycles(settled, falls)
+    figures.append(("clk_cycles", len(settled) - 1))
+    figures.append(("clk_ppm_release", frequency_error_ppm(settled[: last + 1], nominal)))
+    figures.append(("clk_ppm", frequency_error_ppm(settled[-last - 1:], nominal)))
+    figures += [("duty_pct", duty.min()), ("duty_pct", duty.max())]
+    return figures
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] != "hold":
+        raise MeasureError("usage: measure.py hold FILE (with SIGNOFF_VDD set)")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise MeasureError("SIGNOFF_VDD is not set to a supply voltage")
+    print(f"reading {argv[2]}")
+    for name, value in hold_figures(read_wrdata(argv[2]), vdd):
+        say(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)

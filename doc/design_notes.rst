@@ -1,0 +1,112 @@
+Design notes
+============
+
+Each entry records a design failure met while building Cobtrel, its cause, the
+fix and the run that showed it.
+
+Core amplifier output conductance
+---------------------------------
+
+The first sizing of the gm device (L = 0.13 um) gave an output conductance of
+5.8% of gm, because the core self-biases through Rfb, so the drain sits at only
+Vds = Vgs, about 0.34 V. L = 0.6 um with W = 120 um gives 5.7 mS and 4.6% for
+the NMOS alone at tt (hand-run ngspice sweeps of the single device at 400 uA,
+Vds = Vgs, schematic). With the PMOS load (L = 1 um, 54 uS) the core sits near
+5%. A longer L was not taken, because its gate capacitance adds to C1.
+
+SCR model on-state
+------------------
+
+The first SCR model let each transistor's gain fall at high current as in a
+lone transistor, so at 1 A the pad rose to 57 V and the current ran through
+the N-well resistance into VDD. In a latched SCR each base is flooded by the
+other transistor's collector, so the base current is divided by the same
+high-current factor as the collector current. The device then conducts like a
+P-i-N diode, with 0.75 ohm from 0.5 to 1 A (model alone, 60 um, hand-run
+ngspice DC sweep). No parameter value changed.
+
+Clamp leakage operating point
+-----------------------------
+
+With the pad held at VDD by an ideal source, the operating point found the
+latched state (71 mA), because the holding voltage (1.05 V at 100 C) lies below
+VDD. Leakage is therefore taken from a transient that ramps the supply and the
+pad up from 0 V. The same fact is a hazard in use: a clamp that fires while a
+stiff source holds its pad at VDD stays latched. Neither pad can supply the 9 to
+33 mA holding current, which the esd bench checks.
+
+Bias leakage and mirror accuracy
+--------------------------------
+
+With EN low the bias drew 230 nA, because the multiplier devices (Vth about
+0.22 V) leaked at Vgs = 0 into the pulled-up nodes. NMOS switches gated by EN in
+their drains brought it to 0.35 nA. The PMOS and NMOS unit currents first
+differed by 12% at ff_hot, because the PBIAS copy mirrored the weak-inversion
+diode at a different drain voltage. A copy of the K-side device with its own
+trimmed resistor fixed it. A single 10 um start-up sink fought the sense device
+at ff_cold (68 uA); two in series with a stronger sense device fixed it. These
+were seen in schematic runs of the startup bench and hand-run operating points.
+
+Amplitude loop headroom and mirror ratios
+-----------------------------------------
+
+The steering tail got 43 uA instead of 50 uA at tt, because HOLD and AREF near
+0.5 V left the tail 0.2 V. A local tail bias at a quarter of the unit current
+density fixed it. Narrow fingers (0.15 to 0.25 um) shifted Vth and put the
+mirror ratios 20 to 25% off, so every NLOW device now uses 1 um fingers. AMP_REG
+first tripped at 50% of the demand, because DIBL differed between the steering
+pair and its replica. A small PMOS diode now sets the replica's drain at the
+level of ICORE.
+
+Amplitude detector at the real XIN level
+----------------------------------------
+
+In the first whole-circuit hold run at tt (schematic) AMP_OK and AMP_REG never
+rose, although XIN held 0.56 Vpp, so the sequencer never released the clock.
+The detector's follower took its gate straight from XIN, whose DC level is the
+core's Vgs of 0.31 V and falls further with the class-C shift, so the follower
+and its replica had no headroom. The follower now takes XIN through 0.49 pF of
+cap_cmim, biased at about 0.58 V from a local NMOS diode that tracks its Vth, and
+the replica's gate is biased from the same node. The next hold run at tt
+released CLK_OUT at 2.05 us.
+
+Powered-down current of the amplitude loop
+------------------------------------------
+
+After EN fell in a running circuit the supply drew 15 uA at tt, almost all in
+the amplitude loop, because the crystal keeps ringing for hundreds of
+microseconds and the follower conducted at each XIN crest into the discharged
+hold capacitor. An NMOS switch now holds the follower's gate low while EN is
+low.
+
+Clock buffer duty cycle
+-----------------------
+
+The first buffer gave 45.5% duty at tt, because the inverter's threshold (about
+0.65 V) sat high on the slow swing of the amplifier output. A threshold near
+0.4 V and a wider series PMOS in the NOR gave 49.6%. A 16/0.5 um pair loaded
+its two gate nodes unequally with its state and moved the crossing by 0.3 ns; a
+4/0.25 um pair removed it. These are hand-run ngspice decks with bench sines at
+0.6 Vpp in antiphase.
+
+Sequencer in co-simulation
+--------------------------
+
+The input bridge reports its undefined band as x, so a 4-state clock saw two
+rising edges on every real edge and the counter ran twice as fast. The
+sequencer's inputs and flops are therefore 2-state and every flop resets to 0.
+The d_cosim link passes an output only when it changes, so an aac_rst that was
+high from time 0 never reached ngspice. aac_rst is therefore low while EN or
+BIAS_OK is low, when the loop is off anyway. A second transient or a reset in
+one deck fails with d_cosim, because Icarus cannot restart, so the powerdown
+bench runs both of its cases in one transient.
+
+Crystal start in the benches
+----------------------------
+
+The first hold bench started the crystal by an initial current in Lm with
+`uic`, so every node started at 0 V and XIN swung below ground while its DC
+level crept up through Rfb for the whole run. The benches now compute the
+operating point, enable the macro at 100 ns and charge Cm with a 1 ns, 7 pC
+bench current at 1 us, which starts the crystal at 0.7 Vpp from the real bias
+point.

@@ -1,0 +1,143 @@
+// Cobtrel wake-up sequencer
+
+`timescale 1ns/1ps
+
+module xo_seq (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       bias_ok,
+    input  logic       amp_ok,
+    input  logic       amp_reg,
+    input  logic [1:0] settle,
+    output logic       aac_rst,
+    output logic       clk_en,
+    output logic       ready
+);
+
+    typedef enum bit [1:0] {
+        START    = 2'd0,
+        REGULATE = 2'd1,
+        COUNT    = 2'd2,
+        RUN      = 2'd3
+    } state_t;
+
+    bit       clk_in;
+    bit       en_in;
+    bit       bias_ok_in;
+    bit       amp_ok_in;
+    bit       amp_reg_in;
+    bit [1:0] settle_in;
+    bit       reset_request_n;
+    bit [1:0] reset_sync;
+    bit       rst_n;
+    bit [1:0] amp_ok_sync;
+    bit [1:0] amp_reg_sync;
+    bit       amp_ok_s;
+    bit       amp_reg_s;
+    bit       amp_steady;
+    state_t   state;
+    state_t   state_next;
+    bit [9:0] count;
+    bit [9:0] count_next;
+    bit [9:0] count_last;
+    bit       aac_release;
+    bit       run;
+
+    // Read the inputs as 2-state signals
+    // In co-simulation the analog bridges report their undefined band as x,
+    // and a 4-state clock would give two rising edges (0 to x, x to 1) for
+    // every real one. Every flop is 2-state too and resets to zero, so the
+    // start at time 0 is the reset state whatever order the simulator runs
+    // its time-0 events in, as the level-sensitive clear gives in silicon.
+    assign clk_in     = clk;
+    assign en_in      = en;
+    assign bias_ok_in = bias_ok;
+    assign amp_ok_in  = amp_ok;
+    assign amp_reg_in = amp_reg;
+    assign settle_in  = settle;
+
+    // Reset while disabled or while the bias has not started
+    assign reset_request_n = en_in & bias_ok_in;
+
+    // Release the reset on a clock edge
+    always_ff @(posedge clk_in or negedge reset_request_n) begin
+        if (!reset_request_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign rst_n = reset_sync[1];
+
+    // Synchronise the amplitude flags
+    always_ff @(posedge clk_in or negedge rst_n) begin
+        if (!rst_n) begin
+            amp_ok_sync  <= 2'b00;
+            amp_reg_sync <= 2'b00;
+        end else begin
+            amp_ok_sync  <= {amp_ok_sync[0], amp_ok_in};
+            amp_reg_sync <= {amp_reg_sync[0], amp_reg_in};
+        end
+    end
+
+    assign amp_ok_s   = amp_ok_sync[1];
+    assign amp_reg_s  = amp_reg_sync[1];
+    assign amp_steady = amp_ok_s & amp_reg_s;
+
+    // Decode the settle count
+    always_comb begin
+        case (settle_in)
+            2'd0:    count_last = 10'd15;
+            2'd1:    count_last = 10'd63;
+            2'd2:    count_last = 10'd255;
+            default: count_last = 10'd1023;
+        endcase
+    end
+
+    // Choose the next state
+    always_comb begin
+        state_next = state;
+        count_next = '0;
+        case (state)
+            START:
+                if (amp_ok_s)
+                    state_next = REGULATE;
+            REGULATE:
+                if (amp_steady)
+                    state_next = COUNT;
+            COUNT:
+                if (!amp_steady)
+                    state_next = REGULATE;
+                else if (count == count_last)
+                    state_next = RUN;
+                else
+                    count_next = count + 10'd1;
+            RUN:
+                state_next = RUN;
+        endcase
+    end
+
+    // Register the state and the outputs
+    always_ff @(posedge clk_in or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= START;
+            count       <= '0;
+            aac_release <= 1'b0;
+            run         <= 1'b0;
+        end else begin
+            state       <= state_next;
+            count       <= count_next;
+            aac_release <= state_next != START;
+            run         <= state_next == RUN;
+        end
+    end
+
+    // Drive the outputs
+    // aac_rst is held low while disabled, when the loop is off anyway. The
+    // co-simulation reports an output only when it changes, so one that sat
+    // high from time 0 would never reach the analog side.
+    assign aac_rst = reset_request_n & ~aac_release;
+    assign clk_en  = run;
+    assign ready   = run;
+
+endmodule

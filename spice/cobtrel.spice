@@ -1,0 +1,36 @@
+* Cobtrel top level
+
+.include xo_clamp.spice
+.include xo_seq.spice
+
+.subckt cobtrel VDD VSS XIN XOUT EN SETTLE1 SETTLE0 CLK_OUT READY
+
+* Pads and clamps
+Xpad_xin XIN bondpad size=80u
+Xpad_xout XOUT bondpad size=80u
+Xclamp_xin XIN VDD VSS xo_clamp
+Xclamp_xout XOUT VDD VSS xo_clamp
+
+* Analog blocks
+Xbias VDD VSS EN en_b pbias nbias bias_ok xo_bias
+Xcore VDD VSS XIN XOUT icore EN en_b xo_core
+Xaac VDD VSS XIN icore aac_rst amp_ok amp_reg pbias nbias EN en_b xo_aac
+Xclkbuf VDD VSS XIN XOUT clk_raw pbias nbias EN en_b xo_clkbuf
+
+* Wake-up sequencer
+Xseq VDD VSS clk_raw EN bias_ok amp_ok amp_reg SETTLE1 SETTLE0 aac_rst clk_en ready_int xo_seq_cosim
+
+* Clock gate and output drivers
+Xicg clk_gated clk_raw clk_en VDD VSS sg13g2_lgcp_1
+Xclk_drv CLK_OUT clk_gated VDD VSS sg13g2_buf_4
+Xready_drv READY ready_int VDD VSS sg13g2_buf_2
+
+* Wiring estimates of the clock path
+Xw_clk_raw clk_raw VSS cparasitic C=20f
+Xw_clk_gated clk_gated VSS cparasitic C=10f
+
+* Decoupling, 22 pF at typical and 20 pF at the low capacitor corner
+Xdecap1 VDD VSS cap_cmim w=86u l=86u
+Xdecap2 VDD VSS cap_cmim w=86u l=86u
+
+.ends cobtrel

@@ -1,0 +1,124 @@
+"""Known-answer tests of the bench measures"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+F0 = 25e6
+
+
+def clock(time, frequency, duty, vdd=1.2, delay=0.0):
+    """A square wave with 20 ps linear edges."""
+    phase = numpy.mod((time - delay) * frequency, 1.0)
+    high = numpy.clip((phase * (1 / frequency)) / 20e-12, 0, 1) * (phase < duty)
+    low_edge = numpy.clip(1 - (phase - duty) / (20e-12 * frequency), 0, 1) * (phase >= duty)
+    return vdd * numpy.maximum(high, low_edge)
+
+
+def waveforms(amplitude=0.35, frequency=F0 * (1 + 50e-6), duty=0.5, offset=0.02, released=True):
+    time = numpy.arange(0, 15e-6, 25e-12)
+    xin = 0.5 + offset + amplitude * numpy.sin(2 * numpy.pi * frequency * time)
+    xout = 0.5 - amplitude * numpy.sin(2 * numpy.pi * frequency * time)
+    clk = clock(time, frequency, duty) * (time > 3e-6) if released else 0 * time
+    return {
+        "time": time, "v(xin)": xin, "v(xout)": xout, "v(clk_out)": clk,
+        "v(ready)": 1.2 * (time > 2.9e-6), "i(vsup)": -300e-6 + 0 * time, "v(xdut.icore)": 0.6 + 0 * time,
+    }
+
+
+def figures(**options):
+    found = {}
+    for name, value in measure.hold_figures(waveforms(**options), 1.2):
+        found.setdefault(name, []).append(value)
+    return found
+
+
+def test_amplitude_known():
+    found = figures(amplitude=0.35)
+    assert found["xin_vpp_min"][0] == pytest.approx(0.70, abs=0.002)
+    assert found["xin_vpp_max"][0] == pytest.approx(0.70, abs=0.002)
+
+
+def test_frequency_sign_and_size():
+    assert figures(frequency=F0 * (1 + 50e-6))["clk_ppm"][0] == pytest.approx(50, abs=1)
+    assert figures(frequency=F0 * (1 - 80e-6))["clk_ppm"][0] == pytest.approx(-80, abs=1)
+
+
+def test_frequency_is_taken_over_the_last_cycles():
+    columns = waveforms(frequency=F0)
+    time = columns["time"]
+    phase = numpy.where(time < 9e-6, F0 * (1 - 500e-6) * time, F0 * (1 - 500e-6) * 9e-6 + F0 * (1 + 30e-6) * (time - 9e-6))
+    columns["v(clk_out)"] = 1.2 * (numpy.mod(phase, 1.0) < 0.5) * (time > 3e-6)
+    found = dict(measure.hold_figures(columns, 1.2))
+    assert found["clk_ppm"] == pytest.approx(30, abs=2)
+    assert found["clk_ppm_release"] == pytest.approx(-500, abs=2)
+
+
+def test_duty_reads_high_time_not_low_time():
+    found = figures(duty=0.40)
+    assert min(found["duty_pct"]) == pytest.approx(40, abs=0.2)
+    assert max(found["duty_pct"]) == pytest.approx(40, abs=0.2)
+
+
+def test_offset_sign():
+    found = figures(offset=0.02)
+    assert found["xdiff_mean_mv_min"][0] == pytest.approx(20, abs=0.5)
+    assert figures(offset=-0.03)["xdiff_mean_mv_max"][0] == pytest.approx(-30, abs=0.5)
+
+
+def test_supply_current_is_positive_microamperes():
+    assert figures()["idd_run_ua"][0] == pytest.approx(300, rel=1e-6)
+
+
+def test_unreleased_clock_prints_no_clock_figure():
+    found = figures(released=False)
+    assert "clk_ppm" not in found and "duty_pct" not in found
+
+
+def test_duty_extremes_in_both_orders():
+    rises = numpy.array([0, 40, 80, 120]) * 1e-9
+    early_short = measure.duty_cycles(rises, numpy.array([12, 60, 100]) * 1e-9)
+    early_long = measure.duty_cycles(rises, numpy.array([24, 52, 100]) * 1e-9)
+    assert (early_short.min(), early_short.max()) == pytest.approx((30, 50))
+    assert (early_long.min(), early_long.max()) == pytest.approx((30, 60))
+
+
+def test_amplitude_extremes_in_both_orders():
+    time = numpy.arange(0, 2e-6, 25e-12)
+    growing = 0.5 + (0.2 + 0.2 * time / 2e-6) * numpy.sin(2 * numpy.pi * F0 * time)
+    shrinking = 0.5 + (0.4 - 0.2 * time / 2e-6) * numpy.sin(2 * numpy.pi * F0 * time)
+    for wave, expected in ((growing, (0.42, 0.74)), (shrinking, (0.46, 0.78))):
+        bounds = measure.cycle_bounds(time, wave, 0.1e-6, 40)
+        swing = measure.peak_to_peak(time, wave, bounds)
+        assert (swing.min(), swing.max()) == pytest.approx(expected, abs=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "absent.dat"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(CASES / "garbled_wrdata.dat"))
+
+
+def test_short_run_fails():
+    short = {name: value[:4000] for name, value in waveforms().items()}
+    with pytest.raises(measure.MeasureError):
+        measure.hold_figures(short, 1.2)
+
+
+def test_command_fails_without_supply(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
+    done = subprocess.run([sys.executable, str(Path(measure.__file__)), "hold", str(CASES / "garbled_wrdata.dat")],
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode != 0

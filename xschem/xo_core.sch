@@ -1,0 +1,60 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Cobtrel core amplifier} 0 -120 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M1 l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 270 0 0 {name=lM10 lab=XOUT}
+C {devices/lab_pin.sym} 80 300 0 0 {name=lM11 lab=XIN}
+C {devices/lab_pin.sym} 120 330 0 0 {name=lM12 lab=VSS}
+C {devices/lab_pin.sym} 120 300 0 0 {name=lM13 lab=VSS}
+T {W sets gm = 5.6 mS at 400 uA, L = 0.5 um holds gds near 5% of gm at Vds = Vgs} 140 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=M2 l=1u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 130 0 0 {name=lM20 lab=XOUT}
+C {devices/lab_pin.sym} 80 100 0 0 {name=lM21 lab=ICORE}
+C {devices/lab_pin.sym} 120 70 0 0 {name=lM22 lab=VDD}
+C {devices/lab_pin.sym} 120 100 0 0 {name=lM23 lab=VDD}
+T {load, 8 diode units, L = 1 um for low gds, Vdsat 0.21 V} 140 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M3 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 130 0 0 {name=lM30 lab=ICORE}
+C {devices/lab_pin.sym} 580 100 0 0 {name=lM31 lab=ICORE}
+C {devices/lab_pin.sym} 620 70 0 0 {name=lM32 lab=VDD}
+C {devices/lab_pin.sym} 620 100 0 0 {name=lM33 lab=VDD}
+T {diode unit, 50 uA sunk by the AAC sets 400 uA in M2} 640 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 300 0 0 {name=R1 w=0.5e-6 l=170e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 600 270 0 0 {name=lR1p lab=XOUT}
+C {devices/lab_pin.sym} 600 330 0 0 {name=lR1m lab=XIN}
+T {Rfb about 500 kOhm, self-bias of XIN at XOUT} 620 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 270 0 0 {name=lM40 lab=XOUT}
+C {devices/lab_pin.sym} 980 300 0 0 {name=lM41 lab=EN_B}
+C {devices/lab_pin.sym} 1020 330 0 0 {name=lM42 lab=VSS}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=lM43 lab=VSS}
+T {power-down clamp of XOUT} 1040 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 100 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 130 0 0 {name=lM50 lab=ICORE}
+C {devices/lab_pin.sym} 980 100 0 0 {name=lM51 lab=EN}
+C {devices/lab_pin.sym} 1020 70 0 0 {name=lM52 lab=VDD}
+C {devices/lab_pin.sym} 1020 100 0 0 {name=lM53 lab=VDD}
+T {power-down pull-up of ICORE, turns the load off} 1040 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 300 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1400 270 0 0 {name=lC1p lab=XIN}
+C {devices/lab_pin.sym} 1400 330 0 0 {name=lC1m lab=VSS}
+T {XIN wiring estimate} 1420 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 270 0 0 {name=lC2p lab=XOUT}
+C {devices/lab_pin.sym} 1600 330 0 0 {name=lC2m lab=VSS}
+T {XOUT wiring estimate} 1620 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 300 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1800 270 0 0 {name=lC3p lab=ICORE}
+C {devices/lab_pin.sym} 1800 330 0 0 {name=lC3m lab=VDD}
+T {ICORE wiring estimate} 1820 290 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 20 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -200 40 0 0 {name=p3 lab=XIN}
+C {devices/iopin.sym} -200 60 0 0 {name=p4 lab=XOUT}
+C {devices/iopin.sym} -200 80 0 0 {name=p5 lab=ICORE}
+C {devices/ipin.sym} -200 100 0 0 {name=p6 lab=EN}
+C {devices/ipin.sym} -200 120 0 0 {name=p7 lab=EN_B}
