@@ -110,3 +110,45 @@ level crept up through Rfb for the whole run. The benches now compute the
 operating point, enable the macro at 100 ns and charge Cm with a 1 ns, 7 pC
 bench current at 1 us, which starts the crystal at 0.7 Vpp from the real bias
 point.
+
+Clock frequency after an early release
+--------------------------------------
+
+The first hold runs at tt that released the clock measured its frequency from
+the release to the end of a 15 us run and gave -175 to -180 ppm (schematic,
+`signoff sim ... hold --corner tt`). Taking out 0.7 pF of pad capacitance (the
+buffer's and the detector's coupling capacitors, and a shorter gm device) moved
+it by under 5 ppm, and a resistor from XIN to VSS that raised the XOUT level
+moved it by 4 ppm, so neither the static load nor the triode region of the core
+was the cause. The frequency, taken over each microsecond, settles with the
+amplitude loop: -855 ppm at 4 us, when the loop has cut the core current
+furthest, then -465, -249, -141 and -70 ppm at 7, 9, 11 and 14 us, while ICORE
+and the XIN level settle. With SETTLE = 16 the clock is released at 2 us, well
+inside that transient.
+
+The hold bench therefore runs for 20 us and takes the clock frequency over the
+last 100 cycles, with the loop settled, as clk_ppm (-24.7 ppm at tt, and
+-17.5 ppm with a 200 kOhm Rfb). It also prints the frequency over the first
+100 cycles after release as clk_ppm_release (-321 ppm at tt), which is not a
+row. This is one more reason why SETTLE = 16 is only a test setting. The
+release frequency error of the product settings is not measured yet.
+
+Trigger chain stalls the solver at ss_hot
+-----------------------------------------
+
+The hold bench at ss_hot stopped at 1.25 us with "Timestep too small" in the
+first npn13G2 of the XIN clamp's trigger chain (first whole sign-off run,
+schematic). The kit's VBIC card carries a thermal node, and with only
+nanoamperes in the chain that node stalls the time step. The three chain
+devices now have self-heating turned off (selft = 0), which changes nothing at
+their operating current.
+
+Integration step of the crystal benches
+---------------------------------------
+
+The hold bench was run once at tt with a 50 ps and once with a 25 ps maximum
+step, both with trapezoidal integration (`signoff sim signoff/cobtrel.toml hold
+--corner tt`, schematic, outside CI). clk_ppm was -24.72 ppm at 50 ps and
+-21.41 ppm at 25 ps, a difference of 3.3 ppm, inside the 5 ppm that the plan
+allows for the step. The amplitude and duty figures agreed within 0.3 mV and
+0.01 points. The benches keep the 50 ps step.

@@ -58,8 +58,8 @@ tree, and where it runs.
      - serious as reported, kept as a hazard
      - Kept, with a check. The fallback is an AC-coupled core gate.
      - hold exists and prints the minimum of XOUT and the mean ICORE voltage,
-       which gives the core current. A direct print of the steering current is
-       not written yet.
+       which gives the core current, at every corner. A direct print of the
+       steering current is not written yet.
    * - DR6
      - EN falling while clk_raw is high left the clock gate transparent and
        CLK_OUT high or mid-rail.
@@ -97,15 +97,17 @@ tree, and where it runs.
        (gear).
      - minor
      - Trapezoidal integration at a 50 ps maximum step.
-     - hold uses it. The 50 ps against 25 ps comparison is recorded in
-       design_notes.rst.
+     - hold uses it. The 50 ps against 25 ps comparison at tt gave -24.72 and
+       -21.41 ppm, recorded in design_notes.rst.
    * - DR12
      - Five hold runs, ten esd runs and 100 samples take 110 to 170 CPU
        minutes.
      - minor
      - Corners and samples run side by side, and planted faults aim at short
        benches.
-     - The wall time of CI is recorded below.
+     - The wall time of CI is recorded below. A hold run of 20 us takes
+       about 14 CPU minutes, over the 8 minutes that the plan budgets, because
+       the clock frequency is taken once the amplitude loop has settled.
 
 Second review cases
 -------------------
