@@ -44,7 +44,41 @@ published sources (doc/scr_model.rst).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (the leaves netlisted from xschem,
+with the kit's junction areas and estimated wire loads), none from an extracted
+layout, because no block is drawn yet. Each is the worst over the five corners
+(tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names fewer. They come
+from the whole sign-off run `signoff run signoff/cobtrel.toml` of this
+revision, except the hold rows at ss_hot, which that run could not simulate
+(the trigger chain stalled the solver, see doc/design_notes.rst) and which come
+from `signoff sim signoff/cobtrel.toml hold --corner ss_hot` after the fix.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| negres_extracted, negative resistance | at least 250 ohm | 345 ohm (schematic, no layout yet) | ss_cold |
+| negres_mismatch, 100 samples | at least 250 ohm | 338 ohm | ss_hot, sample 21 |
+| xin_amplitude_low | at least 0.5 Vpp | 0.629 Vpp | ss_cold |
+| xin_amplitude_high | at most 1.0 Vpp | 0.801 Vpp | ff_cold |
+| duty_cycle | 45 to 55% | 49.7 to 53.5% | ff_cold, tt |
+| clock_typical | within 100 ppm | -24.7 ppm | tt |
+| clock_corners | within 100 ppm | -59.6 ppm | ss_cold |
+| clamp_capacitance | at most 120 fF | 76.0 fF (SCR model and a 20 fF wiring estimate, no layout yet) | ss_cold |
+| clamp_leakage | at most 100 nA | 34.8 nA | ff_hot |
+| esd_clamp_voltage | at most 3.6 V | 2.67 V | ff_cold, XIN |
+| esd_no_latch | at most 10 uA | 0.008 uA | ff_cold, XIN |
+| esd_recovery_low | at least 0.5 Vpp | 0.632 Vpp | ss_cold, XOUT |
+| esd_recovery_high | at most 1.0 Vpp | 0.795 Vpp | ff_hot, XIN |
+| supply_running | at most 1000 uA | 394 uA | tt |
+| supply_powerdown | at most 2 uA | 0.024 uA | tt |
+| bias_startup | 0.9 to 1.1 | 1.00 | every corner |
+| loop_stability, model_startup, model_agreement, phase_noise | | not measured yet | signoff/pending |
+| sequencer_bench, sequencer_reset, flow rows | | not measured yet | signoff/pending |
+
+The clock frequency is taken over the last 100 cycles of a 20 us run, once the
+amplitude loop has settled. With SETTLE = 16 the clock is released at about
+2 us, and its frequency over the first 100 cycles after release is 126 to
+438 ppm low (clk_ppm_release), so that setting is only for testing. Choose a
+SETTLE count that covers the loop's settling in your application.
 
 ## Use
 
