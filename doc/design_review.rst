@@ -154,5 +154,5 @@ DR12 asks for the wall time of the whole CI run on 8 cores.
 
    * - Run
      - Wall time
-   * - (filled in from the CI log)
-     -
+   * - ``.ci/run`` on a clean clone of f69e6d4, 8 cores, empty HOME
+     - 1594 s (26.6 minutes), of which the sign-off took 1589 s

@@ -48,10 +48,9 @@ Every figure below comes from the schematic (the leaves netlisted from xschem,
 with the kit's junction areas and estimated wire loads), none from an extracted
 layout, because no block is drawn yet. Each is the worst over the five corners
 (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names fewer. They come
-from the whole sign-off run `signoff run signoff/cobtrel.toml` of this
-revision, except the hold rows at ss_hot, which that run could not simulate
-(the trigger chain stalled the solver, see doc/design_notes.rst) and which come
-from `signoff sim signoff/cobtrel.toml hold --corner ss_hot` after the fix.
+from the whole sign-off run (`signoff run signoff/cobtrel.toml`) inside
+`.ci/run` on a clean clone of revision f69e6d4, which ended SIGNOFF OPEN with every
+built row met.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -59,12 +58,12 @@ from `signoff sim signoff/cobtrel.toml hold --corner ss_hot` after the fix.
 | negres_mismatch, 100 samples | at least 250 ohm | 338 ohm | ss_hot, sample 21 |
 | xin_amplitude_low | at least 0.5 Vpp | 0.629 Vpp | ss_cold |
 | xin_amplitude_high | at most 1.0 Vpp | 0.801 Vpp | ff_cold |
-| duty_cycle | 45 to 55% | 49.7 to 53.5% | ff_cold, tt |
+| duty_cycle | 45 to 55% | 49.7 to 53.5% | ff_cold, ss_hot |
 | clock_typical | within 100 ppm | -24.7 ppm | tt |
-| clock_corners | within 100 ppm | -59.6 ppm | ss_cold |
+| clock_corners | within 100 ppm | -59.4 ppm | ss_cold |
 | clamp_capacitance | at most 120 fF | 76.0 fF (SCR model and a 20 fF wiring estimate, no layout yet) | ss_cold |
 | clamp_leakage | at most 100 nA | 34.8 nA | ff_hot |
-| esd_clamp_voltage | at most 3.6 V | 2.67 V | ff_cold, XIN |
+| esd_clamp_voltage | at most 3.6 V | 2.67 V | ss_cold, XIN |
 | esd_no_latch | at most 10 uA | 0.008 uA | ff_cold, XIN |
 | esd_recovery_low | at least 0.5 Vpp | 0.632 Vpp | ss_cold, XOUT |
 | esd_recovery_high | at most 1.0 Vpp | 0.795 Vpp | ff_hot, XIN |
