@@ -13,6 +13,13 @@ Vds = Vgs, about 0.34 V. L = 0.6 um with W = 120 um gives 5.7 mS and 4.6% for
 the NMOS alone at tt (hand-run ngspice sweeps of the single device at 400 uA,
 Vds = Vgs, schematic). With the PMOS load (L = 1 um, 54 uS) the core sits near
 5%. A longer L was not taken, because its gate capacitance adds to C1.
+The gm device was later shortened to L = 0.5 um and W = 100 um to take pad
+capacitance out. In the negres bench of the CI sign-off run (schematic, full
+current, amplitude loop reset) the core then gives gm = 5.75 mS with an output
+conductance of 5.1% of gm at tt, and 4.62 mS with 5.7% at ss_hot. That misses
+the 5% target of the plan, while the negative resistance still meets its row
+(480 ohm at tt, 348 ohm at ss_hot). The output conductance target stays open
+for the drawn core.
 
 SCR model on-state
 ------------------
