@@ -57,7 +57,8 @@ were seen in schematic runs of the startup bench and hand-run operating points.
 Amplitude loop headroom and mirror ratios
 -----------------------------------------
 
-The steering tail got 43 uA instead of 50 uA at tt, because HOLD and AREF near
+The steering tail got 43 uA instead of 50 uA at tt (hand-run detector deck
+with a 25 MHz sine on XIN, schematic), because HOLD and AREF near
 0.5 V left the tail 0.2 V. A local tail bias at a quarter of the unit current
 density fixed it. Narrow fingers (0.15 to 0.25 um) shifted Vth and put the
 mirror ratios 20 to 25% off, so every NLOW device now uses 1 um fingers. AMP_REG
@@ -80,11 +81,13 @@ released CLK_OUT at 2.05 us.
 Powered-down current of the amplitude loop
 ------------------------------------------
 
-After EN fell in a running circuit the supply drew 15 uA at tt, almost all in
+After EN fell in a running circuit the supply drew 15 uA at tt (hand-run
+whole-circuit transient, schematic), almost all in
 the amplitude loop, because the crystal keeps ringing for hundreds of
 microseconds and the follower conducted at each XIN crest into the discharged
 hold capacitor. An NMOS switch now holds the follower's gate low while EN is
-low.
+low, and the powerdown bench then gave 0.024 uA at tt in both clock phases
+(CI sign-off run, schematic).
 
 Clock buffer duty cycle
 -----------------------
@@ -114,7 +117,7 @@ Crystal start in the benches
 The first hold bench started the crystal by an initial current in Lm with
 `uic`, so every node started at 0 V and XIN swung below ground while its DC
 level crept up through Rfb for the whole run. The benches now compute the
-operating point, enable the macro at 100 ns and charge Cm with a 1 ns, 7 pC
+operating point, enable the macro at 100 or 200 ns and charge Cm with a 1 ns, 7 pC
 bench current at 1 us, which starts the crystal at 0.7 Vpp from the real bias
 point.
 
