@@ -7,12 +7,14 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := xo_core xo_bias xo_aac xo_clkbuf xo_trigger
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/xo_*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist osdi rtl sim test test-own signoff clean
+.PHONY: all netlist osdi rtl layout sim test test-own signoff clean
 .DELETE_ON_ERROR:
 
-all: netlist osdi rtl
+all: netlist osdi rtl layout
 
 # Netlist the leaves
 netlist: $(NETLISTS)
@@ -24,6 +26,16 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	@rm -f $(@D)/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# Draw the leaves in Magic, then add the resistor layers that Magic leaves out
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/fix_resistors.py
+	@mkdir -p $(@D)
+	@rm -f $(@D)/$*.raw.gds
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.magic.log 2>&1
+	@grep -i -E '^error|Error while|invalid command' $(@D)/$*.magic.log && { echo "Magic failed on $<"; exit 1; } || true
+	$(PYTHON) layout/fix_resistors.py $(@D)/$*.raw.gds $@
 
 # Compile the SCR model
 osdi: build/scr.osdi

@@ -13,8 +13,8 @@ Xclamp_xout XOUT VDD VSS xo_clamp
 
 * Analog blocks
 Xbias VDD VSS EN en_b pbias nbias bias_ok xo_bias
-Xcore VDD VSS XIN XOUT icore EN en_b xo_core
-Xaac VDD VSS XIN icore aac_rst amp_ok amp_reg pbias nbias EN en_b xo_aac
+Xcore VDD VSS XIN XOUT icore EN en_b xgate xo_core
+Xaac VDD VSS xgate icore aac_rst amp_ok amp_reg pbias nbias EN en_b xo_aac
 Xclkbuf VDD VSS XIN XOUT clk_raw pbias nbias EN en_b xo_clkbuf
 
 * Wake-up sequencer

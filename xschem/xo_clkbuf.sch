@@ -137,3 +137,26 @@ C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=C6 model=cparasitic C=10f spicep
 C {devices/lab_pin.sym} 2100 1170 0 0 {name=l77 lab=CLK_RAW}
 C {devices/lab_pin.sym} 2100 1230 0 0 {name=l78 lab=VSS}
 T {Wiring to the sequencer and clock gate} 2160 1150 0 0 0.2 0.2 {}
+T {Gate clamps} 0 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=lM160 lab=GA}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=lM161 lab=VSS}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=lM162 lab=VSS}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=lM163 lab=VSS}
+T {A pad step couples to the gate at 85 to 90%, so each gate is clamped to both rails to keep the pair oxide under 3.6 V} 60 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=lM170 lab=GA}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=lM171 lab=VDD}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=lM172 lab=VDD}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=lM173 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1670 0 0 {name=lM180 lab=GB}
+C {devices/lab_pin.sym} -20 1700 0 0 {name=lM181 lab=VSS}
+C {devices/lab_pin.sym} 20 1730 0 0 {name=lM182 lab=VSS}
+C {devices/lab_pin.sym} 20 1700 0 0 {name=lM183 lab=VSS}
+T {Same clamps on GB, so both gates load alike} 60 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1930 0 0 {name=lM190 lab=GB}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=lM191 lab=VDD}
+C {devices/lab_pin.sym} 20 1870 0 0 {name=lM192 lab=VDD}
+C {devices/lab_pin.sym} 20 1900 0 0 {name=lM193 lab=VDD}

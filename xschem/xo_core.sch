@@ -7,7 +7,7 @@ E {}
 T {Cobtrel core amplifier} 0 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M1 l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 0 {name=lM10 lab=XOUT}
-C {devices/lab_pin.sym} 80 300 0 0 {name=lM11 lab=XIN}
+C {devices/lab_pin.sym} 80 300 0 0 {name=lM11 lab=XG}
 C {devices/lab_pin.sym} 120 330 0 0 {name=lM12 lab=VSS}
 C {devices/lab_pin.sym} 120 300 0 0 {name=lM13 lab=VSS}
 T {W sets gm = 5.6 mS at 400 uA, L = 0.5 um holds gds near 5% of gm at Vds = Vgs} 140 290 0 0 0.2 0.2 {}
@@ -58,3 +58,14 @@ C {devices/iopin.sym} -200 60 0 0 {name=p4 lab=XOUT}
 C {devices/iopin.sym} -200 80 0 0 {name=p5 lab=ICORE}
 C {devices/ipin.sym} -200 100 0 0 {name=p6 lab=EN}
 C {devices/ipin.sym} -200 120 0 0 {name=p7 lab=EN_B}
+C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R2 w=4e-6 l=4.6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 600 470 0 0 {name=lR2p lab=XIN}
+C {devices/lab_pin.sym} 600 530 0 0 {name=lR2m lab=XG}
+T {300 Ohm between the pad and the gate, 2.5 mA/um at a -3.6 V pad} 620 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 470 0 0 {name=lM60 lab=XG}
+C {devices/lab_pin.sym} 980 500 0 0 {name=lM61 lab=VSS}
+C {devices/lab_pin.sym} 1020 530 0 0 {name=lM62 lab=VSS}
+C {devices/lab_pin.sym} 1020 500 0 0 {name=lM63 lab=VSS}
+T {gate clamp, off in use, holds XG near -1.4 V while the pad sits at -3.6 V} 1040 490 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 140 0 0 {name=p8 lab=XG}
