@@ -21,10 +21,10 @@ Cm xtal_a xtal_b 5f
 Rm xtal_b xout 50
 C0 xin xout 2p
 
-* Start the crystal at 0.7 Vpp on XIN once the core has biased up. The kick
-* puts 7.0 pC on Cm, which is 1.1 mA of motional current at 25 MHz, and
+* Start the crystal at 0.7 Vpp on XIN at tkick, which each bench sets. The
+* kick puts 7.0 pC on Cm, which is 1.1 mA of motional current at 25 MHz, and
 * 0.35 V at XIN across 2 x 10 pF of port capacitance.
-Ikick xtal_b xtal_a pulse(0 7m 1u 50p 50p 950p 1)
+Ikick xtal_b xtal_a pulse(0 7m {tkick} 50p 50p 950p 1)
 
 * Load capacitors, 15.5 pF each
 Xc1 xin 0 cap_cmim w=101.6u l=101.6u

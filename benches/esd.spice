@@ -6,6 +6,7 @@
 .param vdd=1.32
 .param zap_xout=0
 .param settle_code1=0 settle_code0=0
+.param tkick=1u
 
 * Pulse timing and source voltage, 1 A into a pad clamped near 2 V plus 0.5 V of VSS lead
 .param tzap=2u

@@ -5,6 +5,7 @@
 
 .param vdd=1.2
 .param settle_code1=0 settle_code0=0
+.param tkick=1u
 
 * EN through 1 kOhm with a 1 ns edge
 Ven en_src 0 pwl(0 0 100n 0 101n {vdd})

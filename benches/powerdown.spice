@@ -5,6 +5,7 @@
 
 .param vdd=1.2
 .param settle_code1=0 settle_code0=0
+.param tkick=1u
 
 * Bench sequencer for EN
 * EN rises at 200 ns. It falls 8 ns after the fourth CLK_OUT rising edge
