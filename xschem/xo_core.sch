@@ -39,18 +39,6 @@ C {devices/lab_pin.sym} 980 100 0 0 {name=lM51 lab=EN}
 C {devices/lab_pin.sym} 1020 70 0 0 {name=lM52 lab=VDD}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=lM53 lab=VDD}
 T {power-down pull-up of ICORE, turns the load off} 1040 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 300 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 270 0 0 {name=lC1p lab=XIN}
-C {devices/lab_pin.sym} 1400 330 0 0 {name=lC1m lab=VSS}
-T {XIN wiring estimate} 1420 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 270 0 0 {name=lC2p lab=XOUT}
-C {devices/lab_pin.sym} 1600 330 0 0 {name=lC2m lab=VSS}
-T {XOUT wiring estimate} 1620 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 300 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 270 0 0 {name=lC3p lab=ICORE}
-C {devices/lab_pin.sym} 1800 330 0 0 {name=lC3m lab=VDD}
-T {ICORE wiring estimate} 1820 290 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 20 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -200 40 0 0 {name=p3 lab=XIN}
