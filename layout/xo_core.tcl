@@ -4,7 +4,7 @@ units microns
 drc off
 
 # Start from an empty cell, not from the view that the last run saved
-file delete -force {*}[glob -nocomplain *.mag]
+file delete -force xo_core.mag
 load xo_core -silent
 box values 0 0 0 0
 
@@ -17,7 +17,7 @@ proc rect {layer x1 y1 x2 y2} {
 # Drop a via with both metals around it, each reaching 0.05 um past the cut
 # along the given axis (the IHP endcap rule)
 proc via {cut x1 y1 x2 y2 {axis y}} {
-    set metals [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $cut]
+    set metals [dict get {via1 {m1 m2} via2 {m2 m3}} $cut]
     set ex [expr {$axis eq "x" ? 0.05 : 0.0}]
     set ey [expr {$axis eq "y" ? 0.05 : 0.0}]
     foreach metal $metals {
@@ -72,7 +72,8 @@ set gpitch 0.88
 place MM sg13_lv_pmos $mx $my w 6 l 1 nf 38 guard 1 viasrc 0 viadrn 0 viagl 100 viagr 100
 set mpitch 1.38
 
-# Rfb R1: 17 straight rhigh bars of 10 um, 170 um in all
+# Rfb R1: 17 straight rhigh bars of 10 um, 170 um in all; the odd count puts
+# XOUT and XIN at opposite ends
 place R1 rhigh $rx $ry w 0.5 l 10 nx 17 bar 0 guard 0
 set rpitch 0.98
 
@@ -236,6 +237,6 @@ pin EN_B metal2 $px [expr {$py + 2.5}] 7
 pin XG metal3 $cx [expr {$gy - 8.0}] 8
 
 # Write the views
-writeall force [concat xo_core [cellname list children xo_core]]
+writeall force xo_core {*}[cellname list children xo_core]
 gds write xo_core.raw.gds
 quit -noprompt
