@@ -1,7 +1,11 @@
-Bias start-up after a supply ramp
+Bias start-up after fast and slow supply ramps and a supply dip
 
-* supply ramp and enable
-VSUP supply 0 dc {vdd} pwl(0 0 10u {vdd})
+* Supply shape for each case: a ramp over tramp, then with dip = 1 a fall to
+* 0.5 V 29 us later, 10 us there, and a rise back, each edge in 1 us
+.param tramp=1u dip=0
+.param tdip={tramp + 29u}
+.param vlow={vdd - dip*(vdd - 0.5)}
+VSUP supply 0 dc {vdd} pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+1u} {vlow} {tdip+11u} {vlow} {tdip+12u} {vdd})
 RSUP supply vdd_lead 0.5
 LSUP vdd_lead vdd 1n
 REN vdd en 1k
@@ -24,9 +28,9 @@ XLU2 ln2 ln2 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 
 .control
 set num_threads=1
-save v(vdd) v(bias_ok) v(pbias) v(nbias) v(en_b) i(vlp1) i(vln1) i(vsup)
+save v(vdd) v(pbias) v(bias_ok) i(vlp1) i(vln1) i(vsup)
 
-* operating point with the supply at its final value
+* Operating point with the supply at its final value
 op
 let op_vdd = v(vdd)
 let op_pbias = v(pbias)
@@ -37,22 +41,105 @@ let ibias_ua = -i(vsup) * 1e6 - 2 * iref_ua - 2 * in_ua
 print op_vdd op_pbias op_bias_ok
 print iref_ua in_ua ibias_ua
 
-* ramp from every node at 0 V
-tran 20n 40u uic
-meas tran iref_ramp avg i(vlp1) from=38u to=40u
-meas tran in_ramp avg i(vln1) from=38u to=40u
-meas tran t_bias_ok when v(bias_ok)=0.6 rise=last
-let iref_ramp_ua = iref_ramp * 1e6
-let in_ramp_ua = in_ramp * 1e6
-let t_bias_ok_us = t_bias_ok * 1e6
-
-* fail the ratio when the operating point collapsed or fell back to a transient one
+* Keep the case results in the constants plot, which every transient sees
+setplot const
+let op_iref_ua = op1.iref_ua
+let op_good = 0
 if op1.op_bias_ok > 0.9 * op1.op_vdd & op1.op_pbias > 0.1 & op1.iref_ua > 1
-  let iref_ratio = iref_ramp_ua / op1.iref_ua
+  let op_good = 1
 else
   echo operating point not converged
-  let iref_ratio = 0
 end
-print iref_ratio iref_ramp_ua in_ramp_ua t_bias_ok_us
+
+* Case stop times and maximum steps. The 1 ms ramp takes 1 us steps while
+* the supply creeps up. Each case ends 30 us after the supply settles.
+let case_stop = vector(3) * 0
+let case_step = vector(3) * 0
+let case_stop[0] = 31u
+let case_step[0] = 20n
+let case_stop[1] = 1.03m
+let case_step[1] = 1u
+let case_stop[2] = 72u
+let case_step[2] = 20n
+
+* The current counts as settled when its mean over the last 2 us of a case
+* is within 0.2% of its mean over the 2 us before. A case whose current has
+* not settled, or whose measure failed, reads ratio 0.
+let settle_tolerance = 0.002
+let case_ratio = vector(3) * 0
+let case_iref_ua = vector(3) * 0
+let case_t_ok_us = vector(3) * 0
+
+let index = 0
+while index < 3
+
+  * Set the supply shape and start from every node at 0 V
+  if index = 0
+    alterparam tramp=1u
+    alterparam dip=0
+  end
+  if index = 1
+    alterparam tramp=1m
+    alterparam dip=0
+  end
+  if index = 2
+    alterparam tramp=1u
+    alterparam dip=1
+  end
+  reset
+  let tstop = case_stop[index]
+  let tmax = case_step[index]
+  let t_last = tstop - 2u
+  let t_before = tstop - 4u
+  tran $&tmax $&tstop 0 $&tmax uic
+
+  * Measure the settled current, leaving 0 where a measure failed
+  let iref_last = 0
+  let iref_before = 0
+  let t_ok = 0
+  meas tran iref_last avg i(vlp1) from=$&t_last to=$&tstop
+  meas tran iref_before avg i(vlp1) from=$&t_before to=$&t_last
+  meas tran t_ok when v(bias_ok)=0.6 rise=last
+  let vdd_min = 0
+  meas tran vdd_min min v(vdd) from=5u to=$&tstop
+  echo case $&index lowest supply after the ramp $&vdd_min V
+  let case_iref_ua[index] = iref_last * 1e6
+  let case_t_ok_us[index] = t_ok * 1e6
+  if op_good = 1 & iref_last > 0
+    if abs(iref_last - iref_before) < settle_tolerance * iref_last
+      let case_ratio[index] = iref_last * 1e6 / op_iref_ua
+    else
+      echo case $&index has not settled
+    end
+  end
+  destroy
+  setplot const
+  let index = index + 1
+end
+
+* Report each case
+let ratio_ramp_1us = case_ratio[0]
+let ratio_ramp_1ms = case_ratio[1]
+let ratio_dip = case_ratio[2]
+let iref_ramp_1us_ua = case_iref_ua[0]
+let iref_ramp_1ms_ua = case_iref_ua[1]
+let iref_dip_ua = case_iref_ua[2]
+let t_bias_ok_1us_us = case_t_ok_us[0]
+let t_bias_ok_1ms_us = case_t_ok_us[1]
+let t_bias_ok_dip_us = case_t_ok_us[2]
+print ratio_ramp_1us ratio_ramp_1ms ratio_dip
+print iref_ramp_1us_ua iref_ramp_1ms_ua iref_dip_ua
+print t_bias_ok_1us_us t_bias_ok_1ms_us t_bias_ok_dip_us
+
+* Pick the ratio farthest from 1
+let iref_ratio = case_ratio[0]
+let index = 1
+while index < 3
+  if abs(case_ratio[index] - 1) > abs(iref_ratio - 1)
+    let iref_ratio = case_ratio[index]
+  end
+  let index = index + 1
+end
+print iref_ratio
 .endc
 .end

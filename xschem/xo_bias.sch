@@ -84,13 +84,6 @@ T {0.5 pF holds PBIAS against gate kick from the mirrors} 220 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 500 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 470 0 0 {name=l47 lab=NBIAS}
 C {devices/lab_pin.sym} 520 530 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 500 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 840 470 0 0 {name=l49 lab=PBIAS}
-C {devices/lab_pin.sym} 840 530 0 0 {name=l50 lab=VSS}
-T {wire to the other blocks} 860 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1160 500 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1160 470 0 0 {name=l51 lab=NBIAS}
-C {devices/lab_pin.sym} 1160 530 0 0 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 500 0 0 {name=M9 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1500 530 0 0 {name=l53 lab=SENSE}
 C {devices/lab_pin.sym} 1460 500 0 0 {name=l54 lab=PM}
@@ -139,9 +132,6 @@ C {devices/lab_pin.sym} 220 870 0 0 {name=l85 lab=KICK}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l86 lab=EN}
 C {devices/lab_pin.sym} 220 930 0 0 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 220 900 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 900 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 520 870 0 0 {name=l89 lab=BIAS_OK}
-C {devices/lab_pin.sym} 520 930 0 0 {name=l90 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 900 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 870 0 0 {name=l91 lab=EN_B}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l92 lab=EN}
@@ -153,9 +143,6 @@ C {devices/lab_pin.sym} 1180 930 0 0 {name=l95 lab=EN_B}
 C {devices/lab_pin.sym} 1140 900 0 0 {name=l96 lab=EN}
 C {devices/lab_pin.sym} 1180 870 0 0 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l98 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 1480 900 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 1480 870 0 0 {name=l99 lab=EN_B}
-C {devices/lab_pin.sym} 1480 930 0 0 {name=l100 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 930 0 0 {name=l101 lab=PM}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l102 lab=EN}
