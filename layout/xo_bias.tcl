@@ -408,7 +408,35 @@ stack 1 4 [expr {$column_x - 1.35}] [expr {$top_y + 0.2}]
 stub VSS [expr {$column_x - 1.35}] [expr {$top_y + 0.2}]
 
 set bottom_top [expr {max($array_top + 1.5, $small_y + 1.8, $top_y + 1.0)}]
-set right_edge [expr {$column_x + 2.0}]
+
+# A stub's metal 4 runs from its start to its track. Lanes closer than
+# 0.52 um that share a stretch conflict unless they carry the same net.
+proc span {net x y} {
+    set ty [dict get $::track $net]
+    return [list [expr {min($y, $ty) - 0.2}] [expr {max($y, $ty) + 0.2}]]
+}
+
+proc clashes {net x y} {
+    lassign [span $net $x $y] low high
+    set found {}
+    foreach entry $::stubs {
+        lassign $entry other_net other_x other_y
+        lassign [span $other_net $other_x $other_y] other_low other_high
+        if {$other_net != $net && abs($other_x - $x) < 0.52 && $low < $other_high && $other_low < $high} {
+            lappend found "$other_net at $other_x"
+        }
+    }
+    return $found
+}
+
+proc free_lane {net y from to} {
+    for {set x $from} {$x <= $to} {set x [expr {$x + 0.1}]} {
+        if {[clashes $net [snapped $x] $y] == {}} {
+            return [snapped $x]
+        }
+    }
+    error "no free lane for $net between $from and $to"
+}
 
 # ---------------------------------------------------------------------
 # Channel: one metal 5 track per net, reached by metal 4 stubs
@@ -516,43 +544,39 @@ tie n [expr {$well_left + 0.5}] $ntap_y [expr {$well_right - 0.5}] [expr {$ntap_
 rect nwell $well_left [expr {$row_y - 1.3}] $well_right [expr {$ntap_y + 1.5}]
 
 # ---------------------------------------------------------------------
-# Decoupling capacitors: C1 from PBIAS to VDD, C2 from NBIAS to VSS. The
-# bottom plates reach the channel through metal 4, the top plates in top
-# metal 1 straight over it.
+# Decoupling capacitors: C1 from PBIAS to VDD, C2 from NBIAS to VSS, in the
+# space between the resistors and the small devices. The bottom plates reach
+# the channel through metal 4, the top plates in top metal 1 over the row.
 # ---------------------------------------------------------------------
-set cap_y [expr {$channel_top + 3.0 + 9.6}]
-set cap_x [expr {$well_right + 2.0 + 9.6}]
+set cap_y [expr {($resistor_top + $small_tie - 0.5) / 2.0}]
+set cap_x [expr {$resistor_left + 3.0 + 9.6}]
+set landing {}
 foreach {name top bottom} {C1 PBIAS VDD C2 NBIAS VSS} {
     place $capacitor x$name $cap_x $cap_y
-    set plate_bottom [expr {$cap_y - 9.6}]
-    rect m5 [expr {$cap_x - 6.0}] [expr {$plate_bottom - 1.5}] [expr {$cap_x - 4.0}] $plate_bottom
-    via 4 [expr {$cap_x - 5.0}] [expr {$plate_bottom - 0.9}] 0.3 0
-    stub $bottom [expr {$cap_x - 5.0}] [expr {$plate_bottom - 0.9}]
-    rect m6 [expr {$cap_x + 3.0}] [expr {[dict get $track $top] - 1.0}] [expr {$cap_x + 5.0}] [expr {$cap_y - 8.0}]
+    set plate_top [expr {$cap_y + 9.6}]
+    set tab_x [free_lane $bottom [expr {$plate_top + 0.9}] [expr {$cap_x - 8.0}] [expr {$cap_x + 1.5}]]
+    rect m5 [expr {$tab_x - 1.0}] $plate_top [expr {$tab_x + 1.0}] [expr {$plate_top + 1.5}]
+    via 4 $tab_x [expr {$plate_top + 0.9}] 0.3 0
+    stub $bottom $tab_x [expr {$plate_top + 0.9}]
     set ty [dict get $track $top]
+    rect m6 [expr {$cap_x + 3.0}] [expr {$cap_y + 8.0}] [expr {$cap_x + 5.0}] [expr {$ty + 1.0}]
     rect m5 [expr {$cap_x + 3.59}] [expr {$ty - 0.41}] [expr {$cap_x + 4.41}] [expr {$ty + 0.41}]
     rect via5 [expr {$cap_x + 3.69}] [expr {$ty - 0.31}] [expr {$cap_x + 4.31}] [expr {$ty + 0.31}]
+    dict lappend landing $top [expr {$cap_x + 4.0}]
     set cap_x [expr {$cap_x + 19.2 + 3.0}]
 }
-set right_edge [expr {max($right_edge, $cap_x - 9.6 - 3.0 + 1.0)}]
 
 # ---------------------------------------------------------------------
 # Stubs and tracks. Two stubs of different nets must not share a stretch
 # of metal 4, so any such pair stops the script.
 # ---------------------------------------------------------------------
-set spans {}
 foreach entry $stubs {
     lassign $entry net x y
     set ty [dict get $track $net]
-    set low [expr {min($y, $ty) - 0.2}]
-    set high [expr {max($y, $ty) + 0.2}]
-    foreach other $spans {
-        lassign $other other_net other_x other_low other_high
-        if {$other_net != $net && abs($other_x - $x) < 0.52 && $low < $other_high && $other_low < $high} {
-            puts "CONFLICT stub $net at $x $low..$high crosses stub $other_net at $other_x $other_low..$other_high"
-        }
+    set crossing [clashes $net $x $y]
+    if {$crossing != {}} {
+        error "stub $net at $x crosses [join $crossing {, }]"
     }
-    lappend spans [list $net $x $low $high]
     rect m4 [expr {$x - 0.15}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $ty) + 0.15}]
     via 4 $x $ty 0 0
     dict lappend reach_x $net $x
@@ -561,14 +585,15 @@ foreach net $channel_nets {
     if {![dict exists $reach_x $net]} {
         error "no stub reaches $net"
     }
-    set xs [lsort -real [dict get $reach_x $net]]
+    set xs [dict get $reach_x $net]
+    if {[dict exists $landing $net]} {
+        lappend xs {*}[dict get $landing $net]
+    }
+    set xs [lsort -real $xs]
     set ty [dict get $track $net]
     set half [dict get $track_half $net]
     set x1 [expr {[lindex $xs 0] - 0.3}]
     set x2 [expr {[lindex $xs end] + 0.3}]
-    if {$net in {PBIAS NBIAS}} {
-        set x2 [expr {max($x2, $cap_x)}]
-    }
     rect m5 $x1 [expr {$ty - $half}] $x2 [expr {$ty + $half}]
 }
 
