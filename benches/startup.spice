@@ -51,24 +51,22 @@ else
   echo operating point not converged
 end
 
-* Case stop times and maximum steps. The 1 ms ramp takes 1 us steps while
-* the supply creeps up. Each case ends 30 us after the supply settles.
+* Stop each case 20 us after the supply has settled. The 1 ms ramp takes
+* 1 us steps while the supply creeps up.
 let case_stop = vector(3) * 0
 let case_step = vector(3) * 0
-let case_stop[0] = 31u
+let case_stop[0] = 21u
 let case_step[0] = 20n
-let case_stop[1] = 1.03m
+let case_stop[1] = 1.02m
 let case_step[1] = 1u
-let case_stop[2] = 72u
+let case_stop[2] = 62u
 let case_step[2] = 20n
 
-* The current counts as settled when its mean over the last 2 us of a case
-* is within 0.2% of its mean over the 2 us before. A case whose current has
-* not settled, or whose measure failed, reads ratio 0.
+* The current has settled when its mean over the last 2 us of a case is
+* within 0.2% of its mean over the 2 us before
 let settle_tolerance = 0.002
 let case_ratio = vector(3) * 0
 let case_iref_ua = vector(3) * 0
-let case_t_ok_us = vector(3) * 0
 
 let index = 0
 while index < 3
@@ -93,18 +91,19 @@ while index < 3
   let t_before = tstop - 4u
   tran $&tmax $&tstop 0 $&tmax uic
 
-  * Measure the settled current, leaving 0 where a measure failed
+  * Measure the current, leaving 0 where a measure failed
   let iref_last = 0
   let iref_before = 0
-  let t_ok = 0
   meas tran iref_last avg i(vlp1) from=$&t_last to=$&tstop
   meas tran iref_before avg i(vlp1) from=$&t_before to=$&t_last
-  meas tran t_ok when v(bias_ok)=0.6 rise=last
-  let vdd_min = 0
-  meas tran vdd_min min v(vdd) from=5u to=$&tstop
-  echo case $&index lowest supply after the ramp $&vdd_min V
   let case_iref_ua[index] = iref_last * 1e6
-  let case_t_ok_us[index] = t_ok * 1e6
+  if index = 2
+    meas tran vdd_dip_v min v(vdd) from=10u to=$&tstop
+  end
+
+  * Judge the case: its settled current over the operating point's, or 0
+  * where the operating point failed, a measure failed or the current moves
+  let case_ratio[index] = 0
   if op_good = 1 & iref_last > 0
     if abs(iref_last - iref_before) < settle_tolerance * iref_last
       let case_ratio[index] = iref_last * 1e6 / op_iref_ua
@@ -112,6 +111,7 @@ while index < 3
       echo case $&index has not settled
     end
   end
+
   destroy
   setplot const
   let index = index + 1
@@ -124,12 +124,8 @@ let ratio_dip = case_ratio[2]
 let iref_ramp_1us_ua = case_iref_ua[0]
 let iref_ramp_1ms_ua = case_iref_ua[1]
 let iref_dip_ua = case_iref_ua[2]
-let t_bias_ok_1us_us = case_t_ok_us[0]
-let t_bias_ok_1ms_us = case_t_ok_us[1]
-let t_bias_ok_dip_us = case_t_ok_us[2]
 print ratio_ramp_1us ratio_ramp_1ms ratio_dip
 print iref_ramp_1us_ua iref_ramp_1ms_ua iref_dip_ua
-print t_bias_ok_1us_us t_bias_ok_1ms_us t_bias_ok_dip_us
 
 * Pick the ratio farthest from 1
 let iref_ratio = case_ratio[0]
