@@ -95,16 +95,17 @@ proc small_cell {type w l gate} {
 # dummy row above and below and a dummy column at each end. M5 is in the
 # array with M1 and M2 because PBIAS comes from M5 driven by the gate of
 # M1: a gradient between M1 and M5 moves the output current as much as a
-# gradient between M1 and M2 moves IREF. Rows are mirrored about the centre,
-# so every device has equal units on each side and both S/D orientations.
+# gradient between M1 and M2 moves IREF. The pattern is unchanged by a half
+# turn about the array's centre, so every device has its centroid there,
+# and each device has half its units with the drain on either side.
 # ---------------------------------------------------------------------
-set pitch 2.28
-set row_pitch 12.2
+set pitch 2.28       ;# 1.68 um unit and a 0.6 um gap that takes a trunk
+set row_pitch 12.2   ;# room for a tie strip and a gate line between rows
 set array_x 1.5
 set array_y 1.5
 set columns 20
 set rows 4
-set track_y {VSS 1.0 NA 2.6 D2 4.2 NR 5.8 D5 7.4 NR2 9.0}
+set track_y {VSS 1.0 NA 2.6 D2 4.2 NR 5.8 D5 7.4 NR2 9.0}   ;# 0.4 um metal 3 carries microamperes
 set unit_nets {A {NA VSS} B {D2 NR} C {D5 NR2}}
 
 proc unit_x {column} {
@@ -147,7 +148,7 @@ for {set row 0} {$row < $rows} {incr row} {
             continue
         }
 
-        # Drain toward the centre line on each half
+        # Drain on the left in the left half, on the right in the right half
         lassign [dict get $unit_nets $kind] drain source
         if {$column <= 9} {
             set nets [list $drain $source]
@@ -289,6 +290,16 @@ stub VSS [expr {$resistor_left + 0.25}] [expr {$resistor_top - 0.25}]
 # start-up and bias_ok devices, away from the matched devices
 # ---------------------------------------------------------------------
 
+# Contact centre offset from the gate, and the stub offset, which keeps
+# the metal 3 jog long enough for the area rule
+proc contact_offset {w l} {
+    return [expr {$l / 2.0 + 0.19 + ($w < 0.3 ? 0.03 : 0)}]
+}
+
+proc reach {w l} {
+    return [expr {max([contact_offset $w $l] + 0.3, 0.8)}]
+}
+
 # Route one small device with its origin at cx cy. Terminals on the rail go
 # to the tie in metal 1, the others to their own stub. With s = 1 the gate
 # contact is on top and stubs rise to the channel, with s = -1 the reverse.
@@ -296,9 +307,9 @@ proc small_device {cell name cx cy w l nets rail tie_y s} {
     place $cell $name $cx $cy
     set g2p [expr {$w < 0.16 ? 0.23 : 0.22}]
     set ay [expr {$cy - $s * ($g2p - 0.03) / 2.0}]
-    set sdx [expr {$l / 2.0 + 0.19 + ($w < 0.3 ? 0.03 : 0)}]
+    set sdx [contact_offset $w $l]
     set gy [expr {$w / 2.0 + $g2p}]
-    set reach [expr {max($sdx + 0.3, 0.8)}]
+    set reach [reach $w $l]
     lassign $nets left gate right
 
     # Source and drain, each on the side away from the gate contact
@@ -335,10 +346,6 @@ proc small_device {cell name cx cy w l nets rail tie_y s} {
     rect m3 [expr {$cx - 0.15}] [expr {$py - 0.25}] [expr {$cx + 0.15}] [expr {$py + 0.25}]
     via 3 $cx $py 0 0.3
     stub $gate $cx $py
-}
-
-proc reach {w l} {
-    return [expr {max($l / 2.0 + 0.19 + ($w < 0.3 ? 0.03 : 0) + 0.3, 0.8)}]
 }
 
 # NMOS row: name, w, l, nets (left, gate, right)
@@ -442,7 +449,7 @@ proc free_lane {net y from to} {
 # Channel: one metal 5 track per net, reached by metal 4 stubs
 # ---------------------------------------------------------------------
 set channel_nets {VSS NR NR2 D2 D5 KICK EN_B BIAS_OK SENSE EN NA PM SENSE_B NBIAS PBIAS VDD}
-set track_width {VSS 1.0 VDD 1.0 PBIAS 0.9 NBIAS 0.9}
+set track_width {VSS 1.0 VDD 1.0 PBIAS 0.9 NBIAS 0.9}   ;# PBIAS and NBIAS land a TopVia1 from the capacitors
 set channel_bottom [expr {$bottom_top + 1.0}]
 set y $channel_bottom
 foreach net $channel_nets {
@@ -458,7 +465,7 @@ set channel_top $y
 # in the middle, M7 and M9 either side, M6 at one end, a dummy at each end
 # ---------------------------------------------------------------------
 set row_y [expr {$channel_top + 3.0}]
-set unit_step 3.4
+set unit_step 3.4   ;# 2.68 um unit with room for a metal 2 pad either side
 set row_x [expr {$array_x + 5.0}]
 set row_units {D M6 M9 M7 M4 M3 M3 M4 M7 M9 D}
 set row_drain {M3 NA M4 PM M7 NBIAS M9 SENSE M6 PBIAS}
@@ -483,7 +490,7 @@ foreach device $row_units {
         continue
     }
 
-    # Drain toward the centre line, source to the supply track
+    # Drain on the outer side of each half, source to the supply track
     set drain_x [expr {$x + $half * 1.19}]
     set source_x [expr {$x - $half * 1.19}]
     rect m2 [expr {$source_x - 0.15}] [expr {$vdd_y - 0.2}] [expr {$source_x + 0.15}] [expr {$vdd_y + 0.2}]
@@ -538,8 +545,7 @@ stub VDD $vdd_x $vdd_y
 rect m3 [expr {$vdd_x - 0.15}] $vdd_y [expr {$vdd_x + 0.15}] [expr {$ntap_y + 0.5}]
 stack 1 3 $vdd_x [expr {$ntap_y + 0.5}]
 
-# One well over the row and the small PMOS, tied along its top. The tie is
-# 1 um wide, which the kit's nBuLay rules want of a well tie.
+# One well over the row and the small PMOS, tied along its top by a 1 um strip
 tie n [expr {$well_left + 0.5}] $ntap_y [expr {$well_right - 0.5}] [expr {$ntap_y + 1.0}]
 rect nwell $well_left [expr {$row_y - 1.3}] $well_right [expr {$ntap_y + 1.5}]
 
