@@ -11,10 +11,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/xo_*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist osdi rtl layout sim test test-own signoff clean
+.PHONY: all netlist osdi rtl layout pex sim test test-own signoff clean
 .DELETE_ON_ERROR:
 
-all: netlist osdi rtl layout
+all: netlist osdi rtl layout pex
 
 # Netlist the leaves
 netlist: $(NETLISTS)
@@ -36,6 +36,16 @@ build/layout/%.gds: layout/%.tcl layout/fix_resistors.py
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.magic.log 2>&1
 	@grep -i -E '^error|Error while|invalid command' $(@D)/$*.magic.log && { echo "Magic failed on $<"; exit 1; } || true
 	$(PYTHON) layout/fix_resistors.py $(@D)/$*.raw.gds $@
+
+# Extract each drawn leaf against its own configuration, then join its
+# fingers into the devices of the schematic, since every finger simulated
+# apart costs a whole-circuit transient about half again its CPU time
+pex: $(DRAWN:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.py signoff/%.toml
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # Compile the SCR model
 osdi: build/scr.osdi

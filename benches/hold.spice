@@ -5,19 +5,31 @@
 
 .param vdd=1.2
 .param settle_code1=0 settle_code0=0
-.param tkick=1u
 
-* EN through 1 kOhm with a 1 ns edge
-Ven en_src 0 pwl(0 0 100n 0 101n {vdd})
+* Start from the operating point with EN high, and kick the crystal 2 us later
+.param tkick=2u
+Ven en_src 0 {vdd}
 Ren en_src en 1k
 
 .options method=trap
 .save v(xin) v(xout) v(clk_out) v(ready) i(vsup) v(xdut.icore) v(xdut.clk_raw) v(xdut.amp_ok) v(xdut.amp_reg) v(xdut.aac_rst)
++ @n.xdut.xaac.xm9.nsg13_lv_nmos[ids]
 
 .control
-tran 50p 20u 0 50p
+set num_threads=1
+tran 50p 14.4u 0 50p
+
+* XIN must still sit at its operating point when the kick comes
+meas tran xin_op find v(xin) at=0
+meas tran xin_before avg v(xin) from=1.8u to=1.99u
+let xin_kick_offset_mv = 1e3 * (xin_before - xin_op)
+print xin_kick_offset_mv
+
+* Steering current of the amplitude loop
+let steer = @n.xdut.xaac.xm9.nsg13_lv_nmos[ids]
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata hold.dat v(xin) v(xout) v(clk_out) v(ready) i(vsup) v(xdut.icore) v(xdut.amp_ok) v(xdut.amp_reg) v(xdut.aac_rst) v(xdut.clk_raw)
+wrdata hold.dat v(xin) v(xout) v(clk_out) v(ready) i(vsup) v(xdut.icore) v(xdut.amp_ok) v(xdut.amp_reg) v(xdut.aac_rst) v(xdut.clk_raw) steer
 .endc

@@ -125,6 +125,10 @@ def hold_figures(columns, vdd, nominal=25e6, start=2e-6, cycles=300, last=100):
     figures += [("xdiff_mean_mv_min", offsets.min()), ("xdiff_mean_mv_max", offsets.max())]
     figures.append(("icore_v", window_mean(time, columns["v(xdut.icore)"], bounds[-101], bounds[-1])))
 
+    # Current that the loop steers away from the core, per held cycle
+    steer = 1e6 * cycle_means(time, columns["steer"], bounds)
+    figures += [("steer_ua_min", steer.min()), ("steer_ua_max", steer.max()), ("steer_ua", steer[-100:].mean())]
+
     # Supply current over the last 100 cycles
     figures.append(("idd_run_ua", -1e6 * window_mean(time, columns["i(vsup)"], bounds[-101], bounds[-1])))
 
@@ -148,14 +152,28 @@ def hold_figures(columns, vdd, nominal=25e6, start=2e-6, cycles=300, last=100):
     return figures
 
 
+def duty_figures(columns, vdd, start=0.3e-6, cycles=10):
+    """Duty cycle extremes of CLK_OUT over the cycles that follow start."""
+    time = columns["time"]
+    rises, falls = clock_edges(time, columns["v(clk_out)"], vdd / 2)
+    rises = rises[rises >= start]
+    if len(rises) < cycles + 1:
+        raise MeasureError(f"{max(len(rises) - 1, 0)} clock cycles after {start:g} s, {cycles} wanted")
+    duty = duty_cycles(rises[: cycles + 1], falls)
+    return [("duty_pct", duty.min()), ("duty_pct", duty.max())]
+
+
+BENCHES = {"hold": hold_figures, "duty": duty_figures}
+
+
 def main(argv):
-    if len(argv) != 3 or argv[1] != "hold":
-        raise MeasureError("usage: measure.py hold FILE (with SIGNOFF_VDD set)")
+    if len(argv) != 3 or argv[1] not in BENCHES:
+        raise MeasureError(f"usage: measure.py {'|'.join(BENCHES)} FILE (with SIGNOFF_VDD set)")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd) or vdd <= 0:
         raise MeasureError("SIGNOFF_VDD is not set to a supply voltage")
     print(f"reading {argv[2]}")
-    for name, value in hold_figures(read_wrdata(argv[2]), vdd):
+    for name, value in BENCHES[argv[1]](read_wrdata(argv[2]), vdd):
         say(name, value)
 
 

@@ -34,15 +34,37 @@ C0 xin xout 2p
 * Test current into XIN, out of XOUT
 Iport xout xin dc 0 ac 1
 
+* Single-ended test currents for the port's admittances, off until used
+Iin 0 xin dc 0 ac 0
+Iout 0 xout dc 0 ac 0
+
 .control
 op
-let gm_ms = 1e3*@n.xcore.xm1.nsg13_lv_nmos[gm]
-let go_ms = 1e3*(@n.xcore.xm1.nsg13_lv_nmos[gds] + @n.xcore.xm2.nsg13_lv_pmos[gds])
-let go_pct = 100*go_ms/gm_ms
 let xin_dc_v = v(xin)
-print gm_ms go_ms go_pct xin_dc_v
+print xin_dc_v
+
+* Port impedance seen by the motional arm
 ac lin 1 25meg 25meg
 let rneg_ohm = -real(v(xin) - v(xout))
 let xport_ohm = imag(v(xin) - v(xout))
 print rneg_ohm xport_ohm
+
+* Take gm and the output conductance of the port from its two-port
+* admittances at 1 MHz, where the capacitors add no real part. Device probes
+* do not reach the extracted core, whose devices are renumbered.
+alter iport acmag = 0
+alter iin acmag = 1
+ac lin 1 1meg 1meg
+alter iin acmag = 0
+alter iout acmag = 1
+ac lin 1 1meg 1meg
+let z11 = ac2.v(xin)
+let z21 = ac2.v(xout)
+let z12 = ac3.v(xin)
+let z22 = ac3.v(xout)
+let det = z11*z22 - z12*z21
+let gm_ms = 1e3*real((z12 - z21)/det)
+let go_ms = 1e3*real((z11 - z12)/det)
+let go_pct = 100*go_ms/gm_ms
+print gm_ms go_ms go_pct
 .endc

@@ -58,7 +58,7 @@ aflag [finish4] [finished] pd_drive
 .model pd_drive dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
 
 .options method=trap
-.save v(en) v(clk_out) v(ready) v(vdd_src) i(vsup) v(xdut.clk_raw) v(finished)
+.save v(en) v(clk_out) v(ready) v(vdd_src) i(vsup) v(xdut.clk_raw) v(finished) v(xdut.amp_ok) v(xdut.amp_reg)
 
 .control
 * Stop once both cases are done, and give up at 40 us
@@ -92,4 +92,14 @@ echo "clk_out_max_v = $&clk_out_high_max"
 echo "EN fell with CLK_RAW low"
 echo "idd_ua = $&idd_low"
 echo "clk_out_max_v = $&clk_out_low_max"
+
+* After EN rises again with the crystal still ringing, READY must wait for both flags
+meas tran en_rise_again when v(en)=$&half rise=2
+meas tran ok_again when v(xdut.amp_ok)=$&half rise=1 from=$&en_rise_again
+meas tran reg_again when v(xdut.amp_reg)=$&half rise=1 from=$&en_rise_again
+meas tran ready_again when v(ready)=$&half rise=1 from=$&en_rise_again
+let flags_again = max(ok_again, reg_again)
+let ready_after_flags_ns = 1e9 * (ready_again - flags_again)
+let flags_after_en_ns = 1e9 * (flags_again - en_rise_again)
+print flags_after_en_ns ready_after_flags_ns
 .endc

@@ -72,9 +72,9 @@ set gpitch 0.88
 place MM sg13_lv_pmos $mx $my w 6 l 1 nf 38 guard 1 viasrc 0 viadrn 0 viagl 100 viagr 100
 set mpitch 1.38
 
-# Rfb R1: 17 straight rhigh bars of 10 um, 170 um in all; the odd count puts
+# Rfb R1: 7 straight rhigh bars of 10 um, 70 um in all; the odd count puts
 # XOUT and XIN at opposite ends
-place R1 rhigh $rx $ry w 0.5 l 10 nx 17 bar 0 guard 0
+place R1 rhigh $rx $ry w 0.5 l 10 nx 7 bar 0 guard 0
 set rpitch 0.98
 
 # Gate resistor R2 and clamp M6 beside the gm gate
@@ -155,9 +155,9 @@ rect m1 [expr {[mfinger 37] + 0.37}] [expr {$my + 2.9}] [expr {[mstrip 38] + 0.1
 # Take XOUT from the gm drains up to the mirror
 rect m3 [expr {$gx - 0.3}] $xo_lo [expr {$gx + 0.3}] $mxo_hi
 
-# Chain the Rfb bars, XOUT at the top of bar 0 and XIN at the foot of bar 16
-for {set j 0} {$j < 16} {incr j} {
-    set x1 [expr {$rx + ($j - 8) * $rpitch - 0.23}]
+# Chain the Rfb bars, XOUT at the top of bar 0 and XIN at the foot of bar 6
+for {set j 0} {$j < 6} {incr j} {
+    set x1 [expr {$rx + ($j - 3) * $rpitch - 0.23}]
     set x2 [expr {$x1 + $rpitch + 0.46}]
     foreach metal {m1 m2} {
         if {$j % 2 == 0} {
@@ -167,8 +167,8 @@ for {set j 0} {$j < 16} {incr j} {
         }
     }
 }
-set rfb_out [expr {$rx - 8 * $rpitch}]
-set rfb_in [expr {$rx + 8 * $rpitch}]
+set rfb_out [expr {$rx - 3 * $rpitch}]
+set rfb_in [expr {$rx + 3 * $rpitch}]
 rect m2 [expr {$rfb_out - 0.18}] [expr {$ry + 5.055}] [expr {$rfb_out + 0.18}] [expr {$ry + 5.5}]
 via via2 [expr {$rfb_out - 0.1}] [expr {$ry + 5.14}] [expr {$rfb_out + 0.1}] [expr {$ry + 5.34}] x
 rect m3 [expr {$rfb_out - 0.2}] [expr {$ry + 5.0}] [expr {$rfb_out + 0.2}] $mxo_hi
@@ -188,6 +188,7 @@ foreach {head_lo head_hi cut_lo cut_hi} [list \
 # Put the XIN pin over the top R2 head and run XIN on to the foot of Rfb
 rect m3 [expr {$sx - 1.93}] [expr {$sy + 2.3}] [expr {$sx + 1.93}] [expr {$sy + 3.6}]
 rect m2 [expr {$rfb_in - 0.18}] [expr {$sy + 2.5}] [expr {$rfb_in + 0.18}] [expr {$ry - 5.1}]
+rect m2 [expr {$rfb_in - 0.18}] [expr {$sy + 2.5}] [expr {$sx - 1.9}] [expr {$sy + 3.0}]
 
 # Run XG from the bottom R2 head over the clamp drain, 1.1 um of Metal3
 # wherever the 10 mA pulse flows, then on to the gm gate

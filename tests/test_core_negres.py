@@ -1,7 +1,6 @@
 """Known-answer tests of the core_negres bench measures"""
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -12,8 +11,6 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "core_negres.spice"
 STAND_IN = ROOT / "tests" / "cases" / "linear_core.spice"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def run_bench(tmp_path, gm, rout, stand_in=True):

@@ -31,6 +31,7 @@ def waveforms(amplitude=0.35, frequency=F0 * (1 + 50e-6), duty=0.5, offset=0.02,
     return {
         "time": time, "v(xin)": xin, "v(xout)": xout, "v(clk_out)": clk,
         "v(ready)": 1.2 * (time > 2.9e-6), "i(vsup)": -300e-6 + 0 * time, "v(xdut.icore)": 0.6 + 0 * time,
+        "steer": 20e-6 + 10e-6 * (time > 8e-6),
     }
 
 
@@ -76,6 +77,13 @@ def test_offset_sign():
 
 def test_supply_current_is_positive_microamperes():
     assert figures()["idd_run_ua"][0] == pytest.approx(300, rel=1e-6)
+
+
+def test_steering_current_in_microamperes():
+    found = figures()
+    assert found["steer_ua_min"][0] == pytest.approx(20, abs=0.1)
+    assert found["steer_ua_max"][0] == pytest.approx(30, abs=0.1)
+    assert found["steer_ua"][0] == pytest.approx(30, abs=0.1)
 
 
 def test_unreleased_clock_prints_no_clock_figure():

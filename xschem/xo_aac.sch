@@ -41,8 +41,8 @@ T {clears the hold capacitor only while disabled} 1200 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1480 100 0 0 {name=R1 w=0.5e-6 l=74e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1480 70 0 0 {name=l15 lab=VB}
 C {devices/lab_pin.sym} 1480 130 0 0 {name=l16 lab=XDC}
-T {200 kOhm with C2 gives 2 us, so XDC is VB without the ripple} 1500 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 100 0 0 {name=C2 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+T {200 kOhm with C2 gives 0.1 us, which takes the ripple off XDC and still settles before HOLD does after EN} 1500 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 100 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 70 0 0 {name=l17 lab=XDC}
 C {devices/lab_pin.sym} 1800 130 0 0 {name=l18 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M4 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

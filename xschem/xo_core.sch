@@ -23,10 +23,10 @@ C {devices/lab_pin.sym} 580 100 0 0 {name=lM31 lab=ICORE}
 C {devices/lab_pin.sym} 620 70 0 0 {name=lM32 lab=VDD}
 C {devices/lab_pin.sym} 620 100 0 0 {name=lM33 lab=VDD}
 T {diode unit, 50 uA sunk by the AAC sets 400 uA in M2} 640 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 300 0 0 {name=R1 w=0.5e-6 l=170e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rhigh.sym} 600 300 0 0 {name=R1 w=0.5e-6 l=70e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 600 270 0 0 {name=lR1p lab=XOUT}
 C {devices/lab_pin.sym} 600 330 0 0 {name=lR1m lab=XIN}
-T {Rfb about 500 kOhm, self-bias of XIN at XOUT} 620 290 0 0 0.2 0.2 {}
+T {Rfb about 200 kOhm, so the DC levels settle with Rfb C1 of 3 us after a start or a pulse} 620 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 270 0 0 {name=lM40 lab=XOUT}
 C {devices/lab_pin.sym} 980 300 0 0 {name=lM41 lab=EN_B}
