@@ -1,7 +1,9 @@
 * Cobtrel board around the macro
 
-* Supply through the bond wires
-Vsup vdd_src 0 {vdd}
+* Supply through the bond wires, which a bench may ramp from vdd_start
+* times vdd over tramp
+.param vdd_start=1 tramp=1u
+Vsup vdd_src 0 pwl(0 {vdd_start*vdd} {tramp} {vdd})
 Rvdd vdd_src vdd_bond 0.5
 Lvdd vdd_bond vdd_macro 1n
 Rvss vss_macro vss_bond 0.5
@@ -23,8 +25,9 @@ C0 xin xout 2p
 
 * Start the crystal at 0.7 Vpp on XIN at tkick, which each bench sets. The
 * kick puts 7.0 pC on Cm, which is 1.1 mA of motional current at 25 MHz, and
-* 0.35 V at XIN across 2 x 10 pF of port capacitance.
-Ikick xtal_b xtal_a pulse(0 7m {tkick} 50p 50p 950p 1)
+* 0.35 V at XIN across 2 x 10 pF of port capacitance. A bench may scale it.
+.param kick=7m
+Ikick xtal_b xtal_a pulse(0 {kick} {tkick} 50p 50p 950p 1)
 
 * Load capacitors, 15.5 pF each
 Xc1 xin 0 cap_cmim w=101.6u l=101.6u

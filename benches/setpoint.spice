@@ -23,11 +23,12 @@ Xdiode icore icore vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 * 1.05 Vpp from 0.5 to 2.9 us, 10 mV a cycle, reaching the detector through
 * the core's 300 Ohm. The reference has settled by 0.5 us.
 .param xin_dc=0.35 vpp_from=0.45 vpp_to=1.05 tfrom=0.5u tramp=2.4u
-Bxin xin_src 0 v={xin_dc + 0.5*(vpp_from + (vpp_to - vpp_from)*min(max(time - tfrom, 0), tramp)/tramp)*sin(2*pi*25meg*time)}
+Benvelope envelope 0 v={vpp_from + (vpp_to - vpp_from)*min(max(time - tfrom, 0), tramp)/tramp}
+Bxin xin_src 0 v={xin_dc + 0.5*v(envelope)*sin(2*pi*25meg*time)}
 Xgate xin_src xg vss rppd w=4e-6 l=4.6e-6
 
 .options method=trap
-.save v(vdd) v(xin_src) v(xg) @n.xaac.xm9.nsg13_lv_nmos[ids] @n.xaac.xm7.nsg13_lv_nmos[ids] v(amp_ok) v(amp_reg)
+.save v(vdd) v(envelope) v(xin_src) v(xg) @n.xaac.xm9.nsg13_lv_nmos[ids] @n.xaac.xm7.nsg13_lv_nmos[ids] v(amp_ok) v(amp_reg)
 
 .control
 set num_threads=1
@@ -43,16 +44,10 @@ let half = vdd_level / 2
 meas tran t_balance when share=0.5 rise=1 from=0.5u
 meas tran t_ok when v(amp_ok)=$&half rise=1 from=0.5u
 
-* Read the amplitude off the drive over the cycle before each event
-let from_balance = t_balance - 40n
-let from_ok = t_ok - 40n
-meas tran top_balance max v(xin_src) from=$&from_balance to=$&t_balance
-meas tran bottom_balance min v(xin_src) from=$&from_balance to=$&t_balance
-meas tran top_ok max v(xin_src) from=$&from_ok to=$&t_ok
-meas tran bottom_ok min v(xin_src) from=$&from_ok to=$&t_ok
+* Read the amplitude off the drive's envelope at each event
+meas tran set_vpp find v(envelope) at=$&t_balance
+meas tran amp_ok_vpp find v(envelope) at=$&t_ok
 let tail_ua = 1e6 * tail_avg
-let set_vpp = top_balance - bottom_balance
-let amp_ok_vpp = top_ok - bottom_ok
 print tail_ua set_vpp amp_ok_vpp
 .endc
 
