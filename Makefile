@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/xo_*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist osdi rtl layout pex sim test test-own signoff clean
+.PHONY: all netlist osdi rtl layout pex plots sim ramp smallstart crossings test test-own signoff clean
 .DELETE_ON_ERROR:
 
 all: netlist osdi rtl layout pex
@@ -64,6 +64,21 @@ build/xo_seq.vvp: rtl/xo_seq.sv
 # Run the main bench at typical
 sim: all
 	signoff sim signoff/cobtrel.toml hold --corner tt
+
+# Draw the layout views of the datasheet; the PNG files are generated
+plots: layout
+	@mkdir -p doc/layout
+	for cell in $(DRAWN); do $(PYTHON) layout/plot.py build/layout/$$cell.gds doc/layout/$$cell.png; done
+
+# Recorded runs outside CI, from configurations that CI does not read
+ramp: all
+	signoff sim runs/cobtrel_runs.toml ramp --corner tt -j 1
+
+smallstart: all
+	signoff sim runs/cobtrel_runs.toml smallstart --corner ss_cold -j 1
+
+crossings: all
+	signoff run runs/crossings.toml -j 8
 
 # Test the own measurement code
 test-own:

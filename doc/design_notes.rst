@@ -162,3 +162,59 @@ step, both with trapezoidal integration (`signoff sim signoff/cobtrel.toml hold
 -21.41 ppm at 25 ps, a difference of 3.3 ppm, inside the 5 ppm that the plan
 allows for the step. The amplitude and duty figures agreed within 0.3 mV and
 0.01 points. The benches keep the 50 ps step.
+
+Amplitude flags with the crystal at rest
+----------------------------------------
+
+With the crystal at rest, AMP_REG was high from 0.46 to 2.98 us and AMP_OK
+from 0.64 to 3.02 us after EN rose at tt (flags bench, schematic). The
+replica's gate filter (200 kOhm with 9.6 pF, 2 us) let XDC, and with it AREF,
+lag the hold node, which settles in about 0.25 us, so HOLD sat above AREF for
+the first microseconds. The filter capacitor is now 0.49 pF (0.1 us), which
+still takes the 25 MHz ripple off XDC, and AREF now leads HOLD by 0.15 to
+0.2 V from the moment the bias starts. The flags bench then gave a flag peak
+of 0.004 to 0.006% of VDD over the 8 us after EN at all five corners
+(`signoff sim signoff/cobtrel.toml flags`, drawn core and bias, schematic for
+the rest). The same slow filter had kept the set amplitude creeping up for
+more than 10 us after every start.
+
+Hold run started at the operating point
+---------------------------------------
+
+The hold bench now starts from the operating point with EN high and kicks the
+crystal 2 us later, so it runs 14.4 us in place of 20 us. Its first run at tt
+missed the clock row with -123 ppm over the last 100 cycles (`signoff sim
+signoff/cobtrel.toml hold --corner tt`, schematic, Rfb of 500 kOhm). The
+per-cycle mean of V(XIN) minus V(XOUT) fell from 633 to 44 mV with a time
+constant near 6 us, and the clock frequency followed it from -357 ppm at 5 us
+to -35 ppm at 19 us (the same run carried on to 20 us in a copy of the bench).
+Once the crystal swings, the core's mean current rises and the DC levels of
+both pads must move apart and back through Rfb and the 16 pF load, and the
+core's phase, and so the frequency, move with them. Rfb is now 200 kOhm
+(seven rhigh bars of 10 um), which sets that time constant near 2.5 us and
+adds about 3 ohm of loss at the port. The next run at tt gave -35.4 ppm with
+the DC difference down to 9 mV by 13 us (same command, drawn core and bias).
+
+Extracted fingers and simulation time
+-------------------------------------
+
+Magic extracts every finger of a multi-finger device as a device of its own,
+so the drawn core came out as 52 transistors in place of 6 and the bias as
+109 in place of 26, dummies included. A 0.5 us piece of the hold bench took
+53 s of CPU in place of 34 s (hand-run ngspice with rusage, tt), which would
+have put the five hold runs alone near 125 CPU minutes. The kit's PSP card
+also treats ng = 1 and ng = 10 differently for the same total width and
+junction areas: a 100/0.5 um NMOS at 0.35 V showed 68.6 fF at its drain as
+ten single-finger devices and 50.1 fF as one ten-finger device (hand-run AC
+deck, tt), so the split also simulates each finger as a lone transistor.
+`make pex` therefore takes signoff's extraction of each drawn leaf
+(`signoff extract` against the leaf's own configuration) and joins fingers
+with equal length, width, gate, bulk and the same pair of drain and source
+nets into one device with ng fingers and the summed junction areas, and drops
+devices whose four terminals sit on one net (layout/merge_fingers.py). The
+wiring capacitance is kept as extracted. signoff/cobtrel.toml simulates that
+netlist (extracted = path, matched against the schematic by signoff's LVS),
+while each leaf's own configuration simulates signoff's netlist as it is. On
+the core alone at tt core_negres reads 483.8 ohm on signoff's netlist,
+490.7 ohm on the joined fingers and 485.9 ohm on the schematic (`signoff sim
+... core_negres --corner tt`, 200 kOhm Rfb).
