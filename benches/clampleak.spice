@@ -22,20 +22,23 @@ Vsup_high vdd_src vdd_high 0
 Vpad_high vdd_src pin_high 0
 Xclamp_high pin_high vdd_high 0 xo_clamp
 
-* Chain alone
+* Leaf alone, pad at mid bias, so its VDD current is the trigger chain
 Vsup_chain vdd_src vdd_chain 0
-Xchain vdd_chain 0 xo_trigger
+Xleaf pad_mid vdd_chain 0 well_chain xo_clampleaf
 
-* SCR alone, one per pad bias
+* Both SCRs alone, one pair per pad bias, reversed N-well on VSS as its resistor holds it
 Vscr_low vdd_src vdd_scr_low 0
 Vpscr_low pad_low pin_scr_low 0
 Nscr_low pin_scr_low vdd_scr_low 0 0 scr_pad w=60u la=1.2u lk=1.2u lnw=3u
+Nrev_low 0 0 0 pin_scr_low scr_pad w=40u la=1.2u lk=1.2u lnw=3u
 Vscr_mid vdd_src vdd_scr_mid 0
 Vpscr_mid pad_mid pin_scr_mid 0
 Nscr_mid pin_scr_mid vdd_scr_mid 0 0 scr_pad w=60u la=1.2u lk=1.2u lnw=3u
+Nrev_mid 0 0 0 pin_scr_mid scr_pad w=40u la=1.2u lk=1.2u lnw=3u
 Vscr_high vdd_src vdd_scr_high 0
 Vpscr_high vdd_src pin_scr_high 0
 Nscr_high pin_scr_high vdd_scr_high 0 0 scr_pad w=60u la=1.2u lk=1.2u lnw=3u
+Nrev_high 0 0 0 pin_scr_high scr_pad w=40u la=1.2u lk=1.2u lnw=3u
 
 .control
 * Use a transient from 0 V, since the operating point can land on the latched state
@@ -53,9 +56,9 @@ let scr_mid = mean(i(vscr_mid)[first,last] + i(vpscr_mid)[first,last]) * 1e9
 let scr_high = mean(i(vscr_high)[first,last] + i(vpscr_high)[first,last]) * 1e9
 let bias_mid = v(pad_mid)[last]
 let bias_high = v(vdd_src)[last]
-echo "pad at 0 V: clamp $&leak_low nA, SCR $&scr_low nA"
-echo "pad at $&bias_mid V: clamp $&leak_mid nA, SCR $&scr_mid nA"
-echo "pad at $&bias_high V: clamp $&leak_high nA, SCR $&scr_high nA"
+echo "pad at 0 V: clamp $&leak_low nA, SCRs $&scr_low nA"
+echo "pad at $&bias_mid V: clamp $&leak_mid nA, SCRs $&scr_mid nA"
+echo "pad at $&bias_high V: clamp $&leak_high nA, SCRs $&scr_high nA"
 
 * Report the worst pad bias
 let ileak_na = leak_low

@@ -6,14 +6,16 @@
 .param vdd=1.32
 .param zap_xout=0
 .param settle_code1=0 settle_code0=0
-.param tkick=1u
+
+* Kick the crystal soon after the start, since the operating point is already biased
+.param tkick=200n
 
 * Pulse timing and source voltage, 1 A into a pad clamped near 2 V plus 0.5 V of VSS lead
 .param tzap=2u
 .param vzap=52.5
 
-* EN through 1 kOhm with a 1 ns edge
-Ven en_src 0 pwl(0 0 200n 0 201n {vdd})
+* EN high from the operating point
+Ven en_src 0 {vdd}
 Ren en_src en 1k
 
 * Pulse source, 50 ohm
@@ -27,17 +29,30 @@ Aswitch_xin %vd(switch_xin 0) %gd(zap_r xin) zap_switch
 Aswitch_xout %vd(switch_xout 0) %gd(zap_r xout) zap_switch
 .model zap_switch aswitch(cntl_off=0 cntl_on=1 r_off=1e12 r_on=0.1 log=TRUE limit=TRUE)
 
+* Force breakpoints every 20 ps or less for 12 ns around each edge of the pulse and
+* the switch. The clamp turns on within the 1 ns edge, which the 200 ps
+* step elsewhere would not resolve.
+Vpace_rise pace_rise 0 pulse(0 1m {tzap-4n} 20p 20p 5p 50p 240)
+Rpace_rise pace_rise 0 1k
+Vpace_fall pace_fall 0 pulse(0 1m {tzap+98n} 20p 20p 5p 50p 240)
+Rpace_fall pace_fall 0 1k
+
 * Timing read back in the control block
 Vtzap tzap_ref 0 {tzap}
 Vselect select_ref 0 {zap_xout}
 
 .options method=trap
-.save v(xin) v(xout) v(vss_macro) v(zap_src) v(zap_r) v(tzap_ref) v(select_ref)
+.save v(xin) v(xout) v(vdd_macro) v(vss_macro) v(zap_src) v(zap_r) v(tzap_ref) v(select_ref)
++ v(xdut.xgate) v(xdut.xclkbuf.ga) v(xdut.xclkbuf.gb) v(xdut.xclkbuf.tail) v(xdut.xclkbuf.mir)
++ v(xdut.xclkbuf.out) v(xdut.xaac.xac) v(xdut.xaac.hold)
 + @n.xdut.xclamp_xin.nscr[iclamp] @n.xdut.xclamp_xout.nscr[iclamp]
++ @n.xdut.xclamp_xin.nrev[iclamp] @n.xdut.xclamp_xout.nrev[iclamp]
 
 .control
+set num_threads=1
+
 * Run 300 cycles past the pulse, which ends 102 ns after tzap
-tran 50p 14.2u 0 50p
+tran 200p 14.2u 0 200p
 
 let tzap = v(tzap_ref)[0]
 let select = v(select_ref)[0]
@@ -51,7 +66,7 @@ end
 let vpad = (1 - select) * v(xin) + select * v(xout)
 let vpad_vss = vpad - v(vss_macro)
 let izap = (v(zap_src) - v(zap_r)) / 50
-let iclamp = @n.xdut.xclamp_xin.nscr[iclamp] + @n.xdut.xclamp_xout.nscr[iclamp]
+let iclamp = @n.xdut.xclamp_xin.nscr[iclamp] + @n.xdut.xclamp_xout.nscr[iclamp] + @n.xdut.xclamp_xin.nrev[iclamp] + @n.xdut.xclamp_xout.nrev[iclamp]
 let pulse_from = tzap - 2e-9
 let pulse_to = tzap + 150e-9
 meas tran vpad_max_v max vpad_vss from=$&pulse_from to=$&pulse_to
@@ -60,6 +75,27 @@ let flat_from = tzap + 10e-9
 let flat_to = tzap + 100e-9
 meas tran izap_a avg izap from=$&flat_from to=$&flat_to
 echo "pulse current $&izap_a A, pad $&vpad_max_v V to VSS, $&vpad_gnd_max_v V to ground"
+
+* Gate oxides on the pad branches, from the pulse to 200 ns after it
+let oxide_to = tzap + 302e-9
+let core_drain = abs(v(xdut.xgate) - v(xout))
+let core_source = abs(v(xdut.xgate) - v(vss_macro))
+let pair_a_source = abs(v(xdut.xclkbuf.ga) - v(xdut.xclkbuf.tail))
+let pair_a_drain = abs(v(xdut.xclkbuf.ga) - v(xdut.xclkbuf.mir))
+let pair_b_source = abs(v(xdut.xclkbuf.gb) - v(xdut.xclkbuf.tail))
+let pair_b_drain = abs(v(xdut.xclkbuf.gb) - v(xdut.xclkbuf.out))
+let follower_drain = abs(v(xdut.xaac.xac) - v(vdd_macro))
+let follower_source = abs(v(xdut.xaac.xac) - v(xdut.xaac.hold))
+let follower_bulk = abs(v(xdut.xaac.xac) - v(vss_macro))
+let oxide_core = max(core_drain, core_source)
+let oxide_pair = max(max(pair_a_source, pair_a_drain), max(pair_b_source, pair_b_drain))
+let oxide_follower = max(max(follower_drain, follower_source), follower_bulk)
+meas tran ox_core max oxide_core from=$&pulse_from to=$&oxide_to
+meas tran ox_pair max oxide_pair from=$&pulse_from to=$&oxide_to
+meas tran ox_follower max oxide_follower from=$&pulse_from to=$&oxide_to
+echo "largest oxide voltage: core $&ox_core V, buffer pair $&ox_pair V, detector follower $&ox_follower V"
+let oxide_max_v = max(max(ox_core, ox_pair), ox_follower)
+print oxide_max_v
 
 * Resample on a uniform grid for the cycle measures, which starts a new plot
 linearize v(xin) v(tzap_ref) iclamp
@@ -75,7 +111,8 @@ let first_before = floor((tzap - 20 * period) / step + 0.5)
 let clamp_before_ua = mean(iclamp[first_before, first_before + 20 * per_cycle]) * 1e6
 let clamp_after_ua = mean(iclamp[first, first + 100 * per_cycle]) * 1e6
 
-* Peak-to-peak of XIN over the last 100 cycles
+* Peak-to-peak of XIN over 20 cycles before the pulse and the last 100 after it
+let xin_vpp_before = vecmax(v(xin)[first_before, first_before + 20 * per_cycle]) - vecmin(v(xin)[first_before, first_before + 20 * per_cycle])
 let xin_vpp_after_min = 10
 let xin_vpp_after_max = 0
 let k = 0
@@ -91,7 +128,7 @@ repeat 100
   end
   let k = k + 1
 end
-print clamp_before_ua clamp_after_ua xin_vpp_after_min xin_vpp_after_max
+print clamp_before_ua clamp_after_ua xin_vpp_before xin_vpp_after_min xin_vpp_after_max
 .endc
 
 .end
