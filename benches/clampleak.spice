@@ -29,16 +29,16 @@ Xleaf pad_mid vdd_chain 0 well_chain xo_clampleaf
 * Both SCRs alone, one pair per pad bias, reversed N-well on VSS as its resistor holds it
 Vscr_low vdd_src vdd_scr_low 0
 Vpscr_low pad_low pin_scr_low 0
-Nscr_low pin_scr_low vdd_scr_low 0 0 scr_pad w=60u la=1.2u lk=1.2u lnw=3u
-Nrev_low 0 0 0 pin_scr_low scr_pad w=40u la=1.2u lk=1.2u lnw=3u
+Nscr_low pin_scr_low vdd_scr_low 0 0 scr_pad w=50u la=1.2u lk=1.2u lnw=3u
+Nrev_low 0 0 0 pin_scr_low scr_pad w=30u la=1.2u lk=1.2u lnw=3u
 Vscr_mid vdd_src vdd_scr_mid 0
 Vpscr_mid pad_mid pin_scr_mid 0
-Nscr_mid pin_scr_mid vdd_scr_mid 0 0 scr_pad w=60u la=1.2u lk=1.2u lnw=3u
-Nrev_mid 0 0 0 pin_scr_mid scr_pad w=40u la=1.2u lk=1.2u lnw=3u
+Nscr_mid pin_scr_mid vdd_scr_mid 0 0 scr_pad w=50u la=1.2u lk=1.2u lnw=3u
+Nrev_mid 0 0 0 pin_scr_mid scr_pad w=30u la=1.2u lk=1.2u lnw=3u
 Vscr_high vdd_src vdd_scr_high 0
 Vpscr_high vdd_src pin_scr_high 0
-Nscr_high pin_scr_high vdd_scr_high 0 0 scr_pad w=60u la=1.2u lk=1.2u lnw=3u
-Nrev_high 0 0 0 pin_scr_high scr_pad w=40u la=1.2u lk=1.2u lnw=3u
+Nscr_high pin_scr_high vdd_scr_high 0 0 scr_pad w=50u la=1.2u lk=1.2u lnw=3u
+Nrev_high 0 0 0 pin_scr_high scr_pad w=30u la=1.2u lk=1.2u lnw=3u
 
 .control
 * Use a transient from 0 V, since the operating point can land on the latched state

@@ -3,6 +3,8 @@
 # Read the kit's fixed cells with their own layers
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+# Start from an empty cell, not from the last run's .mag
+file delete -force xo_clampleaf.mag
 load xo_clampleaf -force
 snap internal
 
@@ -53,6 +55,11 @@ proc stage {x y next} {
 }
 
 set chain 24.0
+set forward 50.0
+set fwd_end [expr {4.0 + $forward}]
+set rev_start [expr {$fwd_end + 4.0}]
+set rev_end [expr {$rev_start + 30.0}]
+set right [expr {$rev_end + 2.0}]
 
 # Forward trigger chain, VDD to VSS
 diode 8 $chain 6.8
@@ -63,83 +70,91 @@ stage 18 $chain 28
 emitter 28 $chain
 rect metal2 32.0 14.0 32.6 [expr {$chain + 0.4}]
 
-# Reverse trigger chain, N-well to pad
-diode 84 $chain 6.8
-diode 94 $chain 5.0
-stage 84 $chain 94
+# Reverse trigger chain, N-well to pad, right of the plates
+set q4 [expr {$right + 6.0}]
+set q5 [expr {$q4 + 10.0}]
+set resistor [expr {$q5 + 8.0}]
+diode $q4 $chain 6.8
+diode $q5 $chain 5.0
+stage $q4 $chain $q5
 
 # Well resistor, the kit's 3 kOhm rhigh cell, WELL to VSS
 box 0 0 0 0
-getcell rhigh child 0 0 parent 102um 22um
-rect metal1 102.0 14.0 102.5 21.85
-rect metal1 102.0 23.11 102.5 30.8
-tower 102.0 30.0 102.5 30.8 1 2
+getcell rhigh child 0 0 parent ${resistor}um 22um
+rect metal1 $resistor 14.0 [expr {$resistor + 0.5}] 21.85
+rect metal1 $resistor 23.11 [expr {$resistor + 0.5}] 30.8
+tower $resistor 30.0 [expr {$resistor + 0.5}] 30.8 1 2
 
-# Substrate tie under the VSS rail
-rect psd 3.0 14.0 111.0 15.0
-rect psc 3.07 14.07 110.93 14.93
-rect metal1 3.0 14.0 111.0 15.0
-rect via1 3.06 14.06 110.94 14.94
-rect metal2 3.0 14.0 112.0 15.0
+# Substrate tie under the VSS rail, and the rail up to TopMetal1
+rect psd 3.0 14.0 [expr {$resistor + 4.0}] 15.0
+rect psc 3.07 14.07 [expr {$resistor + 3.93}] 14.93
+rect metal1 3.0 14.0 [expr {$resistor + 4.0}] 15.0
+rect via1 3.06 14.06 [expr {$resistor + 3.94}] 14.94
+rect metal2 3.0 14.0 [expr {$resistor + 4.0}] 15.0
+rect metal2 44.0 14.0 46.0 40.0
+tower 44.0 36.0 46.0 40.0 2 6
 
 # VDD from the chain top to the forward SCR's N-well tap
 rect metal2 0.5 30.0 8.4 30.8
-rect metal2 0.5 30.0 1.5 57.6
+rect metal2 0.5 30.0 1.5 59.6
 
 # WELL from the reverse chain and resistor to the reverse SCR's N-well tap
-rect metal2 83.6 30.0 107.0 30.8
-rect metal2 106.0 30.0 107.0 45.6
+rect metal2 $right 30.0 [expr {$resistor + 0.5}] 30.8
+rect metal2 $right 30.0 [expr {$right + 1.0}] 45.6
 
-# Forward SCR, 60 um: N-well tap, anode and cathode metal, P-substrate tap
-tower 0.5 56.4 64.0 57.6 1 2
-rect metal1 4.0 52.4 64.0 53.6
-rect metal1 4.0 48.4 64.0 49.6
-rect psd 4.0 45.8 64.0 46.8
-rect psc 4.07 45.87 63.93 46.73
-rect metal1 4.0 45.8 64.0 46.8
+# Forward SCR: N-well tap, anode and cathode metal, P-substrate tap
+tower 0.5 58.4 $fwd_end 59.6 1 2
+rect metal1 4.0 54.4 $fwd_end 55.6
+rect metal1 4.0 48.4 $fwd_end 49.6
+rect psd 4.0 45.8 $fwd_end 46.8
+rect psc 4.07 45.87 [expr {$fwd_end - 0.07}] 46.73
+rect metal1 4.0 45.8 $fwd_end 46.8
 rect metal1 4.0 45.8 5.0 49.6
 
-# Reverse SCR, 40 um: drawn N+ cathode at the pad, anode metal, N-well tap
-# The 0.05 um of Metal1 around the diode keeps the kit deck's M1.c1.
-rect ndiode 68.0 52.4 108.0 53.6
-rect ndic 68.07 52.47 107.93 53.53
-rect metal1 67.95 52.35 108.05 53.65
-rect metal1 68.0 48.4 110.0 49.6
-tower 68.0 44.4 108.0 45.6 1 2
-rect psd 68.0 56.4 108.0 57.4
-rect psc 68.07 56.47 107.93 57.33
-rect metal1 68.0 56.4 110.0 57.4
-rect metal1 109.0 48.4 110.0 57.4
+# Reverse SCR, 30 um: drawn N+ cathode at the pad, anode metal, N-well tap,
+# P-substrate tap. The 0.05 um of Metal1 around the diode keeps the kit
+# deck's M1.c1.
+rect ndiode $rev_start 54.4 $rev_end 55.6
+rect ndic [expr {$rev_start + 0.07}] 54.47 [expr {$rev_end - 0.07}] 55.53
+rect metal1 [expr {$rev_start - 0.05}] 54.35 [expr {$rev_end + 0.05}] 55.65
+rect metal1 $rev_start 48.4 [expr {$right + 1.0}] 49.6
+tower $rev_start 44.4 [expr {$right + 1.0}] 45.6 1 2
+rect psd $rev_start 58.4 $rev_end 59.4
+rect psc [expr {$rev_start + 0.07}] 58.47 [expr {$rev_end - 0.07}] 59.33
+rect metal1 $rev_start 58.4 [expr {$right + 1.0}] 59.4
+rect metal1 $right 48.4 [expr {$right + 1.0}] 59.4
 
-# Pad from the reverse chain's last emitter, on Metal3 past the VSS rows
-rect metal2 94.8 [expr {$chain - 0.4}] 96.6 [expr {$chain + 0.4}]
-tower 95.8 [expr {$chain - 0.4}] 96.6 [expr {$chain + 0.4}] 2 3
-rect metal3 95.8 $chain 96.6 53.0
-tower 95.6 52.0 97.6 54.0 1 3
+# Pad from the reverse chain's last emitter, on Metal3 round the plates
+set riser [expr {$q5 + 3.8}]
+emitter $q5 $chain
+tower $riser [expr {$chain - 0.4}] [expr {$q5 + 4.6}] [expr {$chain + 0.4}] 2 3
+rect metal3 $riser $chain [expr {$q5 + 4.6}] 55.2
+rect metal3 [expr {$rev_end - 2.0}] 54.4 [expr {$q5 + 4.6}] 55.2
+tower [expr {$rev_end - 2.0}] 54.0 $rev_end 56.0 1 3
 
 # Anode and cathode towers every 10 um, so no stripe carries its current
 # more than 5 um along its length
-foreach x {7 17 27 37 47 57 71 81 91 101} {
-    tower [expr {$x - 1.0}] 52.0 [expr {$x + 1.0}] 54.0 1 7
+for {set x 7.0} {$x < $fwd_end} {set x [expr {$x + 10.0}]} {
+    tower [expr {$x - 1.0}] 54.0 [expr {$x + 1.0}] 56.0 1 7
     tower [expr {$x - 1.0}] 48.0 [expr {$x + 1.0}] 50.0 1 6
 }
-
-# VSS from the rail up to TopMetal1
-rect metal2 110.0 14.0 112.0 50.0
-tower 110.0 38.0 112.0 48.0 2 6
+for {set x [expr {$rev_start + 3.0}]} {$x < $rev_end - 4.0} {set x [expr {$x + 10.0}]} {
+    tower [expr {$x - 1.0}] 54.0 [expr {$x + 1.0}] 56.0 1 7
+    tower [expr {$x - 1.0}] 48.0 [expr {$x + 1.0}] 50.0 1 6
+}
 
 # Pad and VSS plates for 1 A for 100 ns. SG13G2 Process Specification,
 # section 2.15: JMAXM7 16 mA/um on TopMetal2 and JMAXM6 15 mA/um on
 # TopMetal1 need 62.5 um and 67 um across the current, which enters and
-# leaves along the plates' 104 um and 112 um edges. These are limits for
-# 11 years at 105 C, so a 100 ns pulse sits well inside them. The towers
-# carry 100 to 170 mA each during the pulse, above the DC limits of
-# section 2.15 for their vias, which a 100 ns pulse tolerates.
-rect metal7 4.0 51.0 108.0 60.0
-rect metal6 0.0 36.0 112.0 50.3
+# leaves along the plates' long edges. These are limits for 11 years at
+# 105 C, so a 100 ns pulse sits well inside them. The towers carry 100 to
+# 250 mA each during the pulse, above the DC limits of section 2.15 for
+# their vias, which a 100 ns pulse tolerates.
+rect metal7 4.0 53.0 $rev_end 57.0
+rect metal6 0.0 36.0 $right 50.3
 
 # Label the ports
-foreach {name layer x y} {PAD metal7 56.0 58.0 VDD metal2 1.0 40.0 VSS metal6 56.0 40.0 WELL metal2 106.5 38.0} {
+foreach {name layer x y} [list PAD metal7 50.0 55.0 VDD metal2 1.0 40.0 VSS metal6 50.0 42.0 WELL metal2 [expr {$right + 0.5}] 38.0] {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make
