@@ -111,12 +111,8 @@ rect psc 4.07 45.87 [expr {$fwd_end - 0.07}] 46.73
 rect metal1 4.0 45.8 $fwd_end 46.8
 rect metal1 4.0 45.8 5.0 49.6
 
-# Reverse SCR, 30 um: drawn N+ cathode at the pad, anode metal, N-well tap,
-# P-substrate tap. The 0.05 um of Metal1 around the diode keeps the kit
-# deck's M1.c1.
-rect ndiode $rev_start 54.4 $rev_end 55.6
-rect ndic [expr {$rev_start + 0.07}] 54.47 [expr {$rev_end - 0.07}] 55.53
-rect metal1 [expr {$rev_start - 0.05}] 54.35 [expr {$rev_end + 0.05}] 55.65
+# Reverse SCR, 30 um: cathode and anode metal, N-well tap, P-substrate tap
+rect metal1 $rev_start 54.4 $rev_end 55.6
 rect metal1 $rev_start 48.4 [expr {$right + 1.0}] 49.6
 tower $rev_start 44.4 [expr {$right + 1.0}] 45.6 1 2
 rect psd $rev_start 58.4 $rev_end 59.4

@@ -13,10 +13,6 @@ module scr(anode, g2, g1, cathode);
     (*type="instance"*) parameter real la = 1.2e-6 from (0:inf);
     (*type="instance"*) parameter real lk = 1.2e-6 from (0:inf);
     (*type="instance"*) parameter real lnw = 3.0e-6 from (0:inf);
-
-    // Set to 0 where the cathode junction is drawn, so that the extraction
-    // alone carries its depletion charge
-    (*type="instance"*) parameter integer cathode_charge = 1 from [0:1];
     parameter real tnom = 27;
 
     // Vertical PNP, anode P+ / N-well / P-substrate
@@ -179,8 +175,8 @@ module scr(anode, g2, g1, cathode);
         // Depletion charge
         qa = cja * area_a * qdep(V(ai, nw), vja, mja, fc)
            + cjswa * perim_a * qdep(V(ai, nw), vjswa, mjswa, fc);
-        qk = cathode_charge * (cjk * area_k * qdep(V(pw, ki), vjk, mjk, fc)
-           + cjswk * perim_k * qdep(V(pw, ki), vjswk, mjswk, fc));
+        qk = cjk * area_k * qdep(V(pw, ki), vjk, mjk, fc)
+           + cjswk * perim_k * qdep(V(pw, ki), vjswk, mjswk, fc);
         qw = cjw * area_w * qdep(V(pw, nw), vjw, mjw, fc)
            + cjsww * perim_w * qdep(V(pw, nw), vjsww, mjsww, fc);
 

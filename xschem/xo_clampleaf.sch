@@ -25,11 +25,7 @@ C {devices/lab_pin.sym} 80 400 0 0 {name=l31 lab=MID2}
 C {devices/lab_pin.sym} 120 430 0 0 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 120 400 0 0 {name=l33 lab=VSS}
 T {Reverse path} 700 -80 0 0 0.3 0.3 {}
-T {Parts of the reversed SCR that the pad and its trigger see. Its regenerative path is the SCR model instance in xo_clamp, joined at PAD, VSS and WELL.} 700 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 700 100 0 0 {name=D1 model=dantenna l=1.2u w=30u spiceprefix=X}
-C {devices/lab_pin.sym} 700 70 0 0 {name=l40 lab=PAD}
-C {devices/lab_pin.sym} 700 130 0 0 {name=l41 lab=VSS}
-T {cathode: N+ at the pad in the P-substrate, 30 um long as in the model instance. The card gives its reverse-biased capacitance, the model its conduction} 720 90 0 0 0.2 0.2 {}
+T {Trigger of the reversed SCR. The SCR itself, with its cathode junction at the pad, is the model instance in xo_clamp, joined at PAD, VSS and WELL.} 700 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 300 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {devices/lab_pin.sym} 720 270 0 0 {name=l50 lab=WELL}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l51 lab=WELL}
