@@ -23,17 +23,37 @@ Every value below was fixed from its source before any bench ran. No value is
 tuned to pass a row, and the model has no corner dependence, so it gives the
 same device at every corner except for temperature.
 
+Each pad carries two instances of the model in spice/xo_clamp.spice. The
+forward SCR (50 um) takes positive pulses. The reversed SCR (30 um) takes
+negative ones: its cathode N+ sits at the pad in the P-substrate and its
+anode P+ on VSS, in an N-well (``g2`` on the leaf's ``WELL`` pin) that a
+3 kOhm rhigh holds at VSS. Two diode-connected npn13G2 from that N-well to
+the pad pull the well below VSS once the pad falls under about -1.6 V, so
+the SCR fires near -2.4 V. This is the G2 trigger of the reference above,
+section II.1, turned round for the other polarity. Both diodes stay
+reverse-biased while the pad is at or above VSS, so they add no leakage.
+
+The trigger is needed because the model's only path from the substrate tap
+to the cathode junction is the substrate resistance, 17 kOhm at 30 um. With
+the N-well tied straight to VDD, the reversed SCR fires only near -70 V, and a
+-1 A pulse from 50 ohm holds the pad near -51 V.
+
+Capacitance at the pad is counted once. Each SCR's junction at the pad comes
+from its model instance (the forward anode junction and the reversed cathode
+junction), and the drawn clamp leaf adds only its metal and the trigger
+chains' junctions. The leaf has no drawn anode or cathode diffusion.
+
 Terminals
 ---------
 
-============ ================= ==========
-Terminal     Region            Connection
-============ ================= ==========
-``anode``    P+ anode stripe   pad
-``g2``       N-well tap        VDD
-``g1``       P-substrate tap   VSS
-``cathode``  N+ cathode stripe VSS
-============ ================= ==========
+============ ================= ============== ==============
+Terminal     Region            Forward SCR    Reversed SCR
+============ ================= ============== ==============
+``anode``    P+ anode stripe   pad            VSS
+``g2``       N-well tap        VDD            leaf ``WELL``
+``g1``       P-substrate tap   VSS            VSS
+``cathode``  N+ cathode stripe VSS            pad
+============ ================= ============== ==============
 
 Equations
 ---------
@@ -88,8 +108,9 @@ and transit-time charge, so its turn-on is immediate.
 Geometry
 --------
 
-The instance parameters give the drawn geometry. The defaults are the clamp's:
-an SCR 60 um wide with anode and cathode stripes of 1.2 um.
+The instance parameters give the drawn geometry. The defaults are an SCR
+60 um wide with anode and cathode stripes of 1.2 um; the clamp sets w to
+50 um for the forward and 30 um for the reversed SCR.
 
 ============ ========= ========================================================
 Parameter    Default   Meaning

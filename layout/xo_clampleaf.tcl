@@ -143,8 +143,8 @@ for {set x [expr {$rev_start + 3.0}]} {$x < $rev_end - 4.0} {set x [expr {$x + 1
 # section 2.15: JMAXM7 16 mA/um on TopMetal2 and JMAXM6 15 mA/um on
 # TopMetal1 need 62.5 um and 67 um across the current, which enters and
 # leaves along the plates' long edges. These are limits for 11 years at
-# 105 C, so a 100 ns pulse sits well inside them. The towers carry 100 to
-# 250 mA each during the pulse, above the DC limits of section 2.15 for
+# 105 C, so a 100 ns pulse sits well inside them. The towers carry 200 to
+# 330 mA each during the pulse, above the DC limits of section 2.15 for
 # their vias, which a 100 ns pulse tolerates.
 rect metal7 4.0 53.0 $rev_end 57.0
 rect metal6 0.0 36.0 $right 50.3
