@@ -11,7 +11,7 @@
 .param tkick=200n
 
 * Pulse timing and source voltage, 1 A into a pad clamped near 2 V plus 0.5 V of VSS lead
-.param tzap=2u
+.param tzap=1u
 .param vzap=52.5
 
 * EN high from the operating point
@@ -44,7 +44,7 @@ Vselect select_ref 0 {zap_xout}
 .options method=trap
 .save v(xin) v(xout) v(vdd_macro) v(vss_macro) v(zap_src) v(zap_r) v(tzap_ref) v(select_ref)
 + v(xdut.xgate) v(xdut.xclkbuf.ga) v(xdut.xclkbuf.gb) v(xdut.xclkbuf.tail) v(xdut.xclkbuf.mir)
-+ v(xdut.xclkbuf.out) v(xdut.xaac.xac) v(xdut.xaac.hold)
++ v(xdut.xclkbuf.out) v(xdut.xaac.xac) v(xdut.xaac.hold) v(xdut.xaac.fdrn)
 + @n.xdut.xclamp_xin.nscr[iclamp] @n.xdut.xclamp_xout.nscr[iclamp]
 + @n.xdut.xclamp_xin.nrev[iclamp] @n.xdut.xclamp_xout.nrev[iclamp]
 
@@ -84,7 +84,7 @@ let pair_a_source = abs(v(xdut.xclkbuf.ga) - v(xdut.xclkbuf.tail))
 let pair_a_drain = abs(v(xdut.xclkbuf.ga) - v(xdut.xclkbuf.mir))
 let pair_b_source = abs(v(xdut.xclkbuf.gb) - v(xdut.xclkbuf.tail))
 let pair_b_drain = abs(v(xdut.xclkbuf.gb) - v(xdut.xclkbuf.out))
-let follower_drain = abs(v(xdut.xaac.xac) - v(vdd_macro))
+let follower_drain = abs(v(xdut.xaac.xac) - v(xdut.xaac.fdrn))
 let follower_source = abs(v(xdut.xaac.xac) - v(xdut.xaac.hold))
 let follower_bulk = abs(v(xdut.xaac.xac) - v(vss_macro))
 let oxide_core = max(core_drain, core_source)

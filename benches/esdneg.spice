@@ -36,7 +36,7 @@ Vselect select_ref 0 {zap_xout}
 .options method=trap
 .save v(xin) v(xout) v(vdd_macro) v(vss_macro) v(zap_src) v(zap_r) v(tzap_ref) v(select_ref)
 + v(xdut.xgate) v(xdut.xclkbuf.ga) v(xdut.xclkbuf.gb) v(xdut.xclkbuf.tail) v(xdut.xclkbuf.mir)
-+ v(xdut.xclkbuf.out) v(xdut.xaac.xac) v(xdut.xaac.hold)
++ v(xdut.xclkbuf.out) v(xdut.xaac.xac) v(xdut.xaac.hold) v(xdut.xaac.fdrn)
 
 .control
 set num_threads=1
@@ -65,7 +65,7 @@ let pair_a_source = abs(v(xdut.xclkbuf.ga) - v(xdut.xclkbuf.tail))
 let pair_a_drain = abs(v(xdut.xclkbuf.ga) - v(xdut.xclkbuf.mir))
 let pair_b_source = abs(v(xdut.xclkbuf.gb) - v(xdut.xclkbuf.tail))
 let pair_b_drain = abs(v(xdut.xclkbuf.gb) - v(xdut.xclkbuf.out))
-let follower_drain = abs(v(xdut.xaac.xac) - v(vdd_macro))
+let follower_drain = abs(v(xdut.xaac.xac) - v(xdut.xaac.fdrn))
 let follower_source = abs(v(xdut.xaac.xac) - v(xdut.xaac.hold))
 let follower_bulk = abs(v(xdut.xaac.xac) - v(vss_macro))
 let ox_core = max(vecmax(core_drain), vecmax(core_source))

@@ -6,6 +6,7 @@ import sys
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rppd", "rhigh", "rsil")
+BIPOLAR = ("npn13g2",)
 AREAS = ("ad", "as", "pd", "ps")
 NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -42,7 +43,7 @@ def merge(lines):
     same pair of drain and source nets) become one device with ng fingers and
     the summed junction areas, which is how the schematic describes it. A MOS
     or resistor whose terminals all sit on one net carries nothing and is
-    dropped.
+    dropped. Bipolar trigger devices keep the schematic's selft = 0.
     """
     kept, groups, order = [], {}, []
     dropped = 0
@@ -53,6 +54,12 @@ def merge(lines):
         name, nodes, model, parameters = parse_device(line)
         if model in RESISTORS and len(set(nodes)) == 1:
             dropped += 1
+            continue
+        if model.lower() in BIPOLAR:
+            # The schematic turns self-heating off in these trigger devices, which
+            # carry nanoamperes in use and stall the time step through the
+            # kit's thermal node
+            kept.append(line if "selft=" in line.lower() else f"{line} selft=0")
             continue
         if model not in MOS:
             kept.append(line)

@@ -29,8 +29,13 @@ Xready_drv READY ready_int VDD VSS sg13g2_buf_2
 Xw_clk_raw clk_raw VSS cparasitic C=20f
 Xw_clk_gated clk_gated VSS cparasitic C=10f
 
-* Decoupling, 22 pF at typical and 20 pF at the low capacitor corner
-Xdecap1 VDD VSS cap_cmim w=86u l=86u
-Xdecap2 VDD VSS cap_cmim w=86u l=86u
+* Decoupling, 44 pF at typical, damped by about 11 Ohm. A pad pulse returns
+* through the VSS bond wire, whose 1 nH rings with an undamped decoupling
+* capacitor and drove VDD to 3.9 V over VSS for a nanosecond
+Xdecap1 VDD damp cap_cmim w=86u l=86u
+Xdecap2 VDD damp cap_cmim w=86u l=86u
+Xdecap3 VDD damp cap_cmim w=86u l=86u
+Xdecap4 VDD damp cap_cmim w=86u l=86u
+Xdamp damp VSS VSS rppd w=30u l=1u
 
 .ends cobtrel

@@ -17,7 +17,7 @@ C {devices/ipin.sym} -200 180 0 0 {name=p10 lab=EN}
 C {devices/ipin.sym} -200 200 0 0 {name=p11 lab=EN_B}
 T {Cobtrel amplitude loop} 200 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M1 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=FDRN}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=XAC}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l3 lab=HOLD}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l4 lab=VSS}
@@ -306,3 +306,10 @@ C {devices/lab_pin.sym} 1460 1900 0 0 {name=l202 lab=EN_B}
 C {devices/lab_pin.sym} 1500 1930 0 0 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} 1500 1900 0 0 {name=l204 lab=VSS}
 T {holds the follower gate low while disabled, so a ringing crystal draws nothing through M1} 1520 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 2100 0 0 {name=R5 w=0.5e-6 l=10e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 200 2070 0 0 {name=l205 lab=VDD}
+C {devices/lab_pin.sym} 200 2130 0 0 {name=l206 lab=FDRN}
+T {5 kOhm and C9 hold the follower drain through a supply spike of a few ns, so its gate oxide stays under 3.6 V when a pad is pulsed negative} 220 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 2100 0 0 {name=C9 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2070 0 0 {name=l207 lab=FDRN}
+C {devices/lab_pin.sym} 520 2130 0 0 {name=l208 lab=VSS}
