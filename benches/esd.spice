@@ -52,7 +52,7 @@ Vselect select_ref 0 {zap_xout}
 set num_threads=1
 
 * Run 300 cycles past the pulse, which ends 102 ns after tzap
-tran 200p 14.2u 0 200p
+tran 200p 13.2u 0 200p
 
 let tzap = v(tzap_ref)[0]
 let select = v(select_ref)[0]

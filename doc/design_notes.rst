@@ -218,3 +218,92 @@ while each leaf's own configuration simulates signoff's netlist as it is. On
 the core alone at tt core_negres reads 483.8 ohm on signoff's netlist,
 490.7 ohm on the joined fingers and 485.9 ohm on the schematic (`signoff sim
 ... core_negres --corner tt`, 200 kOhm Rfb).
+
+Core layout
+-----------
+
+The first rebuilds of the core layout showed DRC errors where the script no
+longer drew anything, because Magic's load found the xo_core.mag of the last
+run in build/layout and the script painted over it. The script now deletes
+its own view before it loads. With the generator's guard rings around the
+rhigh and rppd resistors the kit deck reported Rhi.d and Rppd.c at every ring
+contact, since layout/fix_resistors.py builds EXTBlock from the resistor
+cell's whole pSD, ring included, so the resistors are drawn without rings.
+Dropping the unused gate contacts of the mirror left pSD too close to the
+gates and moved each device off the centre of its box, so they stay, with
+their Metal2 landings stretched to the minimum area. With the generator's
+Metal2 and Via1 over every source and drain strip the extracted XOUT carried
+48.5 fF, mostly strip to strip. Strips in Metal1 only, with via stacks where
+the Metal3 buses cross, gave 28.4 fF (`signoff extract signoff/xo_core.toml`),
+and rneg at tt rose from 483.9 to 484.7 ohm. Each step was seen in
+`signoff run signoff/xo_core.toml --only drc,lvs`.
+
+Bias layout
+-----------
+
+The generator's own vias on devices with L = 0.13 um or W = 0.15 um, and the
+10 um gate contacts of the start-up sinks, failed M1.b, M1.d, M2.b and M2.d.
+Those devices are drawn without the generator's vias and get their own pads.
+The first LVS reported the ground rings apart from VSS, because the via stack
+stopped one metal below the track. A short PM gate line left M9's gate open.
+Each was seen in `signoff run signoff/xo_bias.toml --only drc,lvs`.
+
+The drawn bias gives 9.60 uA a unit at tt against 10.03 uA on the schematic
+(7.05 against 7.34 uA at ss_cold), because the kit's rppd model adds about
+35 ohm at each end of every segment, so R1's eight and R2's seven segments add
+about 5% (startup bench on both netlists). LVS needs the segments within 1% of
+the schematic's length, so this is not trimmed. The core's gm falls by about
+3% with it, and negres stays met.
+
+Tying the injector's gate to VSS in copies of the startup deck (schematic, tt,
+ss_hot, ss_cold, ff_cold) still gave a ratio of 1.000000 in all three cases,
+so leakage alone starts the multiplier on these ramps and the bench does not
+show that the injector is needed. In the dip to 0.5 V at tt BIAS_OK stayed
+high, because the loop kept running at about 0.9 uA, so such a dip does not
+reset the sequencer.
+
+Reverse path of the clamp
+-------------------------
+
+A reversed SCR with its N-well tied straight to VDD did not fire: a -1 A pulse
+from 50 ohm held the pad near -51 V (hand-run deck of the clamp with the board
+leads, schematic, tt), and a DC sweep showed it firing only near -70 V,
+because the model's only path from the substrate tap to the cathode junction
+is the substrate resistance of about 17 kOhm. Two diode-connected npn13G2 from
+the reversed SCR's N-well to the pad, with the well on a 3 kOhm rhigh to VSS,
+make it fire near -2.4 V, and esdneg then gave -2.83 V at tt. The kit diode was
+not taken, because holding -3.6 V needs both its 35 and 70 um2 cells, about
+82 fF.
+
+The reversed SCR's cathode was first drawn as a kit dantenna, so that its
+junction would come from the extraction. The esd bench then stopped with
+"Timestep too small" at the dantenna's internal node just after the crystal
+kick (`signoff sim signoff/cobtrel.toml esd --corner tt`), and a 1 us run did
+not finish in 250 s. The card's 700 ns transit time causes it: with it set to
+zero in a scratch copy the same run finished in 25 s. The cathode junction
+therefore stays in the SCR model, the leaf draws the reverse trigger and the
+metal, and clampcap fails when the extracted leaf draws under 10 uA from a pad
+held at -2 V.
+
+The first leaf carried 40.7 fF of pad metal and 133 fF in all, from a wide
+TopMetal2 plate, a 60 um anode stripe and a long Metal3 route under the VSS
+plate. A narrower plate, SCRs of 50 um and 30 um and the reverse chain moved
+beside the plates gave 106.5 fF at tt (`signoff run
+signoff/xo_clampleaf.toml`), and the positive pulse at 50 um stayed at 2.64 V
+(tt, XIN) and 2.51 V (ss_cold, XOUT).
+
+Supply spike of a negative pulse
+--------------------------------
+
+A -1 A pulse returns through the VSS bond wire, and its 1 nH rang with the
+undamped 22 pF decoupling capacitor, so VDD rose to 3.87 V over VSS for about
+a nanosecond. That put 4.17 V across the detector follower's gate to drain
+(XIN pulsed) and 3.65 V across the core's gate to drain (XOUT pulsed), over
+the 3.6 V that the esdneg oxide row allows (`signoff sim
+signoff/cobtrel.toml esdneg --corner tt --at vdd=1.32 --at zap_xout=0,1`,
+schematic). A bigger capacitor alone does not help, since the spike follows
+the bond wire's resonance. The decoupling is now 44 pF in series with about
+11 ohm of rppd, which brought the spike to 3.23 V, and the follower's drain is
+fed from VDD through 5 kOhm with 0.49 pF, which holds it through the spike.
+The same command at all five corners then gave at most 3.35 V on any pad
+branch oxide (XOUT pulsed at ss_cold) and a lowest pad of -3.02 V.

@@ -144,6 +144,109 @@ Two more cases were found by reading the plan and the specification.
      - Not built yet. The layout is listed in signoff/pending, with this rule
        in its reason.
 
+Review of the first cut and of the layout plan
+----------------------------------------------
+
+The first cut was read as built, with its waveforms at tt on the schematic,
+and five defects were measured (RV1 to RV5). The plan was then changed for the
+reverse path, the flags, the layout, the CPU budget and the hold start, and
+read once more by hand calculation from the kit's model cards (DR15 to DR19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and whether it exists
+   * - RV1
+     - With the crystal at rest, AMP_REG and AMP_OK were high from about 0.5
+       to 3.0 us after EN, because the replica's 2 us gate filter let AREF lag
+       the hold node. A re-enable while the crystal rings would leave START
+       on false flags.
+     - serious
+     - The replica's filter capacitor is 0.49 pF (0.1 us), so AREF leads HOLD
+       from the start.
+     - flags (crystal at rest, 8 us after EN) is a project row at every
+       corner (flags_at_rest). powerdown raises EN again 3 to 4 us after a
+       release with the crystal ringing and prints the delay from the later
+       flag to READY, a project row at tt (ready_after_flags).
+   * - RV2
+     - A -1 A pulse into a pad had no path to VSS and drove XIN to -52.5 V.
+     - serious
+     - Each pad carries a reversed SCR (30 um, described by the project's SCR
+       model) whose N-well is triggered by two diodes to the pad. The core's
+       gate takes XIN through 300 ohm of rppd with an NMOS clamp to VSS, and
+       the buffer's coupled gates have NMOS and PMOS clamps to the rails.
+     - esdneg (-1 A, the pulse and 200 ns after it) is a project row at every
+       corner on both pads (esd_negative_clamp_voltage). Both esd benches
+       print the largest gate-oxide voltage on the pad branches, project
+       rows esd_oxide_voltage and esd_negative_oxide_voltage.
+   * - RV3
+     - The hold bench kicked the crystal while the core was still
+       self-biasing and the false flags were high, so its first 10 us were a
+       recovery that set the duty and frequency figures.
+     - serious
+     - hold starts from the operating point with EN high and kicks the crystal
+       2 us later. Rfb is 200 kOhm, so the pads' DC levels settle near 2.5 us
+       after the kick and the run is 14.4 us.
+     - hold prints XIN's offset from its operating point at the kick
+       (xin_kick_offset_mv, a project row at every corner, within 20 mV).
+   * - RV4
+     - The bias was shown to start on one 10 us ramp only.
+     - minor
+     - None needed.
+     - startup takes the worst ratio over a 1 us ramp, a 1 ms ramp and a dip
+       to 0.5 V with EN high, at every corner (bias_startup), and on the
+       drawn bias alone in signoff/xo_bias.toml.
+   * - RV5
+     - No print of the steering current, no supply ramp with EN tied high,
+       no start from below AMP_OK.
+     - minor
+     - None needed.
+     - hold prints the steering current. make ramp and make smallstart are
+       recorded in design_notes.rst.
+   * - DR15
+     - A kit diodevss of about 80 um2 (62 fF) is needed to hold -1 A above
+       -3.6 V, which with a 40 to 60 um SCR and 30 fF of metal passes 120 fF.
+     - serious
+     - The reversed SCR adds 29 fF. The forward SCR is 50 um (44 fF), and the
+       drawn leaf adds 34 fF, so the clamp adds 106 fF.
+     - clampcap on the extracted leaf at every corner (clamp_capacitance) and
+       in signoff/xo_clampleaf.toml; esd and esdneg on both pads.
+   * - DR16
+     - A negative pulse put 4.5 to 4.9 V across the core's gate to drain and
+       about 4.3 V across the buffer's coupled gates.
+     - serious
+     - Gate resistor and clamps as in RV2. A negative pulse also rings the
+       supply through the VSS bond wire, so the decoupling is 44 pF damped by
+       about 11 ohm and the detector follower's drain is fed through 5 kOhm
+       with 0.49 pF.
+     - esd_oxide_voltage and esd_negative_oxide_voltage at every corner on
+       both pads.
+   * - DR17
+     - At ss_cold the core needs 9 to 11 us to self-bias from EN, so a fixed
+       kick time after EN leaves XIN short of its bias.
+     - serious
+     - hold starts from the operating point (RV3).
+     - xin_kick_offset_mv at every corner.
+   * - DR18
+     - Extracting the bondpad with the clamp leaf would add at least 34 fF
+       that the clamp does not add.
+     - minor
+     - The bondpad stays in the top level.
+     - clampcap on the extracted leaf, which holds no bondpad.
+   * - DR19
+     - A drawn chain alone would let clampcap pass with the reverse path and
+       the metal missing.
+     - minor
+     - make draws the whole leaf (both trigger chains, the well resistor,
+       the pad, anode and cathode metal).
+     - clampcap exits with an error when the extracted leaf draws under 10 uA
+       from a pad held at -2 V, that is, when the reverse trigger is missing.
+
 CI time
 -------
 
