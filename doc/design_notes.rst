@@ -307,3 +307,94 @@ the bond wire's resonance. The decoupling is now 44 pF in series with about
 fed from VDD through 5 kOhm with 0.49 pF, which holds it through the spike.
 The same command at all five corners then gave at most 3.35 V on any pad
 branch oxide (XOUT pulsed at ss_cold) and a lowest pad of -3.02 V.
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench, and the hold bench for the whole circuit, ran
+once at the crossings that the specification's ranges allow (`make
+crossings`, runs/crossings.toml, drawn core, bias and clamp leaf, the rest
+schematic). Every row was met, so no block needed mending. The hold and esdneg
+benches ran at each crossing's own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.08 V, 0 C
+     - ff, 1.08 V, 100 C
+     - ss, 1.32 V, 0 C
+     - ss, 1.08 V, 100 C, passives bcs
+     - ff, 1.32 V, 0 C, passives wcs
+   * - negres rneg_ohm
+     - 402
+     - 537
+     - 390
+     - 483
+     - 443
+   * - startup iref_ratio
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - flags flag_peak_pct
+     - 0.005
+     - 0.007
+     - 0.005
+     - 0.005
+     - 0.004
+   * - dutymm duty_pct
+     - 50.1 to 50.3
+     - 49.6 to 49.7
+     - 49.2 to 49.3
+     - 50.3 to 50.4
+     - 48.6 to 48.8
+   * - clampcap cadd_ff
+     - 107.6
+     - 108.0
+     - 105.3
+     - 108.0
+     - 105.3
+   * - clampleak ileak_na
+     - 0.17
+     - 3.19
+     - 0.32
+     - 3.19
+     - 0.32
+   * - esdneg vpad_min_v, XIN and XOUT
+     - -2.99 and -2.24
+     - -2.77 and -1.82
+     - -3.02 and -2.24
+     - -2.77 and -1.83
+     - -3.00 and -2.21
+   * - esdneg oxide_max_v, XIN and XOUT
+     - 3.08 and 3.34
+     - 2.45 and 2.96
+     - 3.14 and 3.35
+     - 2.49 and 3.03
+     - 2.98 and 3.25
+   * - hold xin_vpp_min to xin_vpp_max
+     - 0.686 to 0.759
+     - 0.761 to 0.822
+     - 0.640 to 0.700
+     - 0.759 to 0.839
+     - 0.645 to 0.697
+   * - hold duty_pct
+     - 50.9 to 53.5
+     - 50.7 to 52.8
+     - 49.2 to 52.0
+     - 50.6 to 53.3
+     - 48.9 to 51.5
+   * - hold clk_ppm
+     - -42.3
+     - -3.3
+     - -60.0
+     - -3.9
+     - -75.6
+   * - hold steer_ua
+     - 25.7
+     - 28.9
+     - 17.9
+     - 29.5
+     - 15.6
