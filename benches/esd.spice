@@ -41,7 +41,10 @@ Rpace_fall pace_fall 0 1k
 Vtzap tzap_ref 0 {tzap}
 Vselect select_ref 0 {zap_xout}
 
-.options method=trap
+* A gmin of 1e-11 S, because the default 1e-12 S let the SCR's turn-on at
+* ss_hot stall the time step at the pulse edge. It adds 13 pA at 1.32 V,
+* far below the currents that the bench reads.
+.options method=trap gmin=1e-11
 .save v(xin) v(xout) v(vdd_macro) v(vss_macro) v(zap_src) v(zap_r) v(tzap_ref) v(select_ref)
 + v(xdut.xgate) v(xdut.xclkbuf.ga) v(xdut.xclkbuf.gb) v(xdut.xclkbuf.tail) v(xdut.xclkbuf.mir)
 + v(xdut.xclkbuf.out) v(xdut.xaac.xac) v(xdut.xaac.hold) v(xdut.xaac.fdrn)

@@ -17,7 +17,10 @@ Ren en_src en 1k
 
 .control
 set num_threads=1
-tran 200p 200u 0 200p
+* The envelope grows with a time constant near 90 us at ss_cold, so allow
+* 400 us and stop once READY is up
+stop when v(ready) > 0.8
+tran 200p 400u 0 200p
 
 * Flag and READY times
 let half = 0.5 * (v(vdd_macro)[0] - v(vss_macro)[0])

@@ -10,15 +10,23 @@ gates the clock until the amplitude is steady.
 
 Each pad carries a local diode-triggered SCR clamp whose N-well (G2) is tied to
 VDD. The anode junction is then reverse-biased and adds little capacitance, and
-the thin-oxide core never sees a supply clamp's trigger voltage. The SCR has no
-kit model, so it is a two-transistor Verilog-A model whose parameters come from
-published sources (doc/scr_model.rst).
+the thin-oxide core never sees a supply clamp's trigger voltage. A reversed SCR
+beside it, triggered by two diodes from its N-well to the pad, takes pulses
+that drive the pad below VSS. The SCR has no kit model, so both are instances
+of a two-transistor Verilog-A model whose parameters come from published
+sources (doc/scr_model.rst). The core's gate takes XIN through 300 ohm with a
+clamp to VSS, and the buffer's coupled gates are clamped to both rails, so no
+gate oxide on a pad's branches sees more than 3.6 V in either polarity.
+
+The core amplifier, the bias and the clamp leaf (both trigger chains, the
+well resistor and the pad metal) are drawn by Magic scripts in layout/, and
+the whole-circuit benches simulate their extracted netlists.
 
 ```
           VDD ──────────────┬───────────────────────────────┐
                             │                               │
    XIN pad ──┬── xo_clamp ──┤    xo_bias ── PBIAS, NBIAS, BIAS_OK ──► xo_aac ── ICORE ──┐
-             │   (SCR+chain)│       ▲ EN                              ▲ RST  │AMP_OK   │
+             │   (SCRs+leaf)│       ▲ EN                              ▲ RST  │AMP_OK   │
              ├── C1 (board) │       │                                 │      ▼AMP_REG  ▼
              ├──────────────┼───► gate    xo_core    drain ◄──────────────────────────┐
              │              │     (NMOS gm, PMOS load, Rfb XIN–XOUT)                   │
@@ -82,13 +90,18 @@ SETTLE count that covers the loop's settling in your application.
 ## Use
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, OpenVAF, Icarus
-Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off
-command. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Verilog, Magic, Netgen, Python 3 with NumPy, pytest and the klayout module, and
+`signoff`, the project's sign-off command. Only a run whose last line is
+`SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the netlists, the SCR model and the sequencer, runs the hold bench at tt and prints its figures |
-| `make test` | builds everything, runs the tests of the bench measures, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make sim` | builds everything and runs the hold bench at tt |
+| `make test` | builds everything, runs the tests of the project's own measurement and netlist code, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make layout` | draws the core, the bias and the clamp leaf into build/layout |
+| `make pex` | extracts each drawn leaf with `signoff extract` and joins its fingers into build/pex, the netlists that signoff/cobtrel.toml simulates |
+| `make plots` | redraws the layout views in doc/layout (generated files) |
+| `make ramp`, `make smallstart`, `make crossings` | runs outside CI, recorded in doc/design_notes.rst |
 
 Open rows, unbuilt parts and their best figures are listed in signoff/pending,
 which `make test` prints.
@@ -97,11 +110,13 @@ which `make test` prints.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: xo_core, xo_bias, xo_aac, xo_clkbuf, xo_trigger |
+| xschem/ | leaf schematics: xo_core, xo_bias, xo_aac, xo_clkbuf, xo_clampleaf |
+| layout/ | Magic scripts of the drawn leaves, the resistor-layer fix, the finger merge and the layout plot |
 | spice/ | hand-written parents: the clamp, the sequencer's ngspice wrapper, the top level |
 | veriloga/ | the SCR model |
 | rtl/ | the wake-up sequencer |
 | benches/ | ngspice testbenches, one a row group, and the waveform measures |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | SCR model, design review, design notes |
-| tests/ | tests of the waveform measures |
+| signoff/ | the sign-off configurations (the whole macro, kind models, and each drawn leaf, kind analog), the locked limits and the pending list |
+| runs/ | configurations of the recorded runs outside CI |
+| doc/ | SCR model, design review, design notes, layout views |
+| tests/ | tests of the measures and the finger merge, their cases, and the planted faults |
