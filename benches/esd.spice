@@ -29,22 +29,20 @@ Aswitch_xin %vd(switch_xin 0) %gd(zap_r xin) zap_switch
 Aswitch_xout %vd(switch_xout 0) %gd(zap_r xout) zap_switch
 .model zap_switch aswitch(cntl_off=0 cntl_on=1 r_off=1e12 r_on=0.1 log=TRUE limit=TRUE)
 
-* Force breakpoints every 20 ps or less for 12 ns around each edge of the pulse and
-* the switch. The clamp turns on within the 1 ns edge, which the 200 ps
-* step elsewhere would not resolve.
-Vpace_rise pace_rise 0 pulse(0 1m {tzap-4n} 20p 20p 5p 50p 240)
+* Put a breakpoint every 25 ps for 12 ns around each edge of the pulse and of
+* the switch, because the clamp turns on within the 1 ns edge, which the
+* 200 ps step elsewhere would not resolve. Narrower pacing (5 ps corners)
+* stalled the time step at ss_cold.
+Vpace_rise pace_rise 0 pulse(0 1m {tzap-4n} 25p 25p 0 50p 240)
 Rpace_rise pace_rise 0 1k
-Vpace_fall pace_fall 0 pulse(0 1m {tzap+98n} 20p 20p 5p 50p 240)
+Vpace_fall pace_fall 0 pulse(0 1m {tzap+98n} 25p 25p 0 50p 240)
 Rpace_fall pace_fall 0 1k
 
 * Timing read back in the control block
 Vtzap tzap_ref 0 {tzap}
 Vselect select_ref 0 {zap_xout}
 
-* A gmin of 1e-11 S, because the default 1e-12 S let the SCR's turn-on at
-* ss_hot stall the time step at the pulse edge. It adds 13 pA at 1.32 V,
-* far below the currents that the bench reads.
-.options method=trap gmin=1e-11
+.options method=trap
 .save v(xin) v(xout) v(vdd_macro) v(vss_macro) v(zap_src) v(zap_r) v(tzap_ref) v(select_ref)
 + v(xdut.xgate) v(xdut.xclkbuf.ga) v(xdut.xclkbuf.gb) v(xdut.xclkbuf.tail) v(xdut.xclkbuf.mir)
 + v(xdut.xclkbuf.out) v(xdut.xaac.xac) v(xdut.xaac.hold) v(xdut.xaac.fdrn)
