@@ -18,6 +18,7 @@ Ren en_src en 1k
 + v(xdut.xaac.hold) v(xdut.xaac.aref) v(xdut.xaac.xdc) v(xdut.xaac.vb) v(xdut.icore) v(xin)
 
 .control
+set num_threads=1
 tran 1n 8.2u 0 1n
 
 * Flags from EN to 8 us after it, against the macro's own ground

@@ -39,6 +39,7 @@ Iin 0 xin dc 0 ac 0
 Iout 0 xout dc 0 ac 0
 
 .control
+set num_threads=1
 op
 let xin_dc_v = v(xin)
 print xin_dc_v

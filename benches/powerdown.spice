@@ -61,6 +61,7 @@ aflag [finish4] [finished] pd_drive
 .save v(en) v(clk_out) v(ready) v(vdd_src) i(vsup) v(xdut.clk_raw) v(finished) v(xdut.amp_ok) v(xdut.amp_reg)
 
 .control
+set num_threads=1
 * Stop once both cases are done, and give up at 40 us
 stop when v(finished) > 0.5
 tran 200p 40u 0 200p

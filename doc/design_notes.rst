@@ -409,3 +409,34 @@ sequencer left reset with aac_rst high at 7.0 us, READY rose at 14.81 us and
 the first CLK_OUT edge followed at 14.85 us. Before READY, CLK_OUT stayed
 below 0.07 V and READY below 0.15 V, so no runt clock left the macro during
 the ramp.
+
+ESD bench time step at the pulse edge
+-------------------------------------
+
+In the first whole CI run of this revision the esd run at ss_hot with XOUT
+pulsed stopped with "Timestep too small" at 1.00036 us, inside the pulse's
+rising edge. The bench then forced a breakpoint every 5 to 20 ps around each
+edge to resolve the clamp's turn-on. A gmin of 1e-11 S cured ss_hot but moved
+the stall to the start of the pacing at ss_cold (0.996 us, `signoff sim
+signoff/cobtrel.toml esd --at vdd=1.32 --at zap_xout=0,1`). Without any pacing
+no case stalled, but the pad peak at tt on XOUT read 2.61 V in place of
+2.70 V, because the 200 ps step no longer resolved the edge. Breakpoints every
+25 ps for 12 ns around each edge, with the default gmin, ran all ten cases
+through the pulse and gave the same peaks as the finer pacing within 3 mV
+(runs cut at 1.3 us in a copy of the bench).
+
+Set point of the amplitude loop
+-------------------------------
+
+The setpoint bench finds the XIN amplitude at which the steering pair takes
+half of its tail. It reads 0.708 Vpp at tt, 0.578 at ss_cold and 0.958 at
+ff_hot (`signoff sim signoff/cobtrel.toml setpoint`, drawn bias, the rest
+schematic), a wider spread than the PTAT reference alone gives, and over 30
+mismatch samples at ff_hot it reaches 0.988 Vpp (first whole CI run of this
+revision). The loop does not sit at that point: it regulates where the steered
+share gives the core the current it needs, 24% of the tail at ff_hot, where
+hold holds 0.76 to 0.82 Vpp, and 62% at ss_cold, where it holds 0.63 to
+0.69 Vpp (hold in the second whole CI run of this revision). The set point row therefore bounds the balance point by row 3's
+window at ff_hot, whose margin to 1.0 Vpp is the smallest, and the held
+amplitude is judged by hold at every corner. Narrowing the spread of the set
+point is left to the loop analysis that comes with the model.

@@ -57,9 +57,9 @@ tree, and where it runs.
        loop could set the amplitude.
      - serious as reported, kept as a hazard
      - Kept, with a check. The fallback is an AC-coupled core gate.
-     - hold exists and prints the minimum of XOUT and the mean ICORE voltage,
-       which gives the core current, at every corner. A direct print of the
-       steering current is not written yet.
+     - hold prints the minimum of XOUT, the mean ICORE voltage and the
+       steering current at every corner, and the project row loop_in_control
+       holds the steering current above 2 uA.
    * - DR6
      - EN falling while clk_raw is high left the clock gate transparent and
        CLK_OUT high or mid-rail.
@@ -70,8 +70,9 @@ tree, and where it runs.
      - A supply ramp with EN tied high left the sequencer unreset.
      - serious
      - The sequencer is reset by EN low or BIAS_OK low.
-     - The Icarus reset case and the whole-circuit supply ramp are not written
-       yet and are listed in signoff/pending.
+     - make ramp runs the whole circuit through a supply ramp with EN tied
+       high, recorded in design_notes.rst. The Icarus reset case is not
+       written yet and is listed in signoff/pending.
    * - DR8
      - The 50 ohm pulse source left on XIN stopped the oscillator after the
        pulse.
@@ -131,8 +132,8 @@ Two more cases were found by reading the plan and the specification.
      - The settle count runs only while AMP_REG is high, which the loop raises
        once it has taken control at the set amplitude. SETTLE = 16 is a test
        setting. The product settings must cover the envelope's settling time.
-     - The sequencer counts on AMP_REG. The start-from-noise case at 0 C is
-       not written yet and is listed in signoff/pending.
+     - The sequencer counts on AMP_REG. make smallstart starts the crystal at
+       0.05 Vpp at ss_cold with SETTLE = 16, recorded in design_notes.rst.
    * - DR14
      - The only drawn clamp part is the trigger chain, which has no pad
        terminal, so an extracted clamp capacitance would leave out the pad to
@@ -141,8 +142,8 @@ Two more cases were found by reading the plan and the specification.
      - The clamp's pad to anode and cathode metal, with a pad pin, are drawn
        in the trigger chain's layout, and clampcap uses that extracted pad
        capacitance in place of the 20 fF estimate.
-     - Not built yet. The layout is listed in signoff/pending, with this rule
-       in its reason.
+     - The clamp leaf is drawn with its pad pin and metal, and clampcap runs
+       on its extraction (see DR18 and DR19).
 
 Review of the first cut and of the layout plan
 ----------------------------------------------
@@ -250,12 +251,46 @@ read once more by hand calculation from the kit's model cards (DR15 to DR19).
 CI time
 -------
 
-DR12 asks for the wall time of the whole CI run on 8 cores.
+DR12 asks for the wall time of the whole CI run on 8 cores, and the plan
+budgets 30 minutes and 120 CPU minutes. Each run below is ``.ci/run`` on a
+clean clone with an empty HOME, timed by ``/usr/bin/time`` (user plus system
+time of every process it started).
 
 .. list-table::
    :header-rows: 1
 
    * - Run
+     - Result
      - Wall time
-   * - ``.ci/run`` on a clean clone of f69e6d4, 8 cores, empty HOME
-     - 1594 s (26.6 minutes), of which the sign-off took 1589 s
+     - CPU time
+   * - clean clone of f69e6d4 (first cut, schematic)
+     - passed, SIGNOFF OPEN
+     - 1594 s (26.6 minutes)
+     - 184 minutes, recorded by the first cut
+   * - clean clone of 8ffda9d (drawn leaves)
+     - failed: three hold runs hit the 30 minute limit, one esd run stalled
+     - 2502 s (41.7 minutes)
+     - 296 minutes
+   * - clean clone of 9c516d8 (drawn leaves)
+     - passed, SIGNOFF OPEN, with only the rows of signoff/pending open
+     - 2593 s (43.2 minutes)
+     - 290 minutes
+
+The budget is missed. In the last run the five hold runs took 161 minutes
+and the ten esd runs 126, out of about 330 minutes of bench time, with eight
+runs side by side. Both benches simulate the whole circuit, about 150 PSP
+transistors once the drawn leaves have their fingers joined, at about 1.4 ms
+of CPU a Newton iteration on one core of this machine, and more when all
+eight cores are busy. hold needs its 50 ps step (DR11) over 300 cycles after
+a 2 us start (288,000 steps), and esd needs 300 cycles after its pulse at a
+200 ps step, where the clock edges and the pulse keep the solver at about
+three iterations a point.
+
+These steps were taken to save time, each measured: the drawn leaves are
+simulated with their fingers joined (a whole-circuit transient took half again
+as long with Magic's split), hold starts from its operating point and runs
+14.4 us in place of 20 us, and esd uses a 200 ps step outside the pulse's
+edges with its pulse at 1 us, which brought one esd run from about 16 to 8 to
+14 minutes. No row was dropped or weakened. Cutting further would need a
+cheaper transistor model or fewer whole-circuit runs, which the limits do not
+allow.

@@ -6,7 +6,7 @@ file delete -force xo_bias.mag
 load xo_bias -silent
 tech unlock *
 
-# Geometry helpers, all in microns
+# Geometry procedures, all in microns
 proc snapped {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }

@@ -52,40 +52,62 @@ the whole-circuit benches simulate their extracted netlists.
 
 ## Results
 
-Every figure below comes from the schematic (the leaves netlisted from xschem,
-with the kit's junction areas and estimated wire loads), none from an extracted
-layout, because no block is drawn yet. Each is the worst over the five corners
-(tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names fewer. They come
-from the whole sign-off run (`signoff run signoff/cobtrel.toml`) inside
-`.ci/run` on a clean clone of revision f69e6d4, which ended SIGNOFF OPEN with every
-built row met.
+The figures below come from the whole sign-off run inside `.ci/run` on a clean
+clone of revision 9c516d8, which ended SIGNOFF OPEN with every built row met
+and only the rows of signoff/pending open. The core, the bias and the clamp
+leaf are simulated from their extracted layouts (capacitance only, fingers
+joined by `make pex`), and the amplitude loop, the clock buffer and the kit's
+cells from their schematics, so each figure is marked extracted where a drawn
+leaf carries it. Each is the worst over the five corners (tt, ss_hot,
+ss_cold, ff_hot, ff_cold) unless the row names fewer.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| negres_extracted, negative resistance | at least 250 ohm | 345 ohm (schematic, no layout yet) | ss_cold |
-| negres_mismatch, 100 samples | at least 250 ohm | 338 ohm | ss_hot, sample 21 |
-| xin_amplitude_low | at least 0.5 Vpp | 0.629 Vpp | ss_cold |
-| xin_amplitude_high | at most 1.0 Vpp | 0.801 Vpp | ff_cold |
-| duty_cycle | 45 to 55% | 49.7 to 53.5% | ff_cold, ss_hot |
-| clock_typical | within 100 ppm | -24.7 ppm | tt |
-| clock_corners | within 100 ppm | -59.4 ppm | ss_cold |
-| clamp_capacitance | at most 120 fF | 76.0 fF (SCR model and a 20 fF wiring estimate, no layout yet) | ss_cold |
+| negres_extracted, negative resistance | at least 250 ohm | 335.9 ohm (extracted core) | ss_cold |
+| negres_mismatch, 100 samples | at least 250 ohm | 334.1 ohm (extracted core) | ss_hot, sample 78 |
+| xin_amplitude_low | at least 0.5 Vpp | 0.635 Vpp | ss_cold |
+| xin_amplitude_high | at most 1.0 Vpp | 0.840 Vpp | ff_cold |
+| duty_cycle | 45 to 55% | 49.7 to 53.3% | ff_cold, ss_cold |
+| clock_typical | within 100 ppm | -35.0 ppm | tt |
+| clock_corners | within 100 ppm | -64.4 ppm | ss_cold |
+| clamp_capacitance | at most 120 fF | 108.5 fF (extracted leaf with the SCR model) | ss_hot |
 | clamp_leakage | at most 100 nA | 34.8 nA | ff_hot |
-| esd_clamp_voltage | at most 3.6 V | 2.67 V | ss_cold, XIN |
-| esd_no_latch | at most 10 uA | 0.008 uA | ff_cold, XIN |
-| esd_recovery_low | at least 0.5 Vpp | 0.632 Vpp | ss_cold, XOUT |
-| esd_recovery_high | at most 1.0 Vpp | 0.795 Vpp | ff_hot, XIN |
-| supply_running | at most 1000 uA | 394 uA | tt |
-| supply_powerdown | at most 2 uA | 0.024 uA | tt |
-| bias_startup | 0.9 to 1.1 | 1.00 | every corner |
+| esd_clamp_voltage | at most 3.6 V | 2.83 V | ss_cold, XOUT |
+| esd_no_latch | at most 10 uA | 0.043 uA | ff_hot, XOUT |
+| esd_recovery_low | at least 0.5 Vpp | 0.641 Vpp | ss_cold, XOUT |
+| esd_recovery_high | at most 1.0 Vpp | 0.790 Vpp | ff_hot, XIN |
+| supply_running | at most 1000 uA | 370 uA | tt |
+| supply_powerdown | at most 2 uA | 0.025 uA | tt |
+| bias_startup, worst of 1 us and 1 ms ramps and a dip to 0.5 V | 0.9 to 1.1 | 1.000 | every corner |
 | loop_stability, model_startup, model_agreement, phase_noise | | not measured yet | signoff/pending |
 | sequencer_bench, sequencer_reset, flow rows | | not measured yet | signoff/pending |
 
-The clock frequency is taken over the last 100 cycles of a 20 us run, once the
-amplitude loop has settled. With SETTLE = 16 the clock is released at about
-2 us, and its frequency over the first 100 cycles after release is 126 to
-438 ppm low (clk_ppm_release), so that setting is only for testing. Choose a
-SETTLE count that covers the loop's settling in your application.
+The project's own rows, from the same run:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| flags_at_rest, flags with the crystal at rest for 8 us after EN | at most 10% of VDD | 0.005% | tt |
+| duty_mismatch, buffer alone, 30 samples | 45 to 55% | 47.6% | ff_cold, sample 21 |
+| setpoint_mismatch, amplitude where the steering balances, 30 samples | 0.5 to 1.0 Vpp | 0.988 Vpp | ff_hot, sample 22 |
+| esd_negative_clamp_voltage, -1 A pulse | at least -3.6 V | -3.02 V | ss_cold, XIN |
+| esd_oxide_voltage, 1 A pulse | at most 3.6 V | 2.73 V | ff_cold, XOUT |
+| esd_negative_oxide_voltage, -1 A pulse | at most 3.6 V | 3.35 V | ss_cold, XOUT |
+| hold_kick_offset, XIN at the kick against its operating point | within 20 mV | 1.24 mV | ss_hot |
+| loop_in_control, steered current in regulation | at least 2 uA | 16.9 uA | ss_hot |
+| reenable_ready_after_flags, EN raised again while the crystal rings | at least 0 ns | 745 ns | tt |
+
+Each drawn leaf also passes its own configuration (signoff/xo_core.toml,
+xo_bias.toml and xo_clampleaf.toml, SIGNOFF PASS in the same CI run) with zero
+DRC errors, an LVS match and one row on the block alone, simulated from
+signoff's own extraction: the core's port negative resistance with a bench
+ICORE current, the bias ratio after the three supply cases, and the clamp
+capacitance of the leaf.
+
+The clock frequency is taken over the last 100 of the 300 held cycles. With
+SETTLE = 16 the clock is released at about 2.9 us, 0.9 us after the kick, and
+its frequency over the first 100 cycles after release is 318 to 424 ppm low
+(clk_ppm_release), so that setting is only for testing. Choose a SETTLE count
+that covers the loop's settling in your application.
 
 ## Use
 
