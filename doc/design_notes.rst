@@ -404,11 +404,11 @@ Supply ramp with EN tied high
 
 `make ramp` ramps VDD from 0 to 1.2 V in 10 us with EN tied to the supply
 through 1 kOhm and every node at 0 V, and kicks the crystal at 14 us (tt,
-drawn core and bias, the rest schematic). BIAS_OK rose at 5.0 us, the
-sequencer left reset with aac_rst high at 7.0 us, READY rose at 14.81 us and
-the first CLK_OUT edge followed at 14.85 us. Before READY, CLK_OUT stayed
-below 0.07 V and READY below 0.15 V, so no runt clock left the macro during
-the ramp.
+drawn core, bias and clamp leaf, the rest schematic, revision 9c516d8).
+BIAS_OK rose at 5.0 us, the sequencer left reset with aac_rst high at 7.0 us,
+READY rose at 14.85 us and the first CLK_OUT edge followed at 14.89 us.
+Before READY, CLK_OUT stayed below 0.07 V and READY below 0.15 V, so no runt
+clock left the macro during the ramp.
 
 ESD bench time step at the pulse edge
 -------------------------------------
