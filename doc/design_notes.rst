@@ -410,6 +410,27 @@ READY rose at 14.85 us and the first CLK_OUT edge followed at 14.89 us.
 Before READY, CLK_OUT stayed below 0.07 V and READY below 0.15 V, so no runt
 clock left the macro during the ramp.
 
+Start from a small amplitude
+----------------------------
+
+`make smallstart` starts the whole circuit from its operating point with EN
+high, kicks the crystal to 0.05 Vpp at XIN at 2 us, below AMP_OK, and runs at
+ss_cold with SETTLE = 16 and a 200 ps maximum step (drawn core, bias and clamp
+leaf, the rest schematic). The first run stopped at 200 us with XIN at only
+0.47 Vpp, so AMP_OK never rose and none of its measures found anything: the
+envelope grows with a time constant near 88 us at ss_cold, which from
+0.05 Vpp needs about 230 us to reach the set amplitude. The bench now runs up
+to 400 us and stops once READY rises. A second run of that bench was cut off
+when its session ended, before it printed anything.
+
+The third run (revision 75ef730, under two hours on one core) reached
+READY: AMP_REG rose at 228.1 us, AMP_OK at 233.6 us with XIN at 0.534 Vpp,
+aac_rst fell at 233.7 us and READY rose at 234.4 us with XIN at 0.541 Vpp,
+inside row 3's window by 41 mV. So READY rose only once XIN was in row 3's
+amplitude, as DR13 asks. The amplitude was still growing at that moment, since
+hold holds 0.635 to 0.69 Vpp at ss_cold, which is why SETTLE = 16 is a test
+setting: the product codes must cover the envelope's settling.
+
 ESD bench time step at the pulse edge
 -------------------------------------
 
@@ -440,3 +461,46 @@ hold holds 0.76 to 0.82 Vpp, and 62% at ss_cold, where it holds 0.63 to
 window at ff_hot, whose margin to 1.0 Vpp is the smallest, and the held
 amplitude is judged by hold at every corner. Narrowing the spread of the set
 point is left to the loop analysis that comes with the model.
+
+CI time
+-------
+
+The plan budgets the whole CI at 30 minutes on 8 cores and 120 CPU minutes.
+It was missed in each of the recorded runs (doc/design_review.rst, DR12), and
+the measures below show why it cannot be met with the rows as they stand.
+Each figure comes from a deck that `signoff sim` generated, run again by hand
+with ngspice's `rusage` (drawn core, bias and clamp leaf, the rest schematic,
+revision 75ef730 unless named).
+
+- One hold run at tt took 1186 s of analysis on a machine with two other
+  ngspice runs: 318,164 time points (13,287 of them rejected), 922,567 Newton
+  iterations, 870 equations, 907 s in loading the devices and 180 s in
+  factoring the matrix. `perf record` of the same circuit put 42% of the time
+  in the PSP model's evaluation and another 16% in the maths library that it
+  calls, so about 60% lies in the 140 or so PSP transistors of the whole
+  circuit.
+- Five hold runs therefore need about 99 CPU minutes at 50 ps, before any
+  other bench runs. The step (DR11), the 300 held cycles and the five
+  corners are fixed by the rows.
+- The extracted leaves cost 15% over their schematics in a 4 us piece of
+  hold (354 against 308 s), nearly all of it in factoring (52 against 18 s),
+  from the extracted coupling capacitances.
+- ngspice lowers its truncation-error tolerance trtol from 7 to 1 once any
+  XSPICE device is present (the sequencer's bridges, the esd bench's
+  switch). With `set xtrtol=7` the esd run at tt took 400 s in place of
+  531 s (94,272 against 136,996 points), with the pad peak at 2.598 against
+  2.601 V, the recovered XIN at 0.7084 to 0.7125 against 0.7084 to 0.7127 Vpp
+  and the clamp current after the pulse within 0.02 uA of zero in both. The
+  esd bench keeps 7. In 4 us of hold it saved only 2%, so hold keeps ngspice's
+  setting, which DR11 was measured with.
+- Eight copies of one deck side by side took 1.0 to 1.4 times the CPU time
+  of one alone, so running the corners side by side adds about a fifth.
+
+Three attempts were recorded: the drawn leaves with Magic's fingers apart
+(clean clone of 8ffda9d, 296 CPU minutes, failed on time-outs), with the
+fingers joined, hold from its operating point in 14.4 us and esd at 200 ps
+(9c516d8, 290 CPU minutes), and with esd at trtol 7 (936342c, 267 CPU minutes and 2311 s on 8 cores,
+with one small-start run on a ninth process beside it). Meeting
+120 CPU minutes would need fewer whole-circuit runs, a shorter held window or
+a coarser step in hold, each of which would weaken a row, or a cheaper
+transistor model than the kit's.

@@ -106,9 +106,10 @@ tree, and where it runs.
      - minor
      - Corners and samples run side by side, and planted faults aim at short
        benches.
-     - The wall time of CI is recorded below. A hold run of 20 us takes
-       about 14 CPU minutes, over the 8 minutes that the plan budgets, because
-       the clock frequency is taken once the amplitude loop has settled.
+     - The wall and CPU time of CI are recorded below. The budget is missed:
+       a hold run of 14.4 us now takes about 20 CPU minutes, over the 8
+       minutes that the plan budgets, and the miss stays open in
+       signoff/pending.
 
 Second review cases
 -------------------
@@ -275,22 +276,32 @@ time of every process it started).
      - passed, SIGNOFF OPEN, with only the rows of signoff/pending open
      - 2593 s (43.2 minutes)
      - 290 minutes
+   * - clean clone of 936342c (esd at trtol 7), beside one small-start run
+     - passed, SIGNOFF OPEN, with only the rows of signoff/pending open
+     - 2311 s (38.5 minutes)
+     - 267 minutes
 
-The budget is missed. In the last run the five hold runs took 161 minutes
-and the ten esd runs 126, out of about 330 minutes of bench time, with eight
-runs side by side. Both benches simulate the whole circuit, about 150 PSP
-transistors once the drawn leaves have their fingers joined, at about 1.4 ms
-of CPU a Newton iteration on one core of this machine, and more when all
-eight cores are busy. hold needs its 50 ps step (DR11) over 300 cycles after
-a 2 us start (288,000 steps), and esd needs 300 cycles after its pulse at a
-200 ps step, where the clock edges and the pulse keep the solver at about
-three iterations a point.
+The budget is missed, and it stays open in signoff/pending (ci_time). In the
+last run the five hold runs took 163 minutes of wall time summed over their
+runs and the ten esd runs 94, with eight runs side by side and the small
+start on a ninth core. Both benches simulate the whole circuit: about 140 PSP
+transistors (178 OSDI devices in a ``show all`` of the deck, 34 of them
+resistors and 4 SCRs) and 870 equations once the drawn leaves have their
+fingers joined. One hold run at tt took 1186 s with two other runs beside it,
+318,164 points at 2.9 Newton iterations a point and 1.3 ms an iteration,
+about 60% of it in the PSP model and the maths library it calls (``perf``).
+hold needs its 50 ps step (DR11) over 300 cycles after a 2 us start, so five
+hold runs alone need about 99 CPU minutes, and ten esd runs about 67 at the
+tt run's 400 s.
 
-These steps were taken to save time, each measured: the drawn leaves are
-simulated with their fingers joined (a whole-circuit transient took half again
-as long with Magic's split), hold starts from its operating point and runs
-14.4 us in place of 20 us, and esd uses a 200 ps step outside the pulse's
-edges with its pulse at 1 us, which brought one esd run from about 16 to 8 to
-14 minutes. No row was dropped or weakened. Cutting further would need a
-cheaper transistor model or fewer whole-circuit runs, which the limits do not
-allow.
+These steps were taken to save time, each measured (design_notes.rst, CI
+time): the drawn leaves are simulated with their fingers joined (a
+whole-circuit transient took half again as long with Magic's split), hold
+starts from its operating point and runs 14.4 us in place of 20 us, esd uses
+a 200 ps step outside the pulse's edges with its pulse at 1 us, which brought
+one esd run from about 16 to 8 to 14 minutes, and esd keeps ngspice's default
+truncation tolerance, which took one esd run at tt from 531 to 400 s with the
+same figures within 3 mV. No row was dropped or weakened. Meeting the budget
+would need fewer whole-circuit runs, a shorter held window or a coarser step
+in hold, each of which weakens a row, or a cheaper transistor model than the
+kit's.

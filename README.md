@@ -53,7 +53,7 @@ the whole-circuit benches simulate their extracted netlists.
 ## Results
 
 The figures below come from the whole sign-off run inside `.ci/run` on a clean
-clone of revision 9c516d8, which ended SIGNOFF OPEN with every built row met
+clone of revision 936342c, which ended SIGNOFF OPEN with every built row met
 and only the rows of signoff/pending open. The core, the bias and the clamp
 leaf are simulated from their extracted layouts (capacitance only, fingers
 joined by `make pex`), and the amplitude loop, the clock buffer and the kit's
@@ -72,8 +72,8 @@ ss_cold, ff_hot, ff_cold) unless the row names fewer.
 | clock_corners | within 100 ppm | -64.4 ppm | ss_cold |
 | clamp_capacitance | at most 120 fF | 108.5 fF (extracted leaf with the SCR model) | ss_hot |
 | clamp_leakage | at most 100 nA | 34.8 nA | ff_hot |
-| esd_clamp_voltage | at most 3.6 V | 2.83 V | ss_cold, XOUT |
-| esd_no_latch | at most 10 uA | 0.043 uA | ff_hot, XOUT |
+| esd_clamp_voltage | at most 3.6 V | 2.82 V | ff_cold, XOUT |
+| esd_no_latch | at most 10 uA | 0.013 uA | ff_cold, XOUT |
 | esd_recovery_low | at least 0.5 Vpp | 0.641 Vpp | ss_cold, XOUT |
 | esd_recovery_high | at most 1.0 Vpp | 0.790 Vpp | ff_hot, XIN |
 | supply_running | at most 1000 uA | 370 uA | tt |
@@ -90,7 +90,7 @@ The project's own rows, from the same run:
 | duty_mismatch, buffer alone, 30 samples | 45 to 55% | 47.6% | ff_cold, sample 21 |
 | setpoint_mismatch, amplitude where the steering balances, 30 samples | 0.5 to 1.0 Vpp | 0.988 Vpp | ff_hot, sample 22 |
 | esd_negative_clamp_voltage, -1 A pulse | at least -3.6 V | -3.02 V | ss_cold, XIN |
-| esd_oxide_voltage, 1 A pulse | at most 3.6 V | 2.73 V | ff_cold, XOUT |
+| esd_oxide_voltage, 1 A pulse | at most 3.6 V | 2.71 V | ff_cold, XOUT |
 | esd_negative_oxide_voltage, -1 A pulse | at most 3.6 V | 3.35 V | ss_cold, XOUT |
 | hold_kick_offset, XIN at the kick against its operating point | within 20 mV | 1.24 mV | ss_hot |
 | loop_in_control, steered current in regulation | at least 2 uA | 16.9 uA | ss_hot |
@@ -102,6 +102,12 @@ DRC errors, an LVS match and one row on the block alone, simulated from
 signoff's own extraction: the core's port negative resistance with a bench
 ICORE current, the bias ratio after the three supply cases, and the clamp
 capacitance of the leaf.
+
+That CI run took 2311 s (38.5 minutes) on 8 cores and 267 CPU minutes, over
+the 30 minutes and 120 CPU minutes that the plan budgets; the five hold runs
+alone need about 99 CPU minutes. The miss stays open in signoff/pending, and
+doc/design_review.rst (DR12) and doc/design_notes.rst (CI time) give the
+measures.
 
 The clock frequency is taken over the last 100 of the 300 held cycles. With
 SETTLE = 16 the clock is released at about 2.9 us, 0.9 us after the kick, and
