@@ -54,8 +54,8 @@ set num_threads=1
 
 * ngspice lowers the truncation-error tolerance trtol from 7 to 1 once XSPICE
 * devices are present (the bench switch, the sequencer's bridges); keep the
-* default of 7. At tt it took 94,000 points in place of 137,000 with every
-* figure within 3 mV (design_notes.rst, CI time).
+* default of 7. At tt it took 94,000 points in place of 137,000, with the
+* pad peak and XIN's amplitude within 3 mV (design_notes.rst, CI time).
 set xtrtol=7
 
 * Run 300 cycles past the pulse, which ends 102 ns after tzap

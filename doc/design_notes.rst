@@ -468,9 +468,11 @@ CI time
 The plan budgets the whole CI at 30 minutes on 8 cores and 120 CPU minutes.
 It was missed in each of the recorded runs (doc/design_review.rst, DR12), and
 the measures below show why it cannot be met with the rows as they stand.
-Each figure comes from a deck that `signoff sim` generated, run again by hand
-with ngspice's `rusage` (drawn core, bias and clamp leaf, the rest schematic,
-revision 75ef730 unless named).
+Each figure comes from ngspice's `rusage` on the extracted core, bias and
+clamp leaf with the rest schematic, at revision 75ef730 unless named: the hold
+run from `signoff sim signoff/cobtrel.toml hold --corner tt` on a copy of the
+bench with `rusage` added, the others from decks that `signoff sim` had
+generated, run again by hand.
 
 - One hold run at tt took 1186 s of analysis on a machine with two other
   ngspice runs: 318,164 time points (13,287 of them rejected), 922,567 Newton
@@ -493,8 +495,9 @@ revision 75ef730 unless named).
   and the clamp current after the pulse within 0.02 uA of zero in both. The
   esd bench keeps 7. In 4 us of hold it saved only 2%, so hold keeps ngspice's
   setting, which DR11 was measured with.
-- Eight copies of one deck side by side took 1.0 to 1.4 times the CPU time
-  of one alone, so running the corners side by side adds about a fifth.
+- Eight copies of a 0.5 us piece of the small-start deck side by side took
+  1.0 to 1.4 times the 29 s of CPU that one took alone, so running the
+  corners side by side adds about a fifth.
 
 Three attempts were recorded: the drawn leaves with Magic's fingers apart
 (clean clone of 8ffda9d, 296 CPU minutes, failed on time-outs), with the

@@ -281,27 +281,15 @@ time of every process it started).
      - 2311 s (38.5 minutes)
      - 267 minutes
 
-The budget is missed, and it stays open in signoff/pending (ci_time). In the
-last run the five hold runs took 163 minutes of wall time summed over their
-runs and the ten esd runs 94, with eight runs side by side and the small
-start on a ninth core. Both benches simulate the whole circuit: about 140 PSP
-transistors (178 OSDI devices in a ``show all`` of the deck, 34 of them
-resistors and 4 SCRs) and 870 equations once the drawn leaves have their
-fingers joined. One hold run at tt took 1186 s with two other runs beside it,
-318,164 points at 2.9 Newton iterations a point and 1.3 ms an iteration,
-about 60% of it in the PSP model and the maths library it calls (``perf``).
-hold needs its 50 ps step (DR11) over 300 cycles after a 2 us start, so five
-hold runs alone need about 99 CPU minutes, and ten esd runs about 67 at the
-tt run's 400 s.
-
-These steps were taken to save time, each measured (design_notes.rst, CI
-time): the drawn leaves are simulated with their fingers joined (a
-whole-circuit transient took half again as long with Magic's split), hold
-starts from its operating point and runs 14.4 us in place of 20 us, esd uses
-a 200 ps step outside the pulse's edges with its pulse at 1 us, which brought
-one esd run from about 16 to 8 to 14 minutes, and esd keeps ngspice's default
-truncation tolerance, which took one esd run at tt from 531 to 400 s with the
-same figures within 3 mV. No row was dropped or weakened. Meeting the budget
-would need fewer whole-circuit runs, a shorter held window or a coarser step
-in hold, each of which weakens a row, or a cheaper transistor model than the
-kit's.
+The budget is missed, and it stays open in signoff/pending (ci_time) after
+these three attempts. In the last run the five hold runs took 163 minutes of
+wall time summed over their runs and the ten esd runs 94, with eight runs side
+by side. hold needs its 50 ps step (DR11) over 300 cycles at five corners, and
+one hold run at tt costs about 20 CPU minutes, so the hold runs alone need
+about 99 of the 120 CPU minutes. The measures behind these figures, and the
+steps that were taken to save time (fingers joined, hold from its operating
+point in 14.4 us, esd at 200 ps with its pulse at 1 us, esd at ngspice's
+default truncation tolerance), are in design_notes.rst under CI time. No row
+was dropped or weakened. Meeting the budget would need fewer whole-circuit
+runs, a shorter held window or a coarser step in hold, each of which weakens
+a row, or a cheaper transistor model than the kit's.
