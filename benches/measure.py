@@ -152,6 +152,46 @@ def hold_figures(columns, vdd, nominal=25e6, start=2e-6, cycles=300, last=100):
     return figures
 
 
+def settle_time(rises, final_from, tolerance_ppm=100.0, window=25):
+    """Time from the first edge until the clock stays within tolerance of its frequency after final_from.
+
+    The frequency is taken over windows of window cycles that step by one
+    cycle. The answer is the end of the last window that lies outside the
+    tolerance, or zero if none does.
+    """
+    final = rises[rises >= final_from]
+    if len(final) < window + 1 or rises[0] >= final_from:
+        raise MeasureError(f"{len(final)} edges after {final_from:g} s, too few for a settled frequency")
+    settled = (len(final) - 1) / (final[-1] - final[0])
+    starts = numpy.arange(len(rises) - window)
+    frequency = window / (rises[starts + window] - rises[starts])
+    outside = numpy.nonzero(numpy.abs(frequency / settled - 1.0) * 1e6 > tolerance_ppm)[0]
+    if not len(outside):
+        return 0.0
+    return float(rises[outside[-1] + window] - rises[0])
+
+
+def settle_figures(columns, vdd, final_cycles=100, tolerance_ppm=100.0):
+    """Figures of the hold bench, and how long after release the clock takes to settle."""
+    figures = hold_figures(columns, vdd)
+    time = columns["time"]
+    rises, _ = clock_edges(time, columns["v(clk_out)"], vdd / 2)
+    rises = rises[2:]
+    if len(rises) < final_cycles + 1:
+        raise MeasureError(f"{len(rises)} clock edges after release, {final_cycles + 1} wanted")
+    final_from = rises[-final_cycles - 1]
+    settle = settle_time(rises, final_from, tolerance_ppm)
+    figures.append(("clk_settle_us", 1e6 * settle))
+    figures.append(("clk_settle_cycles", round(settle * 25e6)))
+
+    # Drift of the last quarter of the run, which says whether the end is settled
+    late = rises[rises >= rises[0] + 0.75 * (rises[-1] - rises[0])]
+    period = numpy.diff(late)
+    slope = numpy.polyfit(late[:-1], period, 1)[0]
+    figures.append(("clk_drift_ppm_per_us", -1e6 * slope / numpy.mean(period) * 1e-6))
+    return figures
+
+
 def duty_figures(columns, vdd, start=0.3e-6, cycles=10):
     """Duty cycle extremes of CLK_OUT over the cycles that follow start."""
     time = columns["time"]
@@ -163,7 +203,7 @@ def duty_figures(columns, vdd, start=0.3e-6, cycles=10):
     return [("duty_pct", duty.min()), ("duty_pct", duty.max())]
 
 
-BENCHES = {"hold": hold_figures, "duty": duty_figures}
+BENCHES = {"hold": hold_figures, "settle": settle_figures, "duty": duty_figures}
 
 
 def main(argv):

@@ -130,3 +130,39 @@ def test_command_fails_without_supply(tmp_path):
     done = subprocess.run([sys.executable, str(Path(measure.__file__)), "hold", str(CASES / "garbled_wrdata.dat")],
                           env=environment, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def chirped_edges(settle_at, early_ppm, final_ppm=20.0, end=40e-6):
+    """Rising edges of a clock at early_ppm until settle_at, then at final_ppm."""
+    edges, now = [0.0], 0.0
+    while now < end:
+        error = early_ppm if now < settle_at else final_ppm
+        now += 1 / (F0 * (1 + error * 1e-6))
+        edges.append(now)
+    return numpy.array(edges)
+
+
+def test_settle_time_known():
+    rises = chirped_edges(10e-6, -400)
+    settle = measure.settle_time(rises, rises[-101])
+    # Six early cycles of 420 ppm put a 25-cycle window 101 ppm out, so the
+    # last window outside ends 19 cycles after the step
+    assert settle == pytest.approx(10e-6 + 19 / F0, abs=1.5 / F0)
+
+
+def test_settle_time_sign_of_error_does_not_matter():
+    low = measure.settle_time(chirped_edges(6e-6, -400, final_ppm=0), 30e-6)
+    high = measure.settle_time(chirped_edges(6e-6, 400, final_ppm=0), 30e-6)
+    # Seven early cycles of 400 ppm put a window 112 ppm out, six only 96
+    assert low == pytest.approx(high, abs=1.1 / F0)
+    assert low == pytest.approx(6e-6 + 18 / F0, abs=1.5 / F0)
+
+
+def test_settle_time_within_tolerance_is_zero():
+    assert measure.settle_time(chirped_edges(10e-6, 60), 30e-6) == 0.0
+
+
+def test_settle_time_needs_a_final_window():
+    rises = chirped_edges(10e-6, -400, end=12e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(rises, 12e-6)
