@@ -14,6 +14,24 @@ module xo_seq (
     output logic       ready
 );
 
+    // Settle counts for SETTLE = 3, 2, 1, 0, 16 bits each
+    // The clock is within 100 ppm of its settled frequency only about 12 us
+    // after a release at 16 cycles, because it settles with the amplitude
+    // loop and the XIN bias (Rfb with the load, near 10 us). The product
+    // codes therefore wait 41 to 164 us, and 16 cycles is a test setting.
+    localparam bit [63:0] SETTLE_CYCLES = {16'd4096, 16'd2048, 16'd1024, 16'd16};
+
+    // Size the counter for the longest count
+    function automatic int count_width();
+        int longest = 1;
+        for (int code = 0; code < 4; code++)
+            if (SETTLE_CYCLES[16*code +: 16] > longest)
+                longest = SETTLE_CYCLES[16*code +: 16];
+        return $clog2(longest);
+    endfunction
+
+    localparam int COUNT_WIDTH = count_width();
+
     typedef enum bit [1:0] {
         START    = 2'd0,
         REGULATE = 2'd1,
@@ -37,9 +55,9 @@ module xo_seq (
     bit       amp_steady;
     state_t   state;
     state_t   state_next;
-    bit [9:0] count;
-    bit [9:0] count_next;
-    bit [9:0] count_last;
+    bit [COUNT_WIDTH-1:0] count;
+    bit [COUNT_WIDTH-1:0] count_next;
+    bit [COUNT_WIDTH-1:0] count_last;
     bit       aac_release;
     bit       run;
 
@@ -85,14 +103,9 @@ module xo_seq (
     assign amp_steady = amp_ok_s & amp_reg_s;
 
     // Decode the settle count
-    always_comb begin
-        case (settle_in)
-            2'd0:    count_last = 10'd15;
-            2'd1:    count_last = 10'd63;
-            2'd2:    count_last = 10'd255;
-            default: count_last = 10'd1023;
-        endcase
-    end
+    // The count runs from 0 to count_last, one step a cycle, so RUN follows
+    // exactly SETTLE_CYCLES cycles after the state enters COUNT.
+    assign count_last = COUNT_WIDTH'(SETTLE_CYCLES[16*settle_in +: 16] - 16'd1);
 
     // Choose the next state
     always_comb begin
@@ -111,7 +124,7 @@ module xo_seq (
                 else if (count == count_last)
                     state_next = RUN;
                 else
-                    count_next = count + 10'd1;
+                    count_next = count + 1'b1;
             RUN:
                 state_next = RUN;
         endcase
