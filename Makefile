@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/xo_*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist osdi rtl layout pex plots sim ramp smallstart crossings test test-own signoff clean
+.PHONY: all netlist osdi rtl layout pex plots sim ramp smallstart crossings seqbench flow test test-own signoff clean
 .DELETE_ON_ERROR:
 
 all: netlist osdi rtl layout pex
@@ -60,6 +60,14 @@ rtl: build/xo_seq.vvp
 build/xo_seq.vvp: rtl/xo_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Run the sequencer's testbench and reset test in Icarus
+seqbench:
+	bash tests/seq/seqbench.sh
+
+# Run the sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Run the main bench at typical
 sim: all
