@@ -2,6 +2,8 @@
 
 `timescale 1ns/1ps
 
+// The envelope grows far faster than the crystal's (tens of microseconds) to
+// keep the run short, since the logic sees only the edges of the flags.
 module xo_analog_model #(
     parameter real HALF_PERIOD  = 20.0,    // ns, 25 MHz crystal
     parameter real CLOCK_PHASE  = 3.7,     // ns
