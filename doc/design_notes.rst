@@ -507,3 +507,35 @@ with one small-start run on a ninth process beside it). Meeting
 120 CPU minutes would need fewer whole-circuit runs, a shorter held window or
 a coarser step in hold, each of which would weaken a row, or a cheaper
 transistor model than the kit's.
+
+Settle codes
+------------
+
+The first settle decode (16, 64, 256 and 1024 cycles) released the clock
+inside its frequency transient. In the hold run at tt with SETTLE = 16 the
+clock, taken over 25 cycles, was -235 to -322 ppm from 1 to 4 us after the
+kick and still -100 ppm at 13 us, while ICORE and the XIN level settle with
+the amplitude loop and with Rfb against the pad load (near 10 us). SETTLE now
+selects 16, 1024, 2048 or 4096 cycles (0.64, 41, 82 and 164 us), and 16
+stays a test setting, which the whole-circuit benches use. READY rises on
+the (N + 3)th rising edge of clk_raw after both flags are high with aac_rst
+low (two for the synchroniser, one into the count), and the first CLK_OUT
+edge follows one edge later.
+
+Last clock pulse at EN falling
+------------------------------
+
+EN forces clk_raw low in the clock buffer, so when EN falls in the high half
+of the clock, the last CLK_OUT pulse ends one buffer delay after EN (2 to
+11 ns in the sequencer testbench, `make seqbench`). No logic after the buffer
+can lengthen it. The testbench accepts such a pulse only when EN fell during
+it and CLK_OUT fell within 1.05 ns of EN, and prints it as a note. Every
+other short pulse is a failure. The datasheet asks you to stop using CLK_OUT
+before EN falls.
+
+Icarus and unknown concatenations
+---------------------------------
+
+In Icarus Verilog 13, `$isunknown` of a concatenation of known bits returned
+1 while the sequencer's reset test was written. Both testbenches therefore
+compare each output bit on its own with `!==`.
