@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/xo_*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist osdi rtl layout pex plots sim ramp smallstart crossings seqbench flow test test-own signoff clean
+.PHONY: all netlist osdi rtl layout pex plots sim ramp smallstart settle crossings seqbench flow test test-own signoff clean
 .DELETE_ON_ERROR:
 
 all: netlist osdi rtl layout pex
@@ -84,6 +84,9 @@ ramp: all
 
 smallstart: all
 	signoff sim runs/cobtrel_runs.toml smallstart --corner ss_cold -j 1
+
+settle: all
+	signoff sim runs/cobtrel_runs.toml settle -j 5
 
 crossings: all
 	signoff run runs/crossings.toml -j 8

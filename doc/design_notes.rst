@@ -511,16 +511,27 @@ transistor model than the kit's.
 Settle codes
 ------------
 
-The first settle decode (16, 64, 256 and 1024 cycles) released the clock
-inside its frequency transient. In the hold run at tt with SETTLE = 16 the
-clock, taken over 25 cycles, was -235 to -322 ppm from 1 to 4 us after the
-kick and still -100 ppm at 13 us, while ICORE and the XIN level settle with
-the amplitude loop and with Rfb against the pad load (near 10 us). SETTLE now
-selects 16, 1024, 2048 or 4096 cycles (0.64, 41, 82 and 164 us), and 16
-stays a test setting, which the whole-circuit benches use. READY rises on
-the (N + 3)th rising edge of clk_raw after both flags are high with aac_rst
-low (two for the synchroniser, one into the count), and the first CLK_OUT
-edge follows one edge later.
+The first settle decode (16, 64, 256 and 1024 cycles) was chosen before the
+clock's settling had been measured. `make settle` runs the hold bench
+stretched to 40 us at the five corners, released by SETTLE = 16 about 0.9 us
+after the kick, and prints how long the clock, taken over 25 cycles, stays
+more than 100 ppm away from its frequency over the last 100 cycles (revision
+0ec7400, drawn core, bias and clamp leaf, the rest schematic). It took 5.1 us
+(128 cycles) at tt, 5.6 us (139) at ss_hot, 5.3 us (133) at ss_cold, 3.5 us
+(88) at ff_hot and 4.3 us (108) at ff_cold, and the frequency at the end
+drifted by under 0.31 ppm/us, so it had settled at -23.3, -34.9, -44.4, +3.9
+and -9.5 ppm. Over the first 100 cycles after release it was 318 to 424 ppm
+low. XIN stayed inside row 3's window from the first held cycle at every
+corner (0.634 to 0.894 Vpp, the highest in the cycle of the kick at ff_cold).
+The hold bench's clk_ppm, taken over the last 100 of 300 cycles, lies within
+20 ppm of these settled figures on the low side (-35.0 ppm at tt and
+-64.4 ppm at ss_cold in the CI run of 936342c).
+So 64 cycles is too short, and SETTLE now selects 16, 1024, 2048 or 4096
+cycles (0.64, 41, 82 and 164 us), over seven times the longest settling
+measured. 16 stays a test setting, which the whole-circuit benches use. READY
+rises on the (N + 3)th rising edge of clk_raw after both flags are high with
+aac_rst low (two for the synchroniser, one into the count), and the first
+CLK_OUT edge follows one edge later.
 
 Last clock pulse at EN falling
 ------------------------------

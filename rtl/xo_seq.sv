@@ -15,10 +15,10 @@ module xo_seq (
 );
 
     // Settle counts for SETTLE = 3, 2, 1, 0, 16 bits each
-    // The clock is within 100 ppm of its settled frequency only about 12 us
-    // after a release at 16 cycles, because it settles with the amplitude
-    // loop and the XIN bias (Rfb with the load, near 10 us). The product
-    // codes therefore wait 41 to 164 us, and 16 cycles is a test setting.
+    // After a release at 16 cycles the clock takes up to 139 cycles to come
+    // within 100 ppm of its settled frequency, while the amplitude loop and
+    // the XIN bias settle. The product codes wait 1024 cycles or more, and
+    // 16 cycles is a test setting.
     localparam bit [63:0] SETTLE_CYCLES = {16'd4096, 16'd2048, 16'd1024, 16'd16};
 
     // Size the counter for the longest count
