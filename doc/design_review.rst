@@ -28,7 +28,8 @@ tree, and where it runs.
      - hold at tt with SETTLE = 16 exists and runs in CI (READY and CLK_OUT
        are printed, and the clock and duty figures are not printed when no
        cycle is released, so their rows fail). The ff_cold run is part of the
-       hold rows at every corner. The seqbench case is not written yet.
+       hold rows at every corner. seqbench (CI, no corners) checks that
+       aac_rst falls once AMP_OK is synchronised, with the detector running.
    * - DR2
      - One minimum npn13G2 emitter leaks about 50 nA a stage at ff_hot, so a
        chain of several emitters a stage would exceed 100 nA.
@@ -71,8 +72,9 @@ tree, and where it runs.
      - serious
      - The sequencer is reset by EN low or BIAS_OK low.
      - make ramp runs the whole circuit through a supply ramp with EN tied
-       high, recorded in design_notes.rst. The Icarus reset case is not
-       written yet and is listed in signoff/pending.
+       high, recorded in design_notes.rst. seqbench runs a supply ramp with EN
+       tied high and the Icarus reset test (CI, rows sequencer_bench and
+       sequencer_reset).
    * - DR8
      - The 50 ohm pulse source left on XIN stopped the oscillator after the
        pulse.
@@ -91,8 +93,8 @@ tree, and where it runs.
      - A PTAT reference set at 27 C gave 0.87 Vpp at 100 C.
      - minor
      - Set point 0.70 Vpp at 50 C.
-     - hold at every corner prints the held amplitude. The loop bench is not
-       written yet.
+     - hold at every corner prints the held amplitude, and setpoint_mismatch
+       bounds the balance point at ff_hot over 30 samples.
    * - DR11
      - A 100 ps step shifts the crystal by 21 ppm (trapezoidal) or 82 ppm
        (gear).
@@ -248,6 +250,39 @@ read once more by hand calculation from the kit's model cards (DR15 to DR19).
        the pad, anode and cathode metal).
      - clampcap exits with an error when the extracted leaf draws under 10 uA
        from a pad held at -2 V, that is, when the reverse trigger is missing.
+
+Review of the sequencer's settle codes and the model
+----------------------------------------------------
+
+The plan's settle codes, the sequencer's sequences and the model's parameters
+were read against the measured waveforms of the hold and settle runs and the
+sequencer testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and whether it exists
+   * - DR20
+     - SETTLE = 1 counted 64 cycles (2.6 us), while the clock takes up to
+       5.6 us (139 cycles) after release to come within 100 ppm of its
+       settled frequency (settle run at ss_hot, revision 0ec7400).
+     - serious
+     - SETTLE selects 16, 1024, 2048 or 4096 cycles. 16 is a test setting.
+     - seqbench checks the count of every code (CI). make settle records the
+       settling at the five corners in design_notes.rst.
+   * - DR21
+     - EN falling in the high half of clk_raw cuts the last CLK_OUT pulse
+       to 2 to 11 ns, because EN forces clk_raw low (DR6).
+     - minor
+     - None in the circuit. The datasheet asks you to stop using CLK_OUT
+       before EN falls.
+     - seqbench prints each such pulse as a note, and fails on any other
+       short pulse.
 
 CI time
 -------
