@@ -75,8 +75,8 @@ def main():
 
     # Small-signal port and negative resistance
     printed = env.run("model_port.spice")
-    if "xin_dc" not in printed:
-        raise SimulationError("model_port printed no XIN level")
+    if not {"xin_dc", "diodes_v_1a"} <= printed.keys():
+        raise SimulationError("model_port printed no XIN level or diode voltage")
     small = read_port(env.folder, C0)
     port = small["port"]
     rneg_model = float(eq.negative_resistance(port.impedance(omega)))
@@ -166,9 +166,11 @@ def main():
     figure("clamp_ppm", clamp_ppm)
     figure("diodes_ff", small["diodes_ff"])
     figure("diodes_ppm", diodes_ppm)
+    figure("diodes_v_at_1a", printed["diodes_v_1a"])
     result["pulling"] = {"cpad_ff": list(PAD_SWEEP_FF), "ppm": sweep, "ppm_per_ff": ppm_per_ff,
                          "clamp_ff": small["clamp_ff"], "clamp_ppm": clamp_ppm,
-                         "diodes_ff": small["diodes_ff"], "diodes_ppm": diodes_ppm}
+                         "diodes_ff": small["diodes_ff"], "diodes_ppm": diodes_ppm,
+                         "diodes_v_at_1a": printed["diodes_v_1a"]}
 
     # Phase noise, Leeson's form
     S_e = _port_noise(env.folder / "noise_port.dat", F_NOMINAL) + 4 * eq.k_B * (273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))) * Rm

@@ -64,15 +64,15 @@ def oscillation_frequency(Lm, Cm, port, f_guess, iterations=60):
     f0, f1 = f_guess * (1 - 1e-4), f_guess * (1 + 1e-4)
     r0, r1 = residual(f0), residual(f1)
     for _ in range(iterations):
+        if r1 == 0:
+            return f1
         if r1 == r0:
             break
         f0, f1, r0 = f1, f1 - r1 * (f1 - f0) / (r1 - r0), r1
         r1 = residual(f1)
         if abs(f1 - f0) < 1e-6:
             return f1
-    if abs(r1) > 1e-3 * abs(motional_reactance(2 * math.pi * f1, Lm, Cm) + 1):
-        raise ArithmeticError("oscillation frequency did not converge")
-    return f1
+    raise ArithmeticError("oscillation frequency did not converge")
 
 
 def ppm(f, f_nominal):

@@ -218,3 +218,13 @@ def test_envelope_of_a_known_sine():
     cycle_time, vpp = loop_step.envelope(time, 0.35 + 0.3 * numpy.sin(OMEGA * time))
     assert len(vpp) == 49
     assert vpp == pytest.approx(0.6, rel=1e-3)
+
+
+def test_steady_gm_holds_rneg_at_rm():
+    from model.bench import steady_gm
+
+    port = lossless(5e-3)
+    gm = steady_gm(port, OMEGA, 5e-3 + 0j, Rm)
+    assert eq.negative_resistance(port.impedance(OMEGA, gm=gm)) == pytest.approx(Rm, abs=0.01)
+    # Small gm: Rneg = gm C1 C2 / (omega (C1 C2 + C3 (C1 + C2)))^2, so gm = 0.4934 mS
+    assert abs(gm) == pytest.approx(0.4934e-3, rel=0.005)
