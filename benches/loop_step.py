@@ -22,24 +22,36 @@ def envelope(time, xin):
     return (numpy.arange(cycles) + 0.5) / F0, high - low
 
 
-def step_figures(time, vpp, t_step=T_STEP):
-    """Shift, 63% time, overshoot and 2% settling time of the envelope after t_step."""
-    before = vpp[(time > t_step - 20e-6) & (time < t_step)]
-    after = vpp[time > t_step]
-    after_time = time[time > t_step] - t_step
-    final = vpp[time > time[-1] - 20e-6].mean()
-    start = before.mean()
-    shift = final - start
-    if before.size == 0 or after.size == 0 or abs(shift) < 1e-4:
+def step_figures(time, vpp, t_step=T_STEP, t_from=20e-6, taus=numpy.geomspace(2e-6, 2e-3, 600)):
+    """Shift, time constant, overshoot and 2% settling of the envelope's step at t_step.
+
+    The run starts from a kick that is not exactly the held amplitude, so the
+    envelope is fitted from t_from on as c0 + c1 exp(-(t - t_from)/tau) plus
+    S (1 - exp(-(t - t_step)/tau)) after the step, one tau for both since one
+    loop sets them, searched over a fixed grid.
+    """
+    keep = time >= t_from
+    t, a = time[keep], vpp[keep]
+    after = t >= t_step
+    if after.sum() < 10 or (~after).sum() < 10:
+        raise ValueError("the run does not cover both sides of the step")
+    best = None
+    for tau in taus:
+        basis = numpy.column_stack([numpy.ones_like(t), numpy.exp(-(t - t_from) / tau),
+                                    after * (1 - numpy.exp(-numpy.clip(t - t_step, 0, None) / tau))])
+        coefficients, *_ = numpy.linalg.lstsq(basis, a, rcond=None)
+        residual = float(numpy.sqrt(numpy.mean((basis @ coefficients - a) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, tau, coefficients)
+    residual, tau, (c0, c1, shift) = best
+    if abs(shift) < 1e-4:
         raise ValueError("no step in the envelope")
-    fraction = (after - start) / shift
-    tau = after_time[numpy.argmax(fraction >= 1 - math.exp(-1))]
+    baseline = c0 + c1 * numpy.exp(-(t - t_from) / tau)
+    fraction = (a[after] - baseline[after]) / shift
     overshoot = max(0.0, (fraction.max() - 1) * 100)
-    outside = numpy.flatnonzero(numpy.abs(fraction - 1) > 0.02)
-    settle = after_time[outside[-1]] if outside.size else 0.0
-    drift = (before[-1] - before[0]) / max(abs(shift), 1e-12)
-    return {"vpp_before": start, "step_shift_mvpp": 1e3 * shift, "step_tau_us": 1e6 * tau,
-            "step_overshoot_pct": overshoot, "step_settle_us": 1e6 * settle, "drift_before_pct": 100 * drift}
+    settle = 1e6 * tau * math.log(50)
+    return {"vpp_before": float(baseline[~after][-1]), "step_shift_mvpp": 1e3 * shift, "step_tau_us": 1e6 * tau,
+            "step_overshoot_pct": overshoot, "step_settle_us": settle, "fit_rms_mvpp": 1e3 * residual}
 
 
 def main(path):

@@ -199,13 +199,16 @@ def test_step_figures_of_a_first_order_response():
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
     import loop_step
 
+    print("step of 15 mVpp with a 75 us time constant after a drifting start")
     time = numpy.arange(0, 240e-6, 40e-9)
-    vpp = 0.73 + 0.02 * (1 - numpy.exp(-(time - 80e-6) / 20e-6)) * (time > 80e-6)
+    drift = -0.01 * numpy.exp(-time / 75e-6)
+    vpp = 0.73 + drift + 0.015 * (1 - numpy.exp(-(time - 80e-6) / 75e-6)) * (time > 80e-6)
     found = loop_step.step_figures(time, vpp)
-    assert found["step_shift_mvpp"] == pytest.approx(20.0, rel=0.01)
-    assert found["step_tau_us"] == pytest.approx(20.0, abs=0.5)
-    assert found["step_overshoot_pct"] == pytest.approx(0.0, abs=0.1)
-    assert found["step_settle_us"] == pytest.approx(20e-6 * math.log(50) * 1e6, abs=2.0)
+    assert found["step_shift_mvpp"] == pytest.approx(15.0, rel=0.02)
+    assert found["step_tau_us"] == pytest.approx(75.0, rel=0.03)
+    assert found["step_overshoot_pct"] == pytest.approx(0.0, abs=0.5)
+    falling = loop_step.step_figures(time, 0.73 - drift - 0.015 * (1 - numpy.exp(-(time - 80e-6) / 75e-6)) * (time > 80e-6))
+    assert falling["step_shift_mvpp"] == pytest.approx(-15.0, rel=0.02)
     with pytest.raises(ValueError):
         loop_step.step_figures(time, 0 * time + 0.73)
 
