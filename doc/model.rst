@@ -162,7 +162,7 @@ Around the held amplitude A0 the loop is a product of block gains:
    * - k_det (HOLD per Vpp at XIN), g_steer (ICORE current per HOLD volt)
      - loop_detector: amplitude loop and bias with the core's ICORE diode, XIN ramped
    * - dR/dI, dR/dA and the held point A0, I0
-     - loop_describing: core with pads, clamps, load capacitors and C0 at a bench ICORE current, driven at 25 MHz, four runs around the set point, fitted by a plane and crossed with the steering line
+     - loop_describing: core with pads, clamps, load capacitors and C0 at a bench ICORE current, driven at 25 MHz. Three runs around the set point give a plane in amplitude and current, crossed with the steering line, and three more around that crossing give the slopes and the held point
    * - p_hold
      - loop_detector held at A0 with a 3% step up and back; the slower of the two 63% times, at least one cycle
 
@@ -174,8 +174,9 @@ Results
 
 These figures come from the model with parameters from the drawn core, bias
 and clamp leaf as extracted and the amplitude loop and buffer as schematics,
-in `signoff sim signoff/cobtrel.toml model --samples 0 -j 1` and the same
-command for loop, one corner after another, at revision bdc3809.
+in `signoff sim signoff/cobtrel.toml model --samples 0 -j 1` at revision
+bdc3809 and the same command for loop at the revision that carries this
+document, one corner after another.
 
 .. list-table::
    :header-rows: 1
@@ -253,40 +254,89 @@ command for loop, one corner after another, at revision bdc3809.
      - -137.2
      - -135.9
    * - held amplitude A0 (Vpp)
-     - 0.734
-     - 0.712
-     - 0.544
-     - 1.022
-     - 0.792
+     - 0.733
+     - 0.721
+     - 0.556
+     - 1.020
+     - 0.791
    * - loop gain at DC
-     - 2.21
-     - 1.79
-     - 2.06
-     - 1.69
-     - 2.17
+     - 2.14
+     - 1.33
+     - 1.30
+     - 2.05
+     - 2.99
    * - crossover (krad/s)
-     - 8.0
-     - 4.5
-     - 4.8
-     - 8.1
-     - 10.8
+     - 7.7
+     - 3.9
+     - 4.1
+     - 8.8
+     - 11.0
    * - phase_margin_deg
-     - 116.9
-     - 124.0
-     - 119.0
-     - 126.2
-     - 117.4
+     - 117.8
+     - 138.9
+     - 140.2
+     - 119.3
+     - 109.5
 
 Each corner of the model bench takes about 65 s of CPU and each corner of
-the loop bench about 40 s (tt, one ngspice at a time).
+the loop bench about 47 s (tt, one ngspice at a time).
 
-The envelope pole (3 to 6 krad/s) dominates the loop, and the detector follows
+The envelope pole (3.9 to 4.9 krad/s) dominates the loop, and the detector follows
 a step within one cycle, so the margin stays near 90 degrees plus the angle
 that the envelope pole leaves. The model's held amplitude is not the hold
-bench's: 1.02 against 0.76 to 0.82 Vpp at ff_hot and 0.54 against 0.64 to
+bench's: 1.02 against 0.76 to 0.82 Vpp at ff_hot and 0.56 against 0.64 to
 0.69 Vpp at ss_cold. The loop's describing runs leave out the buffer and the
 detector's loading and take a plane through four points, so A0 is only a
-guide to the operating point and hold remains the amplitude's judge.
+guide to the operating point and hold remains the amplitude's judge. Note
+also that hold ends 12 us after its kick, well inside the loop's settling
+(below), so part of that difference is the hold bench's own.
+
+Step response on transistors
+----------------------------
+
+benches/loop_step.spice checks the loop once outside CI, at tt: the core,
+bias, amplitude loop, clamps, pads, load capacitors and the crystal (no clock
+buffer or sequencer) start at 0.73 Vpp with the loop released, and a 2 uA
+bench current is added to ICORE at 80 us. benches/loop_step.py fits the XIN
+envelope from 20 us on with one time constant for both the start's drift and
+the step. Run it with:
+
+.. code-block:: sh
+
+   signoff sim runs/cobtrel_runs.toml loopstep --corner tt --samples 0 -j 1
+
+For a current step ΔI the model gives a first-order answer, since the
+detector's pole lies far above the crossover:
+
+.. math::
+
+   \Delta A = \frac{(\partial R/\partial I)\, \Delta I}{|\partial R/\partial A|\,(1 + T_0)},
+   \qquad \tau_{cl} = \frac{1}{p_{env}\,(1 + T_0)}
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Model (loop bench)
+     - Transistors (loop_step)
+   * - amplitude shift for 2 uA
+     - 15.5 mVpp
+     - 14.8 mVpp
+   * - time constant
+     - 78 us
+     - 68 us
+   * - overshoot
+     - none (phase margin 118 degrees)
+     - none
+   * - held amplitude
+     - 0.733 Vpp
+     - 0.721 Vpp
+
+The transistor run took 27 minutes of CPU (revision 3e68cd8 with the fit of
+the following commit). Note that the loop settles with a time constant near
+70 us, so the 300 cycles (12 us) of the hold bench end well before the
+amplitude has settled, and a SETTLE count of 4096 cycles (164 us) covers
+about two time constants.
 
 Phase noise misses the stretch row's -140 dBc/Hz at four corners. It is the
 port's open-circuit noise at 25 MHz with the core at full start-up current.

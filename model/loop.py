@@ -17,9 +17,11 @@ from .spice import Environment, SimulationError, read_table
 DETECTOR = {"vpp_from": 0.3, "vpp_to": 1.1, "tfrom": 0.4e-6, "tramp": 2.4e-6, "tstop": 2.8e-6}
 DRIVE_WINDOW = (0.6e-6, 1.2e-6)
 
-# Grid of the describing-function runs around the guessed operating point
-AMPLITUDE_SPREAD = (0.9, 1.1)
-CURRENT_SPREAD = (0.8, 1.2)
+# Describing-function runs around a guessed operating point, as factors of
+# its amplitude and current, taken twice: around the set point, then around
+# the first estimate of the held point
+GRID = ((0.9, 0.85), (1.1, 0.85), (1.0, 1.15))
+PASSES = 2
 
 # Small step of the envelope at the operating point
 STEP = {"vpp_step_fraction": 0.03, "tjump": 1.0e-6, "tdwell": 0.6e-6, "tstop": 2.2e-6}
@@ -99,27 +101,31 @@ def main():
             raise SimulationError("too few detector cycles near the operating amplitude")
         return float(np.polyfit(vpp[near], y[near], 1)[0])
 
-    # Core's negative resistance around the guessed operating point
-    guess_current = float(np.interp(set_vpp, vpp, icore))
+    # Core's negative resistance around the set point, then around the held point
+    steer_slope = slope(icore, set_vpp)
+    A0, I0 = set_vpp, float(np.interp(set_vpp, vpp, icore))
     amplitudes, currents, rnegs = [], [], []
     scale = XIN_PER_AMPERE
-    for current_factor in CURRENT_SPREAD:
-        for amplitude_factor in AMPLITUDE_SPREAD:
-            drive = 0.5 * set_vpp * amplitude_factor / scale
-            reference = guess_current * current_factor
+    for _ in range(PASSES):
+        grid = []
+        for amplitude_factor, current_factor in GRID:
+            drive = 0.5 * A0 * amplitude_factor / scale
+            reference = I0 * current_factor
             env.run("loop_describing.spice", {"idrive": drive, "icore_ref": reference,
                                               "tstop": DRIVE_WINDOW[1], "tstep": "400p"})
             amplitude, Zc = port_fundamentals(env.folder / "describing.dat", F_NOMINAL, drive, *DRIVE_WINDOW)
             scale = 0.5 * amplitude / drive
             progress(f"  ICORE {reference * 1e6:.1f} uA, XIN {amplitude:.3f} Vpp: {-Zc.real:.1f} Ohm negative")
-            amplitudes.append(amplitude)
-            currents.append(reference)
-            rnegs.append(-Zc.real)
-    center, r0, rA, rI = fit_plane(amplitudes, currents, rnegs)
+            grid.append((amplitude, reference, -Zc.real))
+        amplitudes += [point[0] for point in grid]
+        currents += [point[1] for point in grid]
+        rnegs += [point[2] for point in grid]
+        center, r0, rA, rI = fit_plane(*zip(*grid))
 
-    # Operating point where the steering meets the envelope's balance
-    steer_slope = slope(icore, set_vpp)
-    A0, I0 = operating_point(center, r0, rA, rI, float(np.interp(center[0], vpp, icore)), steer_slope, Rm)
+        # Operating point where the steering meets the envelope's balance
+        A0, I0 = operating_point(center, r0, rA, rI, float(np.interp(center[0], vpp, icore)), steer_slope, Rm)
+        steer_slope = slope(icore, A0)
+        progress(f"  held point {A0:.3f} Vpp at {I0 * 1e6:.1f} uA")
     k_det = slope(hold, A0)
     g_steer = -slope(icore, A0) / k_det
 
