@@ -11,7 +11,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/xo_*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist osdi rtl layout pex plots sim ramp smallstart crossings test test-own signoff clean
+.PHONY: all netlist osdi rtl layout pex plots sim ramp smallstart crossings test test-own signoff clean \
+	datasheet-runs datasheet-runs-transistor datasheet-runs-model datasheet datasheet-transistor datasheet-model
 .DELETE_ON_ERROR:
 
 all: netlist osdi rtl layout pex
@@ -79,6 +80,44 @@ smallstart: all
 
 crossings: all
 	signoff run runs/crossings.toml -j 8
+
+# Datasheet runs outside CI, each into a named folder with a stamp of the
+# revision and the command that made it
+DATASHEET := build/datasheet
+SETTLE_RUN ?= build/signoff/cobtrel_runs.sim.settle
+CLAMP_VZAP := 0.6,0.8,1,1.2,1.5,1.8,2,2.1,2.2,2.3,2.4,2.6,3,4,6,10,15,20,30,40,50,57.5,-0.6,-1,-1.5,-2,-2.2,-2.4,-2.6,-2.8,-3,-3.5,-4,-6,-10,-15,-20,-30,-40,-50,-57.5
+DIODE_VZAP := 1,2,2.5,3,3.5,4,6,10,15,20,30,40,50,57.5,-0.6,-1,-1.5,-2,-3,-4,-6,-10,-15,-20,-30,-40,-50,-57.5
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+
+stamp = { echo "revision = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty)"; \
+	  echo "command = $$command"; } > $(1)/stamp.txt
+
+datasheet-runs: datasheet-runs-transistor datasheet-runs-model
+
+datasheet-runs-transistor: all
+	command="signoff sim runs/datasheet.toml ds_negres --corner tt --at temp=0,27,100 --at icore=10e-6,20e-6,30e-6,40e-6,50e-6,60e-6,70e-6,80e-6 -j 1 --out $(DATASHEET)/negres"; \
+	  $$command && $(call stamp,$(DATASHEET)/negres)
+	command="signoff sim runs/datasheet.toml ds_clampiv --corner tt --at vdd=1.32 --at powered=1,0 --at vzap=$(CLAMP_VZAP) -j 1 --out $(DATASHEET)/clampiv"; \
+	  $$command && $(call stamp,$(DATASHEET)/clampiv)
+	command="signoff sim runs/datasheet.toml ds_diodeiv --corner tt --at vdd=1.32 --at pairs=5,6,7 --at vzap=$(DIODE_VZAP) -j 1 --out $(DATASHEET)/diodeiv"; \
+	  $$command && $(call stamp,$(DATASHEET)/diodeiv)
+
+datasheet-runs-model: all
+	command="signoff sim signoff/cobtrel.toml model --corner $(MODEL_CORNERS) -j 1 --out $(DATASHEET)/model"; \
+	  $$command && $(call stamp,$(DATASHEET)/model)
+
+# Datasheet curves from those folders; SETTLE_RUN may name its revision as FOLDER@REVISION
+datasheet: datasheet-transistor datasheet-model
+
+datasheet-transistor:
+	$(PYTHON) doc/datasheet/plot.py negres $(DATASHEET)/negres doc/datasheet/negres.png
+	$(PYTHON) doc/datasheet/plot.py clamp $(DATASHEET)/clampiv $(DATASHEET)/diodeiv doc/datasheet/clamp.png
+	$(PYTHON) doc/datasheet/plot.py hold $(SETTLE_RUN) doc/datasheet/hold.png
+
+datasheet-model:
+	$(PYTHON) doc/datasheet/plot.py startup $(DATASHEET)/model doc/datasheet/startup.png --hold $(SETTLE_RUN)
+	$(PYTHON) doc/datasheet/plot.py pulling $(DATASHEET)/model doc/datasheet/pulling.png
+	$(PYTHON) doc/datasheet/plot.py phase-noise $(DATASHEET)/model doc/datasheet/phase_noise.png
 
 # Test the own measurement code
 test-own:
