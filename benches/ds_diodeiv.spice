@@ -54,7 +54,8 @@ Vmeter zap_r pad 0
 
 * Second pad at the clamp capacitance row's bias, for the pairs' capacitance
 Vcap cap_src 0 dc {vpad} ac 1
-Vmeter_cap cap_src cap 0
+Rcap cap_src cap_r 50
+Vmeter_cap cap_r cap 0
 Rcap1 cap clink1 {pairs >= 1 ? 1m : 1e12}
 Xcup1 vdd_macro clink1 vss_macro diodevdd_2kv
 Xcdown1 vdd_macro clink1 vss_macro diodevss_2kv
