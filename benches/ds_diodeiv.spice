@@ -133,7 +133,8 @@ Rneg8 dcneg neglink8 {pairs >= 8 ? 1m : 1e12}
 Xnegup8 vdd_src neglink8 0 diodevdd_2kv
 Xnegdown8 vdd_src neglink8 0 diodevss_2kv
 
-.options method=trap
+* Gear, because trapezoidal stalled on the VSS bond wire at the falling edge (7 pairs, 30 V)
+.options method=gear
 .save v(dcpos) v(dcneg) v(pad) v(vdd_macro) v(vss_macro) v(zap_src) i(vmeter) i(vmeter_cap) v(cap)
 
 .control

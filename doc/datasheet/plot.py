@@ -321,7 +321,7 @@ def hold_command(args):
     fig, (left, middle, right) = plt.subplots(1, 3, figsize=(7.5, 2.9))
     for corner in [name for name in CORNERS if name in corners]:
         parameters, figures, folder = corners[corner]
-        temp = parameters["temp"]
+        temp = parameters["temp"] + {"ss": -4, "ff": 4}.get(corner[:2], 0)
         vpp = (figure(figures, "xin_vpp_min", folder)[0], figure(figures, "xin_vpp_max", folder)[0])
         duty = figure(figures, "duty_pct", folder)
         duty = (min(duty), max(duty))
@@ -419,8 +419,12 @@ def startup_command(args):
     hold = Run(args.hold) if args.hold else None
     holds = hold_corners(hold) if hold else {}
     plt = pyplot()
-    fig, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.0))
+    if holds:
+        fig, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.0))
+    else:
+        fig, left = plt.subplots(figsize=(5.2, 3.2))
     notes = []
+    span = None
     for corner in [name for name in CORNERS if name in models]:
         startup = models[corner]["startup"]
         colour = COLOURS[corner]
@@ -430,22 +434,29 @@ def startup_command(args):
         print(f"{corner}: READY at {startup['t_ready_us']:.1f} us by the model")
         if corner not in holds:
             continue
+
+        # Place the hold run on the model's time axis, then show both from its kick
         parameters, figures, folder = holds[corner]
         columns = hold_waveform(folder)
         hold_time, hold_vpp = envelope(columns["time"], columns["v(xin)"], columns["v(xout)"], args.kick)
         ready = measure.crossings(columns["time"], columns["v(ready)"], parameters["vdd"] / 2)
         shift, how = align_hold(models[corner], hold_time, hold_vpp, ready[0] if len(ready) else None)
         notes.append(f"{corner} {how}")
-        right.plot(time, startup["xin_vpp"], color=colour, lw=0.9)
-        right.plot(1e6 * (hold_time + shift), hold_vpp, color=colour, lw=0.9, ls="--")
-        right.set_xlim(1e6 * (hold_time[0] + shift) - 20, 1e6 * (hold_time[-1] + shift))
+        origin = 1e6 * (args.kick + shift)
+        right.plot(time - origin, startup["xin_vpp"], color=colour, lw=0.9)
+        right.plot(1e6 * (hold_time + shift) - origin, hold_vpp, color=colour, lw=0.9, ls="--")
+        span = 1e6 * (hold_time[-1] - args.kick)
+        if len(ready):
+            right.axvline(1e6 * (ready[0] - args.kick), color=colour, lw=0.6, ls=":")
     left.set_xlabel("time from EN (ms)")
     left.set_ylabel("XIN (Vpp)")
     left.legend(fontsize=6, loc="lower right")
-    right.set_xlabel("time from EN (us)")
-    right.set_ylabel("XIN (Vpp), model solid, hold run dashed")
     note = f"model run {run.label()}"
-    if hold:
+    if holds:
+        if span is not None:
+            right.set_xlim(-20, span)
+        right.set_xlabel("time from the hold run's kick (us)")
+        right.set_ylabel("XIN (Vpp), model solid, hold dashed")
         note += f", hold run {hold.label()} aligned {'; '.join(notes) if notes else 'nowhere (no common corner)'}"
     save(plt, fig, args.out, note)
 
