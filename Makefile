@@ -99,6 +99,8 @@ datasheet-runs-transistor: all
 	  $$command && $(call stamp,$(DATASHEET)/negres)
 	command="signoff sim runs/datasheet.toml ds_clampiv --corner tt --at vdd=1.32 --at powered=1,0 --at vzap=$(CLAMP_VZAP) -j 1 --out $(DATASHEET)/clampiv"; \
 	  $$command && $(call stamp,$(DATASHEET)/clampiv)
+	command="signoff sim runs/datasheet.toml ds_clampdc --corner tt --at vdd=1.32 --at powered=1,0 -j 1 --out $(DATASHEET)/clampdc"; \
+	  $$command && $(call stamp,$(DATASHEET)/clampdc)
 	command="signoff sim runs/datasheet.toml ds_diodeiv --corner tt --at vdd=1.32 --at pairs=5,6,7 --at vzap=$(DIODE_VZAP) -j 1 --out $(DATASHEET)/diodeiv"; \
 	  $$command && $(call stamp,$(DATASHEET)/diodeiv)
 
@@ -111,7 +113,7 @@ datasheet: datasheet-transistor datasheet-model
 
 datasheet-transistor:
 	$(PYTHON) doc/datasheet/plot.py negres $(DATASHEET)/negres doc/datasheet/negres.png
-	$(PYTHON) doc/datasheet/plot.py clamp $(DATASHEET)/clampiv $(DATASHEET)/diodeiv doc/datasheet/clamp.png
+	$(PYTHON) doc/datasheet/plot.py clamp $(DATASHEET)/clampiv $(DATASHEET)/diodeiv $(DATASHEET)/clampdc doc/datasheet/clamp.png
 	$(PYTHON) doc/datasheet/plot.py hold $(SETTLE_RUN) doc/datasheet/hold.png
 
 datasheet-model:

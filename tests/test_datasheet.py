@@ -178,7 +178,7 @@ def settle_case(folder, corner, temp, vdd):
     """A small settle run folder: 0.7 Vpp from a kick at 2 us, READY at 2.9 us."""
     run = folder / "spec" / "settle" / corner
     run.mkdir(parents=True)
-    run.joinpath("run.sp").write_text(f"* run at {corner}, {vdd} V, {temp} C\n.temp {temp}\n.param vdd={vdd}\n")
+    run.joinpath("run.sp").write_text(f"* run at {corner[:2]}, {vdd} V, {temp} C\n.temp {temp}\n.param vdd={vdd}\n")
     run.joinpath("post.log").write_text("xin_vpp_min = 0.64\nxin_vpp_max = 0.76\nduty_pct = 49.5\nduty_pct = 53.0\n")
     run.joinpath("run.log").write_text("Note: done\n")
     time = numpy.arange(0, 5e-6, 1e-9)
@@ -214,3 +214,27 @@ def test_plots_fail_on_a_missing_or_garbled_input(tmp_path):
     (settle / "spec" / "settle" / "tt" / "settle.dat").write_text("time v(xin)\n0 0.1\nfoo bar\n")
     with pytest.raises(MeasureError):
         plot.main(["plot.py", "hold", f"{settle}@abc1234", str(tmp_path / "out.png")])
+
+
+def test_dc_points_reader(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("dc point: 1E-09 A, pad 1.79805 V, supply 1.33144 V\n"
+                   "dc point: 0.000158489 A, pad 3.03526 V, supply 2.25 V\n"
+                   "dc point: 0.000398107 A, pad 0.980921 V, supply 0.175 V\n"
+                   "dc point: -0.001 A, pad -1.02 V, supply 0.03 V\n")
+    points = plot.read_dc_points(log)
+    assert points[1] == (3.03526, 0.000158489)
+    assert plot.trigger_point(points[:3]) == (3.03526, 0.000158489)
+    log.write_text(log.read_text() + "dc point: nan A, pad V\n")
+    with pytest.raises(MeasureError):
+        plot.read_dc_points(log)
+    with pytest.raises(MeasureError):
+        plot.read_dc_points(tmp_path / "missing.log")
+
+
+def test_corner_of_a_run_folder():
+    assert plot.corner_of("ss_hot") == "ss_hot"
+    assert plot.corner_of("tt_icore_2e-05_temp_0.0") == "tt"
+    assert plot.corner_of("ff_cold_vdd_1.32_zap_xout_1.0") == "ff_cold"
+    with pytest.raises(MeasureError):
+        plot.corner_of("nokit_hot")

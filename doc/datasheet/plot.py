@@ -60,7 +60,20 @@ class Run:
         runs = sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
         if not runs:
             raise MeasureError(f"{folder}: no runs of {bench}")
-        return [(run, read_parameters(run / "run.sp")) for run in runs]
+        points = []
+        for run in runs:
+            parameters = read_parameters(run / "run.sp")
+            parameters["corner"] = corner_of(run.name)
+            points.append((run, parameters))
+        return points
+
+
+def corner_of(name):
+    """Corner of a run folder, named CORNER or CORNER_PARAMETER_VALUE..."""
+    for corner in sorted(CORNERS, key=len, reverse=True):
+        if name == corner or name.startswith(corner + "_"):
+            return corner
+    raise MeasureError(f"{name}: not a run folder of a known corner")
 
 
 def read_parameters(path):
@@ -71,7 +84,7 @@ def read_parameters(path):
     head = re.match(r"\* run at (\S+?),", text)
     if not head:
         raise MeasureError(f"{path}: no '* run at' title line")
-    found = {"corner": head.group(1)}
+    found = {"process": head.group(1)}
     temp = re.search(r"^\.temp\s+(\S+)", text, re.M)
     if not temp:
         raise MeasureError(f"{path}: no .temp line")
@@ -99,6 +112,28 @@ def read_figures(*paths):
     if not found:
         raise MeasureError(f"no 'name = number' line in {', '.join(str(path) for path in paths)}")
     return found
+
+
+DC_POINT = re.compile(r"^dc point: (\S+) A, pad (\S+) V, supply (\S+) V\s*$")
+
+
+def read_dc_points(path):
+    """(pad voltage, pad current) of every 'dc point' line of a ds_clampdc log."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    points = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("dc point"):
+            match = DC_POINT.match(line)
+            if not match:
+                raise MeasureError(f"{path}: unreadable line {line!r}")
+            current, voltage = float(match.group(1)), float(match.group(2))
+            if not (math.isfinite(current) and math.isfinite(voltage)):
+                raise MeasureError(f"{path}: a value is not finite in {line!r}")
+            points.append((voltage, current))
+    if len(points) < 4:
+        raise MeasureError(f"{path}: {len(points)} dc points")
+    return points
 
 
 def figure(figures, name, where):
@@ -301,6 +336,8 @@ def hold_corners(run):
     for folder, parameters in run.points("settle"):
         logs = [folder / "run.log"] + ([folder / "post.log"] if (folder / "post.log").is_file() else [])
         figures = read_figures(*logs)
+        if parameters["corner"] in found:
+            raise MeasureError(f"{folder}: a second settle run at {parameters['corner']}")
         found[parameters["corner"]] = (parameters, figures, folder)
     return found
 
@@ -360,43 +397,60 @@ def clamp_points(run, bench):
 
 
 def clamp_command(args):
-    clamp, diodes = Run(args.clamp), Run(args.diodes)
+    clamp, diodes, static = Run(args.clamp), Run(args.diodes), Run(args.dc)
     clamp_rows = clamp_points(clamp, "ds_clampiv")
     diode_rows = [row for row in clamp_points(diodes, "ds_diodeiv") if row[0].get("pairs") == args.pairs]
     if not diode_rows:
         raise MeasureError(f"no ds_diodeiv run with {args.pairs:g} pairs")
-    corners = sorted({row[0]["corner"] for row in clamp_rows + diode_rows})
+    dc_rows = [(parameters, read_dc_points(folder / "run.log")) for folder, parameters in static.points("ds_clampdc")]
+    corners = sorted({row[0]["corner"] for row in clamp_rows + diode_rows + dc_rows})
 
     plt = pyplot()
-    fig, axis = plt.subplots(figsize=(5.6, 3.8))
-    cases = [("running", [row for row in clamp_rows if row[0].get("powered") == 1], "tab:blue"),
-             ("unpowered", [row for row in clamp_rows if row[0].get("powered") == 0], "tab:green"),
-             (f"{args.pairs:g} kit diode pairs, running", diode_rows, "tab:gray")]
-    for name, rows, colour in cases:
+    fig, (left, right) = plt.subplots(1, 2, figsize=(7.6, 3.6))
+    cases = [("running", [row for row in clamp_rows if row[0].get("powered") == 1], "tab:blue", "o-"),
+             ("unpowered", [row for row in clamp_rows if row[0].get("powered") == 0], "tab:green", "x--"),
+             (f"{args.pairs:g} kit diode pairs, running", diode_rows, "tab:gray", "s-")]
+    for name, rows, colour, style in cases:
         if not rows:
-            raise MeasureError(f"no runs for the {name} case")
+            raise MeasureError(f"no pulse runs for the {name} case")
         for sign in (1, -1):
-            points = [(row[1], row[2]) for row in rows if sign * row[2] > 0]
+            points = sorted(((row[1], row[2]) for row in rows if sign * row[2] > 0), key=lambda point: abs(point[1]))
             if len(points) < 2:
-                raise MeasureError(f"{name}: fewer than two points of sign {sign:+d}")
-            points.sort(key=lambda point: abs(point[1]))
-            axis.plot([point[0] for point in points], [point[1] for point in points], "o-", ms=2.5, color=colour,
-                      label=name if sign > 0 else None)
+                raise MeasureError(f"{name}: fewer than two pulse points of sign {sign:+d}")
+            left.plot([point[0] for point in points], [point[1] for point in points], style, ms=3, lw=0.9, color=colour,
+                      mfc="none", label=f"{name}, pulse" if sign > 0 else None)
+            right.semilogy([point[0] for point in points], [abs(point[1]) for point in points], style, ms=3, lw=0.9,
+                           color=colour, mfc="none")
             polarity = "positive" if sign > 0 else "negative"
             trigger = trigger_point(points)
-            if trigger is not None:
-                axis.plot(*trigger, "*", ms=9, color=colour)
-                print(f"{name}, {polarity}: trigger at {trigger[0]:.3f} V, {1e3 * trigger[1]:.2f} mA")
+            print(f"{name}, pulse, {polarity}: " + (f"trigger at {trigger[0]:.3f} V, {1e3 * trigger[1]:.3f} mA"
+                                                    if trigger else "no snapback in the swept range"))
+            print(f"{name}, pulse, {polarity}: {voltage_at_current(points, sign * 1.0):.3f} V at {sign:+d} A")
+    for parameters, points in dc_rows:
+        name = "running" if parameters.get("powered") == 1 else "unpowered"
+        colour = "tab:blue" if name == "running" else "tab:green"
+        for sign in (1, -1):
+            chosen = sorted((point for point in points if sign * point[1] > 0), key=lambda point: abs(point[1]))
+            right.semilogy([point[0] for point in chosen], [abs(point[1]) for point in chosen], ":", lw=1.2, color=colour,
+                           label=f"{name}, DC" if sign > 0 else None)
+            trigger = trigger_point(chosen)
+            polarity = "positive" if sign > 0 else "negative"
+            if trigger:
+                right.plot(trigger[0], abs(trigger[1]), "*", ms=9, color=colour)
+                print(f"{name}, DC, {polarity}: trigger at {trigger[0]:.3f} V, {1e3 * trigger[1]:.3f} mA")
             else:
-                print(f"{name}, {polarity}: no snapback in the swept range")
-            print(f"{name}, {polarity}: {voltage_at_current(points, sign * 1.0):.3f} V at {sign:+d} A")
-    axis.axvline(3.2, color="tab:green", lw=0.8, ls=":", label="(n + 1) x 0.8 V = 3.2 V, n = 3")
-    for limit in (3.6, -3.6):
-        axis.axvline(limit, color="tab:red", lw=0.8, ls="--", label="row 6 limit, 3.6 V" if limit > 0 else None)
-    axis.set_xlabel("pad voltage to the macro's VSS at 80 to 95% of the pulse (V)")
-    axis.set_ylabel("pad current (A)")
-    axis.legend(fontsize=6, loc="upper left")
-    save(plt, fig, args.out, f"ds_clampiv run {clamp.label()}, ds_diodeiv run {diodes.label()}, {', '.join(corners)}, "
+                print(f"{name}, DC, {polarity}: no snapback in the swept range")
+    for axis in (left, right):
+        axis.axvline(3.2, color="tab:green", lw=0.8, ls=":", label="(n + 1) x 0.8 V, n = 3" if axis is right else None)
+        axis.axvline(3.6, color="tab:red", lw=0.8, ls="--", label="row 6 limit, 3.6 V" if axis is left else None)
+        axis.axvline(-3.6, color="tab:red", lw=0.8, ls="--")
+        axis.set_xlabel("pad voltage to the macro's VSS (V)")
+    left.set_ylabel("pad current at 80 to 95% of the pulse (A)")
+    right.set_ylabel("pad current magnitude (A)")
+    right.set_ylim(1e-9, 2)
+    left.legend(fontsize=6, loc="upper left")
+    right.legend(fontsize=6, loc="lower left")
+    save(plt, fig, args.out, f"runs {clamp.label()}, {diodes.label()}, {static.label()}, {', '.join(corners)}, "
          "extracted clamp leaf with the SCR model")
 
 
@@ -519,6 +573,7 @@ def main(argv):
     command = commands.add_parser("clamp", help="pulse I-V of the clamp and the kit diodes")
     command.add_argument("clamp", help=runs)
     command.add_argument("diodes", help=runs)
+    command.add_argument("dc", help=runs)
     command.add_argument("out")
     command.add_argument("--pairs", type=float, default=6)
     command.set_defaults(func=clamp_command)
