@@ -1,0 +1,533 @@
+Cobtrel datasheet
+=================
+
+Cobtrel is a 25 MHz Pierce crystal oscillator hard macro on IHP SG13G2 that
+gives a processor its reference clock. An NMOS core amplifier with a PMOS
+current-source load drives the crystal between the XIN and XOUT pads. A
+constant-gm beta multiplier sets the start-up current, and a peak-detector
+amplitude loop lowers that current once XIN reaches about 0.7 Vpp. An
+AC-coupled differential-to-CMOS buffer squares XIN against XOUT, and a wake-up
+sequencer holds CLK_OUT low until the amplitude is steady.
+
+Each pad carries a local diode-triggered SCR clamp whose N-well is tied to
+VDD, so its anode junction is reverse-biased and adds little capacitance. A
+reversed SCR beside it takes pulses that drive the pad below VSS. The SCRs are
+instances of the project's two-transistor Verilog-A model (doc/scr_model.rst).
+
+Block diagram
+-------------
+
+::
+
+            VDD ──────────────┬───────────────────────────────┐
+                              │                               │
+     XIN pad ──┬── xo_clamp ──┤    xo_bias ── PBIAS, NBIAS, BIAS_OK ──► xo_aac ── ICORE ──┐
+               │   (SCRs+leaf)│       ▲ EN                              ▲ RST  │AMP_OK   │
+               ├── C1 (board) │       │                                 │      ▼AMP_REG  ▼
+               ├──────────────┼───► gate    xo_core    drain ◄──────────────────────────┐
+               │              │     (NMOS gm, PMOS load, Rfb XIN–XOUT)                   │
+    crystal    │              │                                                          │
+    (board)    │   XOUT pad ──┴── xo_clamp ── C2 (board) ────────────────────────────────┘
+               │                                                                         │
+               └──► xo_clkbuf (AC-coupled PMOS pair, XIN against XOUT) ── clk_raw ───────┤
+                                                                                         ▼
+     EN, BIAS_OK, AMP_OK, AMP_REG, SETTLE[1:0] ──► xo_seq ── clk_en ──► sg13g2_lgcp_1 ──► CLK_OUT
+                                                     │ aac_rst, READY
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V. VSS is also the substrate tie.
+   * - XIN, XOUT
+     - analog pad
+     - Crystal and load capacitors, placed on the board. Each pad is a kit
+       bondpad with its own SCR clamp.
+   * - EN
+     - input
+     - High runs the macro. Low powers it down and resets the sequencer.
+   * - SETTLE1, SETTLE0
+     - input
+     - Settle count, the clock cycles of steady amplitude before release
+       (see below).
+   * - CLK_OUT
+     - output
+     - Gated 25 MHz clock, driven by sg13g2_buf_4.
+   * - READY
+     - output
+     - High once CLK_OUT is released, driven by sg13g2_buf_2.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 100 C
+   * - Crystal
+     - 25 MHz at 8 pF load, 50 ohm ESR, 5 fF motional and 2 pF shunt
+       capacitance (Lm = 8.110 mH)
+   * - Load
+     - 16 pF at each pad, so 8 pF in series. The benches place 15.5 pF of
+       cap_cmim at each pad, and the pad, clamp, core and buffer add about
+       0.5 pF.
+   * - Board supply
+     - 0.5 ohm and 1 nH of bond wire to each of VDD and VSS
+   * - CLK_OUT load
+     - one sg13g2_buf_4 input and 50 fF of wire
+
+Use
+---
+
+Tie the crystal between XIN and XOUT and place a load capacitor from each pad
+to ground. Raise EN to start the macro. The bias starts first and its BIAS_OK
+releases the sequencer, which holds the core at full current so that the
+amplitude grows from noise. Once AMP_OK is synchronised to the crystal clock,
+the amplitude loop takes over. After the number of cycles that SETTLE selects
+with the amplitude steady, the clock gate passes the next whole cycle to
+CLK_OUT and READY rises. Do not use CLK_OUT before READY is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - SETTLE1, SETTLE0
+     - Cycles
+     - Use
+   * - 0, 0
+     - 16
+     - Test setting. The clock is released inside the loop's settling and
+       runs 318 to 424 ppm low for its first 100 cycles.
+   * - 0, 1
+     - 1024
+     - Product setting
+   * - 1, 0
+     - 2048
+     - Product setting
+   * - 1, 1
+     - 4096
+     - Product setting
+
+Choose a count that covers the amplitude loop's settling in your
+application. The frequency error of the product settings at release is not
+measured yet.
+
+Lowering EN stops the bias, the core and the buffer, forces CLK_OUT and READY
+low and resets the sequencer. You can raise EN again while the crystal still
+rings, and READY then rises only after the amplitude flags are true again.
+Note that a supply ramp with EN tied high also starts the macro, because the
+sequencer stays in reset until BIAS_OK rises.
+
+Results
+-------
+
+The locked rows and the project's own rows are listed below. The existing
+figures come from the whole sign-off run of revision 936342c in CI, as
+README.md gives them, and each is the worst over the five corners (tt,
+ss_hot, ss_cold, ff_hot, ff_cold) unless the row names fewer. In the source
+column, *extracted* means the drawn leaf that carries the figure is simulated
+from its extracted layout (capacitance only), *schematic* means the block is
+simulated from its schematic, and *whole circuit* means the whole macro with
+its extracted core, bias and clamp leaf and the amplitude loop, clock buffer
+and kit cells from their schematics. Rows whose figure reads "see
+signoff/pending" are not measured yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 15 18 16 24
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+     - Source
+   * - negres_extracted, negative resistance
+     - at least 250 ohm
+     - 335.9 ohm
+     - ss_cold
+     - extracted core
+   * - negres_mismatch, 100 samples
+     - at least 250 ohm
+     - 334.1 ohm
+     - ss_hot, sample 78
+     - extracted core
+   * - xin_amplitude_low
+     - at least 0.5 Vpp
+     - 0.635 Vpp
+     - ss_cold
+     - whole circuit
+   * - xin_amplitude_high
+     - at most 1.0 Vpp
+     - 0.840 Vpp
+     - ff_cold
+     - whole circuit
+   * - duty_cycle
+     - 45 to 55%
+     - 49.7 to 53.3%
+     - ff_cold, ss_cold
+     - whole circuit
+   * - clock_typical
+     - within 100 ppm
+     - -35.0 ppm
+     - tt
+     - whole circuit
+   * - clock_corners
+     - within 100 ppm
+     - -64.4 ppm
+     - ss_cold
+     - whole circuit
+   * - clamp_capacitance
+     - at most 120 fF
+     - 108.5 fF
+     - ss_hot
+     - extracted clamp leaf with the SCR model
+   * - clamp_leakage
+     - at most 100 nA
+     - 34.8 nA
+     - ff_hot
+     - extracted clamp leaf with the SCR model
+   * - esd_clamp_voltage, 1 A pulse
+     - at most 3.6 V
+     - 2.82 V
+     - ff_cold, XOUT
+     - whole circuit
+   * - esd_no_latch
+     - at most 10 uA
+     - 0.013 uA
+     - ff_cold, XOUT
+     - whole circuit
+   * - esd_recovery_low
+     - at least 0.5 Vpp
+     - 0.641 Vpp
+     - ss_cold, XOUT
+     - whole circuit
+   * - esd_recovery_high
+     - at most 1.0 Vpp
+     - 0.790 Vpp
+     - ff_hot, XIN
+     - whole circuit
+   * - supply_running
+     - at most 1000 uA
+     - 370 uA
+     - tt
+     - whole circuit
+   * - supply_powerdown
+     - at most 2 uA
+     - 0.025 uA
+     - tt
+     - whole circuit
+   * - bias_startup, 1 us and 1 ms ramps and a dip to 0.5 V
+     - 0.9 to 1.1
+     - 1.000
+     - every corner
+     - extracted bias
+   * - loop_stability
+     - at least 45 deg
+     - see signoff/pending
+     - see signoff/pending
+     - see signoff/pending
+   * - model_startup
+     - at most 3 ms
+     - see signoff/pending
+     - see signoff/pending
+     - model
+   * - model_agreement
+     - at most 10%
+     - see signoff/pending
+     - see signoff/pending
+     - model against extracted core
+   * - phase_noise, stretch
+     - at most -140 dBc/Hz
+     - see signoff/pending
+     - see signoff/pending
+     - model, estimate from .noise
+   * - sequencer_bench
+     - 0 failures
+     - see signoff/pending
+     - see signoff/pending
+     - logic
+   * - sequencer_reset
+     - 0 unknowns
+     - see signoff/pending
+     - see signoff/pending
+     - logic
+   * - flow_routing
+     - 0 violations
+     - see signoff/pending
+     - see signoff/pending
+     - logic
+   * - flow_setup_slack
+     - at least 0 ns
+     - see signoff/pending
+     - see signoff/pending
+     - logic
+   * - flow_hold_slack
+     - at least 0 ns
+     - see signoff/pending
+     - see signoff/pending
+     - logic
+   * - flags_at_rest, crystal at rest for 8 us after EN
+     - at most 10% of VDD
+     - 0.005%
+     - tt
+     - whole circuit
+   * - duty_mismatch, buffer alone, 30 samples
+     - 45 to 55%
+     - 47.6%
+     - ff_cold, sample 21
+     - schematic
+   * - setpoint_mismatch, 30 samples
+     - 0.5 to 1.0 Vpp
+     - 0.988 Vpp
+     - ff_hot, sample 22
+     - schematic loop, extracted bias
+   * - esd_negative_clamp_voltage, -1 A pulse
+     - at least -3.6 V
+     - -3.02 V
+     - ss_cold, XIN
+     - whole circuit
+   * - esd_oxide_voltage, 1 A pulse
+     - at most 3.6 V
+     - 2.71 V
+     - ff_cold, XOUT
+     - whole circuit
+   * - esd_negative_oxide_voltage, -1 A pulse
+     - at most 3.6 V
+     - 3.35 V
+     - ss_cold, XOUT
+     - whole circuit
+   * - hold_kick_offset
+     - within 20 mV
+     - 1.24 mV
+     - ss_hot
+     - whole circuit
+   * - loop_in_control, steered current
+     - at least 2 uA
+     - 16.9 uA
+     - ss_hot
+     - whole circuit
+   * - reenable_ready_after_flags
+     - at least 0 ns
+     - 745 ns
+     - tt
+     - whole circuit
+
+The esd rows are taken at 1.32 V at every corner, with the pulse on each pad
+in turn.
+
+Curves
+------
+
+The curves below are drawn by ``make datasheet`` (doc/datasheet/plot.py) from
+the run folders that ``make datasheet-runs`` writes, and each names its run
+and revision in its lower left corner. The benches are in runs/datasheet.toml,
+which CI does not read. The PNG files are generated, so do not edit them.
+
+Negative resistance
+~~~~~~~~~~~~~~~~~~~
+
+.. figure:: datasheet/negres.png
+
+   Negative resistance of the core alone at its port, against the core
+   current set by the bench ICORE current (10 to 80 uA, mirrored about 8:1),
+   at 0, 27 and 100 C. Extracted core, tt process and 1.2 V, bench
+   ds_negres, run negres at revision a0f8752.
+
+At the start-up current of the macro (50 uA of ICORE, 406 uA in the core) the
+core alone gives 524, 491 and 409 ohm at 0, 27 and 100 C. Interpolated between
+the swept points, the core keeps 250 ohm down to about 130 uA of core current
+at 0 C, 140 uA at 27 C and 190 uA at 100 C.
+
+XIN amplitude and duty cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: datasheet/hold.png
+
+   Left, XIN peak-to-peak of every cycle from the kick at 2 us to 40 us.
+   Middle and right, the XIN range over the 300 cycles that row 3 holds and
+   the CLK_OUT duty cycle range after release, at each corner's temperature
+   (ss corners drawn left, ff corners right of their temperature). Whole
+   circuit, long hold runs of ``signoff sim runs/cobtrel_runs.toml settle``
+   at revision 0ec7400.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 22 20 18
+
+   * - Corner
+     - XIN over 300 cycles
+     - Duty cycle
+     - Clock, last 100 cycles
+     - Supply current
+   * - tt
+     - 0.697 to 0.819 Vpp
+     - 49.8 to 52.5%
+     - -23.3 ppm
+     - 370 uA
+   * - ss_hot
+     - 0.643 to 0.748 Vpp
+     - 50.1 to 53.0%
+     - -34.9 ppm
+     - 402 uA
+   * - ss_cold
+     - 0.634 to 0.763 Vpp
+     - 50.3 to 53.3%
+     - -44.4 ppm
+     - 202 uA
+   * - ff_hot
+     - 0.758 to 0.834 Vpp
+     - 50.4 to 52.2%
+     - 3.9 ppm
+     - 729 uA
+   * - ff_cold
+     - 0.761 to 0.894 Vpp
+     - 49.7 to 52.0%
+     - -9.5 ppm
+     - 390 uA
+
+The clock figure of these runs is taken over the last 100 of the 925 cycles
+after release, at 36 to 40 us. Note that the XIN amplitude at ff_hot is still
+rising at 40 us (0.84 Vpp), while the other corners have settled.
+
+Pad clamp
+~~~~~~~~~
+
+.. figure:: datasheet/clamp.png
+
+   Left, pulse I-V of XIN's clamp: a 100 ns pulse with 1 ns edges from
+   50 ohm, stepped from 0.6 to 57.5 V of source voltage in both signs, with
+   the pad voltage to the macro's VSS and the pad current averaged over 80
+   to 95% of the pulse. Right, the same points with the current's magnitude
+   on a log scale, and the DC I-V (dotted) from a current stepped from 1 nA
+   to 100 mA. Stars mark the trigger points. Extracted clamp leaf with the
+   SCR model (spice/xo_clamp.spice), both pads' clamps and bondpads, and the
+   macro's decoupling network, tt at 27 C. Running means VDD at 1.32 V
+   through the bond wires, unpowered means VDD not driven. The kit's dual
+   diodes are six pairs of diodevdd_2kv and diodevss_2kv on the same running
+   bench. Benches ds_clampiv, ds_clampdc and ds_diodeiv, runs clampiv and
+   diodeiv at revision a0f8752 and clampdc at revision acb37e2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, tt
+     - SCR clamp, running
+     - SCR clamp, unpowered
+     - Six kit diode pairs, running
+   * - DC trigger, positive
+     - 2.11 V at 0.25 mA
+     - 3.05 V at 0.13 mA
+     - no snapback
+   * - DC trigger, negative
+     - -1.71 V at 0.63 mA
+     - -1.71 V at 0.63 mA
+     - no snapback
+   * - Pulse trigger, positive
+     - 2.10 V at 0.11 mA
+     - none, conducts from 0.98 V at 0.4 mA
+     - no snapback
+   * - Pulse trigger, negative
+     - -2.12 V at 1.5 mA
+     - -2.12 V at 1.5 mA
+     - no snapback
+   * - Pad at +1 A, end of pulse
+     - 2.14 V
+     - 2.14 V
+     - 4.21 V
+   * - Pad at -1 A, end of pulse
+     - -2.70 V
+     - -2.70 V
+     - -2.01 V
+   * - Highest pad voltage, 57.5 V source (+1.09 A)
+     - 2.75 V
+     - 2.22 V
+     - 5.45 V
+   * - Capacitance at a 0.6 V pad bias
+     - 108.5 fF (clamp_capacitance row)
+     -
+     - 306.7 fF at 1.32 V
+
+The trigger voltage of a diode-triggered SCR is about (n + 1) x 0.8 V, which
+is 3.2 V for the three trigger diodes. With VDD not driven the DC trigger lies
+at 3.05 V. In a 100 ns pulse the unpowered clamp does not reach that voltage,
+because the anode junction forward-biases into an N-well that the 44 pF of
+decoupling holds near VSS, and the substrate resistance then turns the SCR on
+from about 1 V. Running, the N-well sits at VDD and the clamp triggers near
+VDD + 0.8 V.
+
+The kit's dual diodes are sized as they would be to hold a 1 A pulse near
+3.6 V. Between ideal rails at 1.32 V, five, six and seven pairs hold +1 A at
+3.99, 3.71 and 3.51 V and -1 A at -2.21, -2.01 and -1.86 V, and add 256, 307
+and 358 fF. On the running bench the positive current returns through the VDD
+bond wire, so six pairs hold the pad at 4.21 V at the end of the pulse. A
+supply clamp inside the macro would take out up to the 0.5 V of that wire.
+Note that this bench has no load capacitor on the pulsed pad, so its highest
+pad voltage lies above the whole-circuit esd row's.
+
+Model curves
+~~~~~~~~~~~~
+
+The start-up envelope from noise, the frequency pulling against pad
+capacitance and the phase-noise estimate are figures of the Python model,
+which is not built yet (see signoff/pending). ``make datasheet-model`` draws
+them into doc/datasheet/startup.png, pulling.png and phase_noise.png from the
+model's run at the five corners. The start-up plot overlays the XIN envelope
+of the long hold runs on the model's, with the first held cycle placed where
+the model's envelope reaches that cycle's amplitude (0.7 Vpp), or at the
+release where the model never reaches it. The phase noise is an estimate from
+.noise at the operating point, because ngspice has no periodic noise analysis.
+
+Layout
+------
+
+The core amplifier, the bias and the clamp leaf are drawn by Magic scripts
+(layout/) and the views below are generated by ``make plots``.
+
+.. figure:: layout/xo_core.png
+
+   Core amplifier, xo_core.
+
+.. figure:: layout/xo_bias.png
+
+   Bias, xo_bias.
+
+.. figure:: layout/xo_clampleaf.png
+
+   Clamp leaf, xo_clampleaf.
+
+Reproducing the curves
+----------------------
+
+matplotlib draws the curves. It is installed with ``pip install
+matplotlib``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Command
+     - What it does
+   * - ``make datasheet-runs``
+     - runs the datasheet benches at tt and the model at the five corners
+       into build/datasheet/, with a stamp.txt of the revision and command in
+       each folder
+   * - ``make datasheet SETTLE_RUN=FOLDER@REVISION``
+     - draws every curve into doc/datasheet/ from those folders and from the
+       long hold runs of ``signoff sim runs/cobtrel_runs.toml settle``
+   * - ``make datasheet-runs-transistor``, ``make datasheet-transistor``
+     - the same for the transistor curves alone
