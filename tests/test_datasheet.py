@@ -238,3 +238,54 @@ def test_corner_of_a_run_folder():
     assert plot.corner_of("ff_cold_vdd_1.32_zap_xout_1.0") == "ff_cold"
     with pytest.raises(MeasureError):
         plot.corner_of("nokit_hot")
+
+
+def pulse_case(folder, bench, runs):
+    """Run folders of a pulse bench, each with its deck header and post.log."""
+    for name, parameters, figures in runs:
+        run = folder / "spec" / bench / name
+        run.mkdir(parents=True)
+        lines = ["* run at tt, 1.32 V, 27 C", ".temp 27"] + [f".param {key}={value}" for key, value in parameters.items()]
+        run.joinpath("run.sp").write_text("\n".join(lines) + "\n")
+        run.joinpath("post.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
+
+
+def clamp_cases(tmp_path):
+    iv = [(0.6, 1e-9), (2.0, 3e-6), (2.1, 1e-4), (1.16, 0.02), (1.6, 0.5), (2.2, 1.1)]
+    clamp, diodes, static = tmp_path / "clampiv", tmp_path / "diodeiv", tmp_path / "clampdc"
+    runs = []
+    for powered in (1, 0):
+        for sign in (1, -1):
+            for index, (voltage, current) in enumerate(iv):
+                runs.append((f"tt_powered_{powered}_vzap_{sign * (index + 1)}", {"powered": powered, "vzap": sign * (index + 1)},
+                             {"vpad_end_v": sign * voltage, "ipad_end_a": sign * current, "vpad_peak_v": sign * voltage}))
+    pulse_case(clamp, "ds_clampiv", runs)
+    pulse_case(diodes, "ds_diodeiv", [(f"tt_pairs_6_vzap_{sign * (index + 1)}", {"pairs": 6, "vzap": sign * (index + 1)},
+                                       {"vpad_end_v": sign * (1 + 3 * current), "ipad_end_a": sign * current, "vpad_peak_v": sign * 4.0})
+                                      for sign in (1, -1) for index, current in enumerate([1e-3, 0.2, 0.6, 1.1])])
+    for powered in (1, 0):
+        run = static / "spec" / "ds_clampdc" / f"tt_powered_{powered}"
+        run.mkdir(parents=True)
+        run.joinpath("run.sp").write_text(f"* run at tt, 1.32 V, 27 C\n.temp 27\n.param powered={powered}\n")
+        run.joinpath("run.log").write_text("".join(f"dc point: {sign * current} A, pad {sign * voltage} V, supply 1.3 V\n"
+                                                   for sign in (1, -1) for voltage, current in iv[:5]))
+    return [f"{clamp}@abc1234", f"{diodes}@abc1234", f"{static}@abc1234"]
+
+
+def test_clamp_plot_prints_trigger_and_one_ampere(tmp_path, capsys):
+    out = tmp_path / "clamp.png"
+    plot.main(["plot.py", "clamp"] + clamp_cases(tmp_path) + [str(out)])
+    text = capsys.readouterr().out
+    assert "running, pulse, positive: trigger at 2.100 V, 0.100 mA" in text
+    assert "running, pulse, negative: -2.100 V at -1 A" in text
+    assert "unpowered, DC, positive: trigger at 2.100 V" in text
+    assert "6 kit diode pairs, running, pulse, positive: 4.000 V at +1 A" in text
+    assert 5_000 < out.stat().st_size < 100 * 1024
+
+
+def test_clamp_plot_fails_on_a_garbled_log(tmp_path):
+    runs = clamp_cases(tmp_path)
+    post = next((tmp_path / "clampiv" / "spec" / "ds_clampiv").glob("*")) / "post.log"
+    post.write_text("vpad_end_v = oops\n")
+    with pytest.raises(MeasureError):
+        plot.main(["plot.py", "clamp"] + runs + [str(tmp_path / "clamp.png")])
