@@ -122,12 +122,19 @@ CLK_OUT and READY rises. Do not use CLK_OUT before READY is high.
      - 4096
      - Product setting
 
-Choose a count that covers the amplitude loop's settling in your
-application. The frequency error of the product settings at release is not
-measured yet.
+After a release at 16 cycles from a 0.7 Vpp start, the clock comes within
+100 ppm of its settled frequency 3.5 to 5.6 us (88 to 139 cycles) later at
+the five corners (whole circuit, 40 us hold runs of ``make settle`` at
+revision 0ec7400). Every product setting waits at least 1024 cycles, so
+CLK_OUT is released with XIN inside 0.5 to 1.0 Vpp and the clock within
+100 ppm. The amplitude loop itself settles with a time constant near 70 us
+(model, and 68 us in a transistor step response at tt), so at the longest
+code the amplitude is still a few percent from its final value at release.
 
 Lowering EN stops the bias, the core and the buffer, forces CLK_OUT and READY
-low and resets the sequencer. You can raise EN again while the crystal still
+low and resets the sequencer. EN acts on the clock buffer at once, so when
+EN falls while CLK_OUT is high the last pulse is cut short. Stop using
+CLK_OUT before you lower EN. You can raise EN again while the crystal still
 rings, and READY then rises only after the amplitude flags are true again.
 Note that a supply ramp with EN tied high also starts the macro, because the
 sequencer stays in reset until BIAS_OK rises.
@@ -135,16 +142,21 @@ sequencer stays in reset until BIAS_OK rises.
 Results
 -------
 
-The locked rows and the project's own rows are listed below. The existing
-figures come from the whole sign-off run of revision 936342c in CI, as
-README.md gives them, and each is the worst over the five corners (tt,
-ss_hot, ss_cold, ff_hot, ff_cold) unless the row names fewer. In the source
+The locked rows and the project's own rows are listed below. The figures of
+the whole-circuit, clamp and negative resistance rows come from the whole
+sign-off run of revision 936342c in CI, whose circuits are unchanged since.
+The model rows come from ``signoff sim signoff/cobtrel.toml model`` at the
+five corners at revision e8e4d35 (the run behind the model curves), and the
+loop, sequencer and flow rows from ``signoff sim signoff/cobtrel.toml loop
+seqbench flow`` at the same revision. Each is the worst over the five corners
+(tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names fewer. In the source
 column, *extracted* means the drawn leaf that carries the figure is simulated
 from its extracted layout (capacitance only), *schematic* means the block is
 simulated from its schematic, and *whole circuit* means the whole macro with
 its extracted core, bias and clamp leaf and the amplitude loop, clock buffer
-and kit cells from their schematics. Rows whose figure reads "see
-signoff/pending" are not measured yet.
+and kit cells from their schematics. *Model* means the Python model with its
+parameters from block simulations of the same corner (extracted core, bias
+and clamp leaf, schematic loop and buffer).
 
 .. list-table::
    :header-rows: 1
@@ -237,49 +249,49 @@ signoff/pending" are not measured yet.
      - extracted bias
    * - loop_stability
      - at least 45 deg
-     - see signoff/pending
-     - see signoff/pending
-     - see signoff/pending
-   * - model_startup
+     - 109.5 deg
+     - ff_cold
+     - model
+   * - model_startup, EN to READY from noise, SETTLE = 4096
      - at most 3 ms
-     - see signoff/pending
-     - see signoff/pending
+     - 1.19 ms
+     - ss_cold
      - model
    * - model_agreement
      - at most 10%
-     - see signoff/pending
-     - see signoff/pending
+     - 0.47%
+     - ss_cold
      - model against extracted core
-   * - phase_noise, stretch
+   * - phase_noise, stretch, missed
      - at most -140 dBc/Hz
-     - see signoff/pending
-     - see signoff/pending
+     - -135.9 dBc/Hz
+     - ff_cold
      - model, estimate from .noise
    * - sequencer_bench
      - 0 failures
-     - see signoff/pending
-     - see signoff/pending
-     - logic
+     - 0
+     - no corner
+     - logic in Icarus
    * - sequencer_reset
      - 0 unknowns
-     - see signoff/pending
-     - see signoff/pending
-     - logic
+     - 0
+     - no corner
+     - logic in Icarus
    * - flow_routing
      - 0 violations
-     - see signoff/pending
-     - see signoff/pending
-     - logic
-   * - flow_setup_slack
+     - 0
+     - no corner
+     - stock OpenROAD flow
+   * - flow_setup_slack, 5% derate
      - at least 0 ns
-     - see signoff/pending
-     - see signoff/pending
-     - logic
-   * - flow_hold_slack
+     - 23.09 ns
+     - slow Liberty
+     - stock OpenROAD flow
+   * - flow_hold_slack, 5% derate
      - at least 0 ns
-     - see signoff/pending
-     - see signoff/pending
-     - logic
+     - 0.204 ns
+     - fast Liberty
+     - stock OpenROAD flow
    * - flags_at_rest, crystal at rest for 8 us after EN
      - at most 10% of VDD
      - 0.005%
@@ -400,8 +412,14 @@ XIN amplitude and duty cycle
      - 390 uA
 
 The clock figure of these runs is taken over the last 100 of the 925 cycles
-after release, at 36 to 40 us. Note that the XIN amplitude at ff_hot is still
-rising at 40 us (0.84 Vpp), while the other corners have settled.
+after release, at 36 to 40 us, where it drifts by under 0.31 ppm/us. Note
+that the XIN amplitude at ff_hot is still rising at 40 us (0.83 Vpp, by about
+2.3 mV/us). The model puts its settled amplitude at 1.02 Vpp and, fitted to
+the last 18 us of the run, the transistor run heads for about 1.0 Vpp, at the
+upper edge of the 0.5 to 1.0 Vpp window. Row 3, taken over 300 cycles from
+0.7 Vpp, is met, but the settled amplitude at ff_hot is an open item in
+signoff/pending. At ss_cold the amplitude falls toward about 0.59 Vpp
+(model 0.56 Vpp).
 
 Pad clamp
 ~~~~~~~~~
@@ -479,18 +497,55 @@ supply clamp inside the macro would take out up to the 0.5 V of that wire.
 Note that this bench has no load capacitor on the pulsed pad, so its highest
 pad voltage lies above the whole-circuit esd row's.
 
-Model curves
-~~~~~~~~~~~~
+Start-up from noise
+~~~~~~~~~~~~~~~~~~~
 
-The start-up envelope from noise, the frequency pulling against pad
-capacitance and the phase-noise estimate are figures of the Python model,
-which is not built yet (see signoff/pending). ``make datasheet-model`` draws
-them into doc/datasheet/startup.png, pulling.png and phase_noise.png from the
-model's run at the five corners. The start-up plot overlays the XIN envelope
-of the long hold runs on the model's, with the first held cycle placed where
-the model's envelope reaches that cycle's amplitude (0.7 Vpp), or at the
-release where the model never reaches it. The phase noise is an estimate from
-.noise at the operating point, because ngspice has no periodic noise analysis.
+.. figure:: datasheet/startup.png
+
+   Left, the model's XIN envelope from noise after EN at each corner, with
+   the release of CLK_OUT marked, at SETTLE = 4096. Right, the envelopes of
+   the 40 us hold runs (dashed) against the model's (solid), aligned at the
+   release. Model run at the five corners and hold runs of ``make settle`` at
+   revision 0ec7400, as the figure's footnote names them.
+
+The model starts from the noise at XIN that .noise gives over the crystal's
+bandwidth (0.15 to 0.32 uVpp), grows it with the negative resistance of a
+describing function of the core taken from short transistor runs, and adds
+the synchroniser, the loop's capture and the settle count. The start-up from
+EN to READY is 0.83 ms at tt, 1.11 ms at ss_hot, 1.19 ms at ss_cold, 0.70 ms
+at ff_hot and 0.67 ms at ff_cold, of which 164 us is the settle count.
+doc/model.rst gives the equations and what is simulated for each parameter.
+
+Frequency pulling
+~~~~~~~~~~~~~~~~~
+
+.. figure:: datasheet/pulling.png
+
+   Shift of the load frequency with capacitance added at each pad, from the
+   model, with the SCR clamp (dots) and six pairs of the kit's dual diodes
+   (squares) marked at their capacitance at a 0.6 V pad bias. The legend
+   gives the slope and the frequency error of the unloaded pad at each
+   corner.
+
+Added at both pads, 1 fF moves the clock by -0.011 to -0.015 ppm. The clamp's
+105 to 109 fF costs 1.2 to 1.6 ppm, and the six diode pairs' 301 to 329 fF
+would cost 3.4 to 4.8 ppm. The frequency error that remains comes mostly from
+the corners of the load capacitors, which the benches draw from the kit's
+cap_cmim.
+
+Phase noise
+~~~~~~~~~~~
+
+.. figure:: datasheet/phase_noise.png
+
+   Phase noise in Leeson's form from the noise of the core and bias at the
+   start-up operating point, with the crystal's loaded Q. An estimate from
+   .noise, because ngspice has no periodic noise analysis.
+
+At 10 kHz the estimate is -140.2 dBc/Hz at ss_hot and -135.9 dBc/Hz at
+ff_cold, so the stretch row of -140 dBc/Hz is missed at four of the five
+corners. The estimate takes the core at its full start-up current, not at
+the regulated current, and a clocked buffer's noise is not in it.
 
 Layout
 ------

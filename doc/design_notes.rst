@@ -550,3 +550,76 @@ Icarus and unknown concatenations
 In Icarus Verilog 13, `$isunknown` of a concatenation of known bits returned
 1 while the sequencer's reset test was written. Both testbenches therefore
 compare each output bit on its own with `!==`.
+
+Model against the transistors
+-----------------------------
+
+The model bench sums the port from blocks simulated alone (the core with its
+bias and loop as a two-port, each pad's loading, the board capacitor and
+bondpad) and gives 475.5, 345.4, 337.5, 574.1 and 613.2 ohm at tt, ss_hot,
+ss_cold, ff_hot and ff_cold, within 0.47% of the transistors' port
+impedance of the same corner (`make datasheet-runs-model`, five corners,
+extracted core, bias and clamp leaf, loop and buffer schematic). Note that
+the kit's bondpad model carries no capacitance, so no simulation of this
+project holds the 34 fF or more that the bondpad extracts to. At the model's
+-0.011 to -0.015 ppm/fF for both pads, that is under 0.6 ppm, and under 0.5%
+of either Rneg figure.
+
+The first describing-function runs kept the clock buffer, whose toggling made
+a 4 us run cost 80 s in place of about 25 s. The describing runs now leave the
+buffer out, and the model adds its loading back through the two-node formula.
+An 8 us run at tt showed the describing function settled to within 1% after
+the first microsecond, so each run lasts 1.2 us and is measured over its last
+0.6 us.
+
+Start-up margin at ss_cold
+--------------------------
+
+At full core current and 0.59 Vpp, just above AMP_OK (0.587 Vpp), the
+describing function leaves the core 73 ohm against the crystal's 50 ohm at
+ss_cold (model bench). Any loss of core current stalls the start there: with
+the steering tail drawn with half its fingers (the planted fault
+aac_tail_half), the envelope stalls before AMP_OK at ss_cold and at
+0.654 Vpp at ss_hot, and model_startup reads the model's 100 ms horizon.
+
+Amplitude loop settling
+-----------------------
+
+The loop bench gives an envelope pole of 3.9 to 4.9 krad/s, a DC loop gain of
+1.3 to 3.0 and phase margins of 109.5 to 140.2 degrees at the five corners
+(revision 871de7a). The closed loop settles with 1/(p_env (1 + T0)), about
+78 us at tt. A transistor run outside CI (`signoff sim runs/cobtrel_runs.toml
+loopstep --corner tt`, core, bias, loop, clamps, pads, board capacitors and
+crystal, 27 CPU minutes) stepped ICORE by 2 uA at 80 us from a held
+0.721 Vpp, and its amplitude moved by 14.8 mVpp with a time constant of
+68 us and no overshoot, against 15.5 mVpp and 78 us from the model.
+
+Held amplitude at ff_hot
+------------------------
+
+Row 3 is met over its 300 cycles from 0.7 Vpp, but those cycles end 12 us
+after the kick, before the loop has settled. In the 40 us settle run at ff_hot
+(revision 0ec7400) XIN rose from 0.766 Vpp at 9.7 us to 0.826 Vpp at 33.7 us,
+by 15.7, 14.7 and 13.5 mV in successive 6 us, which extrapolates to about
+1.0 Vpp. The loop bench puts the settled amplitude at 1.020 Vpp at ff_hot and
+0.556 Vpp at ss_cold, where the settle run falls toward about 0.59 Vpp. The
+cause is the set point's spread over process and temperature (the setpoint
+bench's balance point runs from 0.578 Vpp at ss_cold to 0.958 Vpp at ff_hot),
+which nearly fills the 0.5 to 1.0 Vpp window. Narrowing it needs a reference
+with less process and temperature slope than IREF times R in the detector's
+replica. That change has not been made, and the item stays open in
+signoff/pending (held_amplitude_settled).
+
+Clamp trigger before power-up
+-----------------------------
+
+With VDD not driven, the DC I-V of the pad clamp triggers at 3.05 V at
+0.13 mA, near the (n + 1) x 0.8 V = 3.2 V of three trigger diodes. In a
+100 ns pulse with 1 ns edges the 44 pF of decoupling holds the N-well near
+VSS, so the anode junction forward-biases into it and the substrate
+resistance turns the SCR on from about 1 V, with no snapback. Running, it
+triggers at 2.10 to 2.11 V, about VDD + 0.8 V (benches ds_clampdc and
+ds_clampiv of runs/datasheet.toml at tt, revisions a0f8752 and acb37e2).
+Six pairs of the kit's diodevdd_2kv and diodevss_2kv hold +1 A at 3.71 V
+between ideal 1.32 V rails and add 306.7 fF, but behind the VDD bond wire of
+the benches they hold 4.21 V, over row 6's 3.6 V.

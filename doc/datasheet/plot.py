@@ -522,13 +522,16 @@ def pulling_command(args):
     for corner in [name for name in CORNERS if name in models]:
         pulling = models[corner]["pulling"]
         colour = COLOURS[corner]
-        axis.plot(pulling["cpad_ff"], pulling["ppm"], color=colour, lw=0.9, label=f"{corner}, {pulling['ppm_per_ff']:.3g} ppm/fF")
+        # Draw the shift from the unloaded pad, since the marks are costs
+        shift = [value - pulling["ppm"][0] for value in pulling["ppm"]]
+        axis.plot(pulling["cpad_ff"], shift, color=colour, lw=0.9,
+                  label=f"{corner}, {pulling['ppm_per_ff']:.3g} ppm/fF, {pulling['ppm'][0]:+.1f} ppm unloaded")
         axis.plot(pulling["clamp_ff"], pulling["clamp_ppm"], "o", color=colour, ms=5)
         axis.plot(pulling["diodes_ff"], pulling["diodes_ppm"], "s", color=colour, ms=5, mfc="none")
     axis.plot([], [], "o", color="0.3", label="SCR clamp")
     axis.plot([], [], "s", color="0.3", mfc="none", label="kit dual diodes")
     axis.set_xlabel("added capacitance per pad (fF)")
-    axis.set_ylabel("frequency pulling (ppm)")
+    axis.set_ylabel("frequency shift (ppm)")
     axis.legend(fontsize=6)
     save(plt, fig, args.out, f"model run {run.label()}")
 

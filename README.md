@@ -46,12 +46,13 @@ the whole-circuit benches simulate their extracted netlists.
 | VDD, VSS | supply | 1.08 to 1.32 V, VSS is the substrate tie |
 | XIN, XOUT | analog pad | crystal and load capacitors, off the macro |
 | EN | input | 1 runs, 0 powers down and resets the sequencer |
-| SETTLE[1:0] | input | cycles of regulated amplitude before release: 16, 64, 256 or 1024 (16 is a test setting) |
+| SETTLE[1:0] | input | cycles of regulated amplitude before release: 16, 1024, 2048 or 4096 (16 is a test setting) |
 | CLK_OUT | output | gated 25 MHz clock |
 | READY | output | high once CLK_OUT is released |
 
 ## Results
 
+doc/datasheet.rst is the user guide, with these results and the main curves.
 The figures below come from the whole sign-off run inside `.ci/run` on a clean
 clone of revision 936342c, which ended SIGNOFF OPEN with every built row met
 and only the rows of signoff/pending open. The core, the bias and the clamp
@@ -79,8 +80,15 @@ ss_cold, ff_hot, ff_cold) unless the row names fewer.
 | supply_running | at most 1000 uA | 370 uA | tt |
 | supply_powerdown | at most 2 uA | 0.025 uA | tt |
 | bias_startup, worst of 1 us and 1 ms ramps and a dip to 0.5 V | 0.9 to 1.1 | 1.000 | every corner |
-| loop_stability, model_startup, model_agreement, phase_noise | | not measured yet | signoff/pending |
-| sequencer_bench, sequencer_reset, flow rows | | not measured yet | signoff/pending |
+| loop_stability, phase margin of the amplitude loop | at least 45 deg | 109.5 deg (model, extracted core, bias and clamp leaf) | ff_cold |
+| model_startup, EN to READY from noise, SETTLE = 4096 | at most 3 ms | 1.19 ms (model) | ss_cold |
+| model_agreement, model against transistors on negative resistance | at most 10% | 0.47% (model against extracted core) | ss_cold |
+| phase_noise at 10 kHz, stretch, estimate from .noise | at most -140 dBc/Hz | -135.9 dBc/Hz (model), missed | ff_cold |
+| sequencer_bench, failed checks | 0 | 0 (Icarus) | no corner |
+| sequencer_reset, unknown outputs after reset | 0 | 0 (Icarus) | no corner |
+| flow_routing, violations after detailed routing | 0 | 0 (stock OpenROAD flow) | no corner |
+| flow_setup_slack, 5% derate | at least 0 ns | 23.09 ns | slow |
+| flow_hold_slack, 5% derate | at least 0 ns | 0.204 ns | fast |
 
 The project's own rows, from the same run:
 
