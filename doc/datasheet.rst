@@ -145,10 +145,11 @@ Results
 The locked rows and the project's own rows are listed below. The figures of
 the whole-circuit, clamp and negative resistance rows come from the whole
 sign-off run of revision 936342c in CI, whose circuits are unchanged since.
-The model rows come from ``signoff sim signoff/cobtrel.toml model`` at the
-five corners at revision e8e4d35 (the run behind the model curves), and the
-loop, sequencer and flow rows from ``signoff sim signoff/cobtrel.toml loop
-seqbench flow`` at the same revision. Each is the worst over the five corners
+The model rows come from ``make datasheet-runs-model`` (``signoff sim
+signoff/cobtrel.toml model`` at the five corners) at revision ac010e8, the
+run behind the model curves, and the loop, sequencer and flow rows from
+``signoff sim signoff/cobtrel.toml loop seqbench flow`` at revision e8e4d35,
+whose benches, model and circuits are those of ac010e8. Each is the worst over the five corners
 (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names fewer. In the source
 column, *extracted* means the drawn leaf that carries the figure is simulated
 from its extracted layout (capacitance only), *schematic* means the block is

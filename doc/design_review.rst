@@ -283,6 +283,16 @@ sequencer testbench.
        before EN falls.
      - seqbench prints each such pulse as a note, and fails on any other
        short pulse.
+   * - DR22
+     - Row 3's 300 cycles end 12 us after the kick, while the loop settles
+       with a time constant near 70 us. At ff_hot the settle run still rises
+       at 40 us toward about 1.0 Vpp, and the loop bench settles it at
+       1.020 Vpp.
+     - serious
+     - None yet. The set point's spread over process and temperature must
+       narrow (design_notes.rst, Held amplitude at ff_hot).
+     - The loop bench prints the held point at every corner (CI). The item
+       stays open in signoff/pending as held_amplitude_settled.
 
 CI time
 -------

@@ -60,7 +60,10 @@ leaf are simulated from their extracted layouts (capacitance only, fingers
 joined by `make pex`), and the amplitude loop, the clock buffer and the kit's
 cells from their schematics, so each figure is marked extracted where a drawn
 leaf carries it. Each is the worst over the five corners (tt, ss_hot,
-ss_cold, ff_hot, ff_cold) unless the row names fewer.
+ss_cold, ff_hot, ff_cold) unless the row names fewer. The circuits are
+unchanged since that run. The model, loop, sequencer and flow rows come from
+`signoff sim` runs of their benches at revisions ac010e8 (model) and e8e4d35
+(loop, seqbench, flow), with the same benches and circuits.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -120,13 +123,19 @@ measures.
 The clock frequency is taken over the last 100 of the 300 held cycles. With
 SETTLE = 16 the clock is released at about 2.9 us, 0.9 us after the kick, and
 its frequency over the first 100 cycles after release is 318 to 424 ppm low
-(clk_ppm_release), so that setting is only for testing. Choose a SETTLE count
-that covers the loop's settling in your application.
+(clk_ppm_release), so that setting is only for testing. The clock comes within
+100 ppm of its settled frequency 88 to 139 cycles after such a release
+(`make settle`, 40 us runs at the five corners, revision 0ec7400), and every
+product setting waits 1024 cycles or more. At ff_hot the held amplitude is
+still rising at 40 us toward about 1.0 Vpp, an open item in signoff/pending
+(doc/design_notes.rst, Held amplitude at ff_hot).
 
 ## Use
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, OpenVAF, Icarus
-Verilog, Magic, Netgen, Python 3 with NumPy, pytest and the klayout module, and
+Verilog, Magic, Netgen, Yosys, OpenROAD with its flow scripts under
+`$FLOW_HOME` (default /opt/orfs/flow), Python 3 with NumPy, pytest,
+matplotlib and the klayout module, and
 `signoff`, the project's sign-off command. Only a run whose last line is
 `SIGNOFF PASS` is signed off.
 
@@ -137,7 +146,10 @@ Verilog, Magic, Netgen, Python 3 with NumPy, pytest and the klayout module, and
 | `make layout` | draws the core, the bias and the clamp leaf into build/layout |
 | `make pex` | extracts each drawn leaf with `signoff extract` and joins its fingers into build/pex, the netlists that signoff/cobtrel.toml simulates |
 | `make plots` | redraws the layout views in doc/layout (generated files) |
-| `make ramp`, `make smallstart`, `make crossings` | runs outside CI, recorded in doc/design_notes.rst |
+| `make seqbench` | runs the sequencer's self-checking testbench and reset test in Icarus |
+| `make flow` | runs the sequencer through the kit's stock OpenROAD flow into build/flow and prints its routing and slack figures |
+| `make datasheet-runs`, `make datasheet` | runs the datasheet's benches and the model outside CI, then draws the curves of doc/datasheet.rst |
+| `make ramp`, `make smallstart`, `make settle`, `make crossings` | runs outside CI, recorded in doc/design_notes.rst |
 
 Open rows, unbuilt parts and their best figures are listed in signoff/pending,
 which `make test` prints.
@@ -151,8 +163,10 @@ which `make test` prints.
 | spice/ | hand-written parents: the clamp, the sequencer's ngspice wrapper, the top level |
 | veriloga/ | the SCR model |
 | rtl/ | the wake-up sequencer |
+| model/ | the Python model of the oscillator and the amplitude loop (doc/model.rst) |
+| flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
 | benches/ | ngspice testbenches, one a row group, and the waveform measures |
 | signoff/ | the sign-off configurations (the whole macro, kind models, and each drawn leaf, kind analog), the locked limits and the pending list |
 | runs/ | configurations of the recorded runs outside CI |
-| doc/ | SCR model, design review, design notes, layout views |
-| tests/ | tests of the measures and the finger merge, their cases, and the planted faults |
+| doc/ | datasheet and its curves, model, SCR model, design review, design notes, layout views |
+| tests/ | tests of the measures, the model, the flow figures, the datasheet measures and the finger merge, their cases, the sequencer's testbenches (tests/seq) and the planted faults |
