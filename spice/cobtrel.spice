@@ -11,14 +11,32 @@ Xpad_xout XOUT bondpad size=80u
 Xclamp_xin XIN VDD VSS xo_clamp
 Xclamp_xout XOUT VDD VSS xo_clamp
 
+* Analog enable
+* EN raises it at once. Once the clock is released, the sequencer's hold
+* keeps it up after EN falls until the clock gate has closed.
+Xanalog_en analog_en EN analog_hold VDD VSS sg13g2_or2_1
+
+* EN timer, which ends the hold should clk_raw stop while released
+* 1 MOhm with 1.35 pF reaches the buffer's threshold 1.1 us after EN falls
+* at tt and 0.65 us at ff_hot, over three times the five clock edges (200 ns)
+* that a stop takes
+Xen_r1 EN en_r1 VSS rhigh w=0.5u l=74u b=0
+Xen_r2 en_r1 en_r2 VSS rhigh w=0.5u l=74u b=0
+Xen_r3 en_r2 en_r3 VSS rhigh w=0.5u l=74u b=0
+Xen_r4 en_r3 en_r4 VSS rhigh w=0.5u l=74u b=0
+Xen_r5 en_r4 en_rc VSS rhigh w=0.5u l=74u b=0
+Xen_c en_rc VSS cap_cmim w=30u l=30u
+Xen_delay en_delayed en_rc VDD VSS sg13g2_buf_1
+
 * Analog blocks
-Xbias VDD VSS EN en_b pbias nbias bias_ok xo_bias
-Xcore VDD VSS XIN XOUT icore EN en_b xgate xo_core
+Xbias VDD VSS analog_en en_b pbias nbias bias_ok xo_bias
+Xcore VDD VSS XIN XOUT icore analog_en en_b xgate xo_core
 Xaac VDD VSS xgate icore aac_rst amp_ok amp_reg pbias nbias EN en_b xo_aac
-Xclkbuf VDD VSS XIN XOUT clk_raw pbias nbias EN en_b xo_clkbuf
+Xclkbuf VDD VSS XIN XOUT clk_raw pbias nbias analog_en en_b xo_clkbuf
 
 * Wake-up sequencer
-Xseq VDD VSS clk_raw EN bias_ok amp_ok amp_reg SETTLE1 SETTLE0 aac_rst clk_en ready_int xo_seq_cosim
+Xseq VDD VSS clk_raw EN en_delayed bias_ok amp_ok amp_reg SETTLE1 SETTLE0 aac_rst clk_en ready_int
++ analog_hold xo_seq_cosim
 
 * Clock gate and output drivers
 Xicg clk_gated clk_raw clk_en VDD VSS sg13g2_lgcp_1

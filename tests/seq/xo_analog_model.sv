@@ -23,6 +23,7 @@ module xo_analog_model #(
     input  logic aac_rst,
     input  logic bias_fault,
     input  logic disturb,
+    input  logic stall,
     output logic clk_raw,
     output logic bias_ok,
     output logic amp_ok,
@@ -44,13 +45,14 @@ module xo_analog_model #(
         amplitude = NOISE_VPP;
     endtask
 
-    // Run the crystal
+    // Run the crystal, or hold clk_raw at its level while the bench stalls it
     // Its edges sit CLOCK_PHASE off the model's step grid, so that no flag
     // changes in the same time step as a clock edge.
     initial begin
         #(CLOCK_PHASE);
         forever begin
-            phase = ~phase;
+            if (!stall)
+                phase = ~phase;
             #(HALF_PERIOD);
         end
     end

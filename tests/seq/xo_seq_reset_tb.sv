@@ -5,9 +5,11 @@
 module xo_seq_reset_tb;
 
     localparam real HALF_PERIOD = 20.0;
+    localparam real EN_TIMER    = 1100.0;
 
     logic       clk = 1'b0;
     logic       en = 1'b0;
+    logic       en_delayed = 1'b0;
     logic       bias_ok = 1'b0;
     logic       amp_ok = 1'b0;
     logic       amp_reg = 1'b0;
@@ -15,11 +17,17 @@ module xo_seq_reset_tb;
     logic       aac_rst;
     logic       clk_en;
     logic       ready;
+    logic       analog_hold;
 
     xo_seq dut (
-        .clk(clk), .en(en), .bias_ok(bias_ok), .amp_ok(amp_ok), .amp_reg(amp_reg),
-        .settle(settle), .aac_rst(aac_rst), .clk_en(clk_en), .ready(ready)
+        .clk(clk), .en(en), .en_delayed(en_delayed), .bias_ok(bias_ok), .amp_ok(amp_ok),
+        .amp_reg(amp_reg), .settle(settle), .aac_rst(aac_rst), .clk_en(clk_en), .ready(ready),
+        .analog_hold(analog_hold)
     );
+
+    // EN timer of the top level
+    always @(en)
+        en_delayed <= #(EN_TIMER) en;
 
     string phase_name = "reset";
     int    unknowns = 0;
@@ -36,13 +44,14 @@ module xo_seq_reset_tb;
 
     // Sample the outputs, after checking that every input is driven
     task automatic sample(input string event_name);
-        if (unknown(clk) || unknown(en) || unknown(bias_ok) || unknown(amp_ok)
+        if (unknown(clk) || unknown(en) || unknown(en_delayed) || unknown(bias_ok) || unknown(amp_ok)
             || unknown(amp_reg) || unknown(settle[1]) || unknown(settle[0]))
             $fatal(1, "input unknown at %0.1f ns, %s", $realtime, phase_name);
         samples++;
         if (unknown(aac_rst)) report_unknown("aac_rst", aac_rst, event_name);
         if (unknown(clk_en))  report_unknown("clk_en", clk_en, event_name);
         if (unknown(ready))   report_unknown("ready", ready, event_name);
+        if (unknown(analog_hold)) report_unknown("analog_hold", analog_hold, event_name);
     endtask
 
     task automatic report_unknown(input string port, input logic value, input string event_name);
