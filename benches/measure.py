@@ -53,6 +53,27 @@ def cycle_bounds(time, value, start, count):
     return edges[: count + 1]
 
 
+def kick_time(time, current):
+    """Time at which the bench's kick current first passes half its peak."""
+    peak = float(numpy.max(numpy.abs(current)))
+    if not peak > 0:
+        raise MeasureError("no kick current in the run")
+    starts = crossings(time, numpy.abs(current), peak / 2)
+    if len(starts) != 1:
+        raise MeasureError(f"{len(starts)} kicks in the run, one expected")
+    return float(starts[0])
+
+
+def held_bounds(time, value, kick, count, nominal=25e6):
+    """count cycles of value from the first whole cycle after the kick.
+
+    The window starts at the first rising crossing that comes a nominal period
+    or more after the kick, so the kick's own cycle never counts, whatever
+    level the crossings are taken at.
+    """
+    return cycle_bounds(time, value, kick + 1.0 / nominal, count)
+
+
 def peak_to_peak(time, value, bounds):
     """Peak-to-peak of value in each cycle between consecutive bounds."""
     result = []
@@ -106,17 +127,22 @@ def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def hold_figures(columns, vdd, nominal=25e6, start=2e-6, cycles=300, last=100):
+def hold_figures(columns, vdd, nominal=25e6, cycles=300, last=100):
     """Figures of the hold bench, as (name, value) pairs in printing order.
 
-    The amplitude is taken over the cycles held from start, and the clock
-    frequency over the last cycles of the run, once the loop has settled.
+    The amplitude is taken over the cycles held from the first whole cycle
+    after the kick, and the clock frequency over the last cycles of the run,
+    once the loop has settled.
     """
     time, xin, xout = columns["time"], columns["v(xin)"], columns["v(xout)"]
+    if "kick" not in columns:
+        raise MeasureError("no kick column in the run")
     figures = []
 
     # Amplitude over the held cycles
-    bounds = cycle_bounds(time, xin - xout, start, cycles)
+    kick = kick_time(time, columns["kick"])
+    bounds = held_bounds(time, xin - xout, kick, cycles, nominal)
+    figures.append(("held_after_kick_ns", 1e9 * (bounds[0] - kick)))
     swing = peak_to_peak(time, xin, bounds)
     figures += [("xin_vpp_min", swing.min()), ("xin_vpp_max", swing.max())]
     inside = (time >= bounds[0]) & (time <= bounds[-1])
@@ -203,7 +229,98 @@ def duty_figures(columns, vdd, start=0.3e-6, cycles=10):
     return [("duty_pct", duty.min()), ("duty_pct", duty.max())]
 
 
-BENCHES = {"hold": hold_figures, "settle": settle_figures, "duty": duty_figures}
+def clock_stop_figures(columns, vdd, falls=8):
+    """Shortest CLK_OUT pulse and gap around each EN fall, in percent of the clock period.
+
+    Each fall must find the clock released, READY high. Its case runs from
+    that release to the next one, or to the end of the run, and counts every
+    CLK_OUT pulse in it, the last one before the stop and any runt after it.
+    The phase of a fall is taken from the last rising edge of clk_raw.
+    """
+    missing = [name for name in ("v(en)", "v(clk_out)", "v(ready)", "v(xdut.clk_raw)", "v(xdut.analog_en)")
+               if name not in columns]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in the run")
+    time = columns["time"]
+    level = vdd / 2
+    en_falls = crossings(time, columns["v(en)"], level, False)
+    if len(en_falls) != falls:
+        raise MeasureError(f"EN fell {len(en_falls)} times, {falls} expected")
+    raw_rises = crossings(time, columns["v(xdut.clk_raw)"], level, True)
+    if len(raw_rises) < 3:
+        raise MeasureError(f"clk_raw gave {len(raw_rises)} rising edges")
+    period = float(numpy.median(numpy.diff(raw_rises)))
+    ready_rises = crossings(time, columns["v(ready)"], level, True)
+    out_rises, out_falls = clock_edges(time, columns["v(clk_out)"], level)
+    analog_falls = crossings(time, columns["v(xdut.analog_en)"], level, False)
+
+    figures, pulses, gaps, margins = [], [], [], []
+    for index, fall in enumerate(en_falls):
+        released = ready_rises[ready_rises < fall]
+        if not len(released) or numpy.interp(fall, time, columns["v(ready)"]) < level:
+            raise MeasureError(f"EN fall {index + 1} at {fall:g} s found no clock released")
+        begin = released[-1]
+        later = ready_rises[ready_rises > fall]
+        end = later[0] if len(later) else time[-1]
+        rises = out_rises[(out_rises >= begin) & (out_rises < end)]
+        if len(rises) < 2:
+            raise MeasureError(f"EN fall {index + 1} at {fall:g} s: {len(rises)} CLK_OUT pulses since the release")
+        ends = [out_falls[out_falls > rise] for rise in rises]
+        widths = numpy.array([(after[0] if len(after) else end) - rise for rise, after in zip(rises, ends)])
+        lows = rises[1:] - (rises[:-1] + widths[:-1])
+        pulse, gap = 100 * widths.min() / period, 100 * lows.min() / period
+        pulses.append(pulse)
+        gaps.append(gap)
+
+        # Phase of the fall and the analog enable against the last pulse
+        phase = 100 * (fall - raw_rises[raw_rises <= fall][-1]) / period
+        off = analog_falls[analog_falls > fall]
+        if not len(off) or off[0] >= end:
+            raise MeasureError(f"EN fall {index + 1} at {fall:g} s: the analog enable never fell")
+        last_pulse_end = rises[-1] + widths[-1]
+        margins.append(1e9 * (off[0] - last_pulse_end))
+        print(f"EN fall {index + 1} at {1e6 * fall:.4f} us, {phase:.1f}% into the clock period: "
+              f"shortest pulse {pulse:.2f}%, gap {gap:.2f}%, analog off {1e9 * (off[0] - fall):.1f} ns "
+              f"after EN and {margins[-1]:.1f} ns after the last pulse")
+
+    figures += [("clk_period_ns", 1e9 * period)]
+    figures += [("clk_stop_min_pct", min(pulses)), ("clk_stop_min_pct", min(gaps))]
+    figures.append(("analog_off_after_clock_ns", min(margins)))
+    return figures
+
+
+RUSAGE = {
+    "Total analysis time (seconds)": "analysis_cpu_s",
+    "Transient timepoints": "time_points",
+    "Transient iterations": "newton_iterations",
+}
+
+
+def rusage_figures(path):
+    """CPU time, time points and Newton iterations from ngspice's rusage output."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    with open(path) as stream:
+        for line in stream:
+            name, _, value = line.partition("=")
+            if name.strip() in RUSAGE:
+                try:
+                    found[RUSAGE[name.strip()]] = float(value)
+                except ValueError:
+                    raise MeasureError(f"{path}: unreadable line '{line.strip()}'") from None
+    missing = [figure for figure in RUSAGE.values() if figure not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    if not found["analysis_cpu_s"] > 0:
+        raise MeasureError(f"{path}: analysis time {found['analysis_cpu_s']:g} s")
+    return [(figure, found[figure]) for figure in RUSAGE.values()]
+
+
+BENCHES = {"hold": hold_figures, "settle": settle_figures, "duty": duty_figures, "powerdown": clock_stop_figures}
+
+# Files of ngspice's rusage that a bench writes beside its waveforms
+RUSAGE_FILES = {"hold": "hold_rusage.txt"}
 
 
 def main(argv):
@@ -213,7 +330,10 @@ def main(argv):
     if not math.isfinite(vdd) or vdd <= 0:
         raise MeasureError("SIGNOFF_VDD is not set to a supply voltage")
     print(f"reading {argv[2]}")
-    for name, value in BENCHES[argv[1]](read_wrdata(argv[2]), vdd):
+    figures = BENCHES[argv[1]](read_wrdata(argv[2]), vdd)
+    if argv[1] in RUSAGE_FILES:
+        figures += rusage_figures(os.path.join(os.path.dirname(argv[2]), RUSAGE_FILES[argv[1]]))
+    for name, value in figures:
         say(name, value)
 
 

@@ -31,7 +31,7 @@ def waveforms(amplitude=0.35, frequency=F0 * (1 + 50e-6), duty=0.5, offset=0.02,
     return {
         "time": time, "v(xin)": xin, "v(xout)": xout, "v(clk_out)": clk,
         "v(ready)": 1.2 * (time > 2.9e-6), "i(vsup)": -300e-6 + 0 * time, "v(xdut.icore)": 0.6 + 0 * time,
-        "steer": 20e-6 + 10e-6 * (time > 8e-6),
+        "steer": 20e-6 + 10e-6 * (time > 8e-6), "kick": 7e-3 * ((time >= 2e-6) & (time < 2.001e-6)),
     }
 
 
@@ -107,6 +107,159 @@ def test_amplitude_extremes_in_both_orders():
         bounds = measure.cycle_bounds(time, wave, 0.1e-6, 40)
         swing = measure.peak_to_peak(time, wave, bounds)
         assert (swing.min(), swing.max()) == pytest.approx(expected, abs=0.01)
+
+
+def test_held_window_starts_after_the_kick():
+    found = figures()
+    # Rising crossings lie on whole periods, so the first one a period after
+    # the kick comes two periods after it
+    assert found["held_after_kick_ns"][0] == pytest.approx(2e9 / F0, abs=0.1)
+
+
+def held_case():
+    columns = measure.read_wrdata(str(CASES / "held_window_kick.dat"))
+    return columns["time"], columns["v(xin)"], columns["v(xout)"], columns["kick"]
+
+
+def test_held_window_leaves_out_the_kick_cycle():
+    time, xin, xout, kick = held_case()
+    start = measure.kick_time(time, kick)
+    assert start == pytest.approx(99.5e-9, abs=0.1e-9)
+    bounds = measure.held_bounds(time, xin - xout, start, 18)
+    swing = measure.peak_to_peak(time, xin, bounds)
+    assert bounds[0] >= start + 1 / F0
+    assert (swing.min(), swing.max()) == pytest.approx((0.840, 0.840), abs=0.002)
+
+
+def test_held_window_does_not_move_with_the_crossing_level():
+    time, xin, xout, kick = held_case()
+    start = measure.kick_time(time, kick)
+
+    # The same XIN, with XOUT drifting up 40 mV half way through the run,
+    # which lowers the mean that the crossings are taken at
+    drifted = xout + 0.04 * (time > start + 10 / F0)
+    readings = {}
+    for name, difference in (("as run", xin - xout), ("drifted", xin - drifted)):
+        from_kick = measure.peak_to_peak(time, xin, measure.cycle_bounds(time, difference, start, 18))
+        held = measure.peak_to_peak(time, xin, measure.held_bounds(time, difference, start, 18))
+        readings[name] = (from_kick.max(), held.max())
+
+    # A window started at the kick reads 0.894 or 0.840 Vpp, the held window 0.840 both times
+    assert readings["as run"][0] == pytest.approx(0.894, abs=0.002)
+    assert readings["drifted"][0] == pytest.approx(0.840, abs=0.002)
+    assert readings["as run"][1] == pytest.approx(0.840, abs=0.002)
+    assert readings["drifted"][1] == pytest.approx(0.840, abs=0.002)
+
+
+def test_kick_must_be_found_once():
+    time = numpy.arange(0, 1e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_time(time, 0 * time)
+    twice = 7e-3 * (((time >= 100e-9) & (time < 102e-9)) | ((time >= 500e-9) & (time < 502e-9)))
+    with pytest.raises(measure.MeasureError):
+        measure.kick_time(time, twice)
+
+
+def test_hold_without_kick_column_fails():
+    columns = waveforms()
+    del columns["kick"]
+    with pytest.raises(measure.MeasureError):
+        measure.hold_figures(columns, 1.2)
+
+
+def test_rusage_known():
+    found = dict(measure.rusage_figures(str(CASES / "hold_rusage.txt")))
+    assert found == {"analysis_cpu_s": 1186.41, "time_points": 318164, "newton_iterations": 922567}
+
+
+def test_rusage_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.rusage_figures(str(tmp_path / "absent.txt"))
+    with pytest.raises(measure.MeasureError):
+        measure.rusage_figures(str(CASES / "hold_rusage_garbled.txt"))
+    partial = tmp_path / "partial.txt"
+    partial.write_text("Total analysis time (seconds) = 12.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.rusage_figures(str(partial))
+
+
+STOP_STEP = 25e-12
+
+
+def stop_waveforms(cases, runt=None, wide=None, end=3e-6):
+    """Clock stops around EN falls: cases holds (release, EN fall) pairs.
+
+    The gate passes whole clk_raw pulses from the release until two periods
+    after EN falls, and the analog enable falls 150 ns after EN. runt cuts
+    the pulse that starts at that time to 12 ns; wide stretches it to 26 ns.
+    """
+    time = numpy.arange(0, end, STOP_STEP)
+    raw = clock(time, F0, 0.5)
+    gate = numpy.zeros_like(time, dtype=bool)
+    ready = numpy.zeros_like(time)
+    en = numpy.full_like(time, 1.2)
+    analog = numpy.full_like(time, 1.2)
+    for release, fall in cases:
+        close = fall + 2 / F0
+        open_at = (numpy.ceil(release * F0 - 0.75) + 0.75) / F0
+        close_at = (numpy.ceil(close * F0 - 0.75) + 0.75) / F0
+        gate |= (time >= open_at) & (time < close_at)
+        ready += 1.2 * ((time >= release) & (time < close))
+        en = numpy.where((time >= fall) & (time < fall + 300e-9), 0.0, en)
+        analog = numpy.where((time >= fall + 150e-9) & (time < fall + 300e-9), 0.0, analog)
+    out = raw * gate
+    for start, width in ((runt, 12e-9), (wide, 26e-9)):
+        if start is not None:
+            pulse = (time >= start) & (time < start + 1 / F0)
+            out = numpy.where(pulse, 1.2 * ((time >= start) & (time < start + width)), out)
+    return {"time": time, "v(en)": en, "v(clk_out)": out, "v(ready)": ready,
+            "v(xdut.clk_raw)": raw, "v(xdut.analog_en)": analog}
+
+
+STOP_CASES = [(0.5e-6, 1.0137e-6), (2.0e-6, 2.5213e-6)]
+
+
+def stop_figures(columns, falls=2):
+    found = {}
+    for name, value in measure.clock_stop_figures(columns, 1.2, falls=falls):
+        found.setdefault(name, []).append(value)
+    return found
+
+
+def test_clock_stop_known():
+    found = stop_figures(stop_waveforms(STOP_CASES))
+    assert found["clk_period_ns"][0] == pytest.approx(40, abs=0.01)
+    assert found["clk_stop_min_pct"] == pytest.approx([50, 50], abs=0.2)
+    # The second EN fall, at 2521.3 ns, lets the pulse from 2600 to 2620 ns
+    # through, and the analog goes off at 2671.3 ns; the first leaves 63.7 ns
+    assert found["analog_off_after_clock_ns"][0] == pytest.approx(51.3, abs=0.1)
+
+
+def test_clock_stop_finds_a_runt_in_either_case():
+    for runt in (1.08e-6, 2.56e-6):
+        found = stop_figures(stop_waveforms(STOP_CASES, runt=runt))
+        assert found["clk_stop_min_pct"][0] == pytest.approx(30, abs=0.2)
+        assert found["clk_stop_min_pct"][1] == pytest.approx(50, abs=0.2)
+
+
+def test_clock_stop_tells_a_short_gap_from_a_runt():
+    found = stop_figures(stop_waveforms(STOP_CASES, wide=0.80e-6))
+    assert found["clk_stop_min_pct"][0] == pytest.approx(50, abs=0.2)
+    assert found["clk_stop_min_pct"][1] == pytest.approx(35, abs=0.2)
+
+
+def test_clock_stop_fails_without_a_release():
+    with pytest.raises(measure.MeasureError):
+        stop_figures(stop_waveforms([(0.5e-6, 1.0137e-6), (2.6e-6, 2.5213e-6)]))
+
+
+def test_clock_stop_fails_on_a_missing_fall_or_column():
+    with pytest.raises(measure.MeasureError):
+        stop_figures(stop_waveforms(STOP_CASES), falls=3)
+    columns = stop_waveforms(STOP_CASES)
+    del columns["v(xdut.analog_en)"]
+    with pytest.raises(measure.MeasureError):
+        stop_figures(columns)
 
 
 def test_missing_file_fails(tmp_path):
