@@ -12,6 +12,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 
 .options method=trap
+.options klu
 .save v(xin) v(xout) v(clk_out) v(ready) i(vsup) v(xdut.icore) v(xdut.clk_raw) v(xdut.amp_ok) v(xdut.amp_reg) v(xdut.aac_rst)
 + @n.xdut.xaac.xm9.nsg13_lv_nmos[ids] @ikick[current]
 
