@@ -69,9 +69,15 @@ def held_bounds(time, value, kick, count, nominal=25e6):
 
     The window starts at the first rising crossing that comes a nominal period
     or more after the kick, so the kick's own cycle never counts, whatever
-    level the crossings are taken at.
+    level the crossings are taken at. Each held cycle then lasts one nominal
+    period: while the pads' DC settles, a crossing of the window's mean can
+    go missing and merge two cycles into one that spans the DC step.
     """
-    return cycle_bounds(time, value, kick + 1.0 / nominal, count)
+    first = cycle_bounds(time, value, kick + 1.0 / nominal, 1)[0]
+    bounds = first + numpy.arange(count + 1) / nominal
+    if bounds[-1] > time[-1]:
+        raise MeasureError(f"the run ends {1e9 * (bounds[-1] - time[-1]):.1f} ns before the last held cycle")
+    return bounds
 
 
 def peak_to_peak(time, value, bounds):

@@ -151,6 +151,28 @@ def test_held_window_does_not_move_with_the_crossing_level():
     assert readings["drifted"][1] == pytest.approx(0.840, abs=0.002)
 
 
+def test_held_cycles_last_one_period_when_a_crossing_goes_missing():
+    time = numpy.arange(0, 1e-6, 25e-12)
+    period = 1 / F0
+    value = 0.35 * numpy.sin(2 * numpy.pi * F0 * time)
+    # A DC step from the crest of cycle 5 to the trough of cycle 6 hides the
+    # rising crossing at 6 periods
+    value = value + 0.5 * ((time >= 5.25 * period) & (time < 6.75 * period))
+    kick = 0.5 * period
+    crossed = measure.cycle_bounds(time, value, kick + period, 10)
+    held = measure.held_bounds(time, value, kick, 10)
+    assert numpy.diff(crossed).max() == pytest.approx(2 * period, rel=1e-3)
+    assert numpy.diff(held) == pytest.approx(numpy.full(10, period), rel=1e-9)
+    assert 2 * period <= held[0] < 2.05 * period
+
+
+def test_held_cycles_must_fit_in_the_run():
+    time = numpy.arange(0, 1e-6, 25e-12)
+    value = numpy.sin(2 * numpy.pi * F0 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.held_bounds(time, value, 0.1e-6, 23)
+
+
 def test_kick_must_be_found_once():
     time = numpy.arange(0, 1e-6, 1e-9)
     with pytest.raises(measure.MeasureError):
