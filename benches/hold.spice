@@ -6,8 +6,12 @@
 .param vdd=1.2
 .param settle_code1=0 settle_code0=0
 
-* Start from the operating point with EN high, and kick the crystal 2 us later
-.param tkick=2u
+* Start from the operating point with EN high, and kick the crystal soon after
+* The run ends 12.4 us after the kick, which leaves room for the 300 held
+* cycles and the last 100 clock cycles after release.
+.param tkick=0.25u tstop={tkick + 12.4u}
+.csparam tkick={tkick}
+.csparam tstop={tstop}
 Ven en_src 0 {vdd}
 Ren en_src en 1k
 
@@ -18,11 +22,13 @@ Ren en_src en 1k
 
 .control
 set num_threads=1
-tran 50p 14.4u 0 50p
+tran 50p $&tstop 0 50p
 
 * XIN must still sit at its operating point when the kick comes
+let before_from = tkick - 0.2u
+let before_to = tkick - 0.01u
 meas tran xin_op find v(xin) at=0
-meas tran xin_before avg v(xin) from=1.8u to=1.99u
+meas tran xin_before avg v(xin) from=$&before_from to=$&before_to
 let xin_kick_offset_mv = 1e3 * (xin_before - xin_op)
 print xin_kick_offset_mv
 
