@@ -2,6 +2,7 @@
 
 .include xo_clamp.spice
 .include xo_seq.spice
+.include xo_entimer.spice
 
 .subckt cobtrel VDD VSS XIN XOUT EN SETTLE1 SETTLE0 CLK_OUT READY
 
@@ -17,16 +18,7 @@ Xclamp_xout XOUT VDD VSS xo_clamp
 Xanalog_en analog_en EN analog_hold VDD VSS sg13g2_or2_1
 
 * EN timer, which ends the hold should clk_raw stop while released
-* 1 MOhm with 1.35 pF reaches the buffer's threshold 1.1 us after EN falls
-* at tt and 0.65 us at ff_hot, over three times the five clock edges (200 ns)
-* that a stop takes
-Xen_r1 EN en_r1 VSS rhigh w=0.5u l=74u b=0
-Xen_r2 en_r1 en_r2 VSS rhigh w=0.5u l=74u b=0
-Xen_r3 en_r2 en_r3 VSS rhigh w=0.5u l=74u b=0
-Xen_r4 en_r3 en_r4 VSS rhigh w=0.5u l=74u b=0
-Xen_r5 en_r4 en_rc VSS rhigh w=0.5u l=74u b=0
-Xen_c en_rc VSS cap_cmim w=30u l=30u
-Xen_delay en_delayed en_rc VDD VSS sg13g2_buf_1
+Xentimer VDD VSS EN en_b en_delayed xo_entimer
 
 * Analog blocks
 Xbias VDD VSS analog_en en_b pbias nbias bias_ok xo_bias

@@ -9,7 +9,7 @@ module xo_seq_reset_tb;
 
     logic       clk = 1'b0;
     logic       en = 1'b0;
-    logic       en_delayed = 1'b0;
+    logic       en_delayed;
     logic       bias_ok = 1'b0;
     logic       amp_ok = 1'b0;
     logic       amp_reg = 1'b0;
@@ -25,9 +25,12 @@ module xo_seq_reset_tb;
         .analog_hold(analog_hold)
     );
 
-    // EN timer of the top level
-    always @(en)
-        en_delayed <= #(EN_TIMER) en;
+    // EN timer of the top level, which follows EN up at once and down after
+    // EN_TIMER, and reads low before EN has first been driven
+    logic en_timer;
+
+    assign #(0, EN_TIMER) en_timer = en;
+    assign en_delayed = en_timer === 1'b1;
 
     string phase_name = "reset";
     int    unknowns = 0;

@@ -45,8 +45,9 @@ module xo_seq_tb;
     logic       en_delayed;
     wire        analog_en = en | analog_hold;
 
-    // EN timer of the top level, an RC that swallows short pulses
-    assign #(EN_TIMER) en_delayed = en;
+    // EN timer of the top level, which follows EN up at once and down
+    // after EN_TIMER, and swallows short low pulses
+    assign #(0, EN_TIMER) en_delayed = en;
 
     xo_analog_model #(.HALF_PERIOD(HALF_PERIOD), .STEP(STEP), .BUFFER_DELAY(BUFFER_DELAY)) analog (
         .en(analog_en), .supply_up(supply_up), .aac_rst(aac_rst), .bias_fault(bias_fault),
