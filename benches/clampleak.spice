@@ -40,6 +40,8 @@ Vpscr_high vdd_src pin_scr_high 0
 Nscr_high pin_scr_high vdd_scr_high 0 0 scr_pad w=50u la=1.2u lk=1.2u lnw=3u
 Nrev_high 0 0 0 pin_scr_high scr_pad w=30u la=1.2u lk=1.2u lnw=3u
 
+.options klu
+
 .control
 set num_threads=1
 * Use a transient from 0 V, since the operating point can land on the latched state

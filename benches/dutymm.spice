@@ -38,6 +38,7 @@ Xs1 drive_xin xin cap_cmim w=101.6u l=101.6u
 Xs2 drive_xout xout cap_cmim w=101.6u l=101.6u
 
 .options method=trap
+.options klu
 .save v(xin) v(xout) v(clk_out)
 
 .control

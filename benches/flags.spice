@@ -14,6 +14,7 @@ Ven en_src 0 pwl(0 0 100n 0 101n {vdd})
 Ren en_src en 1k
 
 .options method=trap
+.options klu
 .save v(en) v(vdd_macro) v(vss_macro) v(xdut.amp_ok) v(xdut.amp_reg) v(xdut.aac_rst) v(xdut.clk_raw)
 + v(xdut.xaac.hold) v(xdut.xaac.aref) v(xdut.xaac.xdc) v(xdut.xaac.vb) v(xdut.icore) v(xin)
 

@@ -26,6 +26,8 @@ XLU1 lu1 lu1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 XLN2 ln2 nbias 0 0 sg13_lv_nmos w=1u l=2u ng=1
 XLU2 ln2 ln2 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 
+.options klu
+
 .control
 set num_threads=1
 save v(vdd) v(pbias) v(bias_ok) i(vlp1) i(vln1) i(vsup)
