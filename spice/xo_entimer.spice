@@ -11,11 +11,7 @@ XMP rc en_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.
 * 1 MOhm with 1.35 pF reaches the buffer's threshold 1.1 us after EN falls
 * at tt and 0.65 us at ff_hot, over three times the five clock edges
 * (200 ns) that a stop takes
-XR1 EN r1 VSS rhigh w=0.5u l=74u b=0
-XR2 r1 r2 VSS rhigh w=0.5u l=74u b=0
-XR3 r2 r3 VSS rhigh w=0.5u l=74u b=0
-XR4 r3 r4 VSS rhigh w=0.5u l=74u b=0
-XR5 r4 rc VSS rhigh w=0.5u l=74u b=0
+XR EN rc VSS rhigh w=0.5u l=370u b=0
 XC rc VSS cap_cmim w=30u l=30u
 
 * Empty the capacitor once the analog is off
