@@ -53,7 +53,8 @@ Ports
        bondpad with its own SCR clamp.
    * - EN
      - input
-     - High runs the macro. Low powers it down and resets the sequencer.
+     - High runs the macro. Low stops CLK_OUT after a whole pulse, then
+       powers the macro down and resets the sequencer.
    * - SETTLE1, SETTLE0
      - input
      - Settle count, the clock cycles of steady amplitude before release
@@ -131,25 +132,45 @@ CLK_OUT is released with XIN inside 0.5 to 1.0 Vpp and the clock within
 (model, and 68 us in a transistor step response at tt), so at the longest
 code the amplitude is still a few percent from its final value at release.
 
-Lowering EN stops the bias, the core and the buffer, forces CLK_OUT and READY
-low and resets the sequencer. EN acts on the clock buffer at once, so when
-EN falls while CLK_OUT is high the last pulse is cut short. Stop using
-CLK_OUT before you lower EN. You can raise EN again while the crystal still
-rings, and READY then rises only after the amplitude flags are true again.
-Note that a supply ramp with EN tied high also starts the macro, because the
-sequencer stays in reset until BIAS_OK rises.
+Lowering EN stops CLK_OUT first and then powers the macro down. The
+sequencer takes EN through a two-flop synchroniser on the crystal clock and
+drops clk_en and READY on a rising edge. The clock gate closes in the low
+phase that follows, so the last CLK_OUT pulse is whole, and one edge later the
+sequencer lets the analog enable fall: the bias, the core and the buffer
+power down, clk_raw goes low and the sequencer is reset. The last CLK_OUT
+pulse starts two or three clock edges after EN falls, the analog powers down
+120 to 160 ns after EN, and at every phase of EN each CLK_OUT pulse and gap
+keeps the length that the duty cycle gives it. If EN falls before the clock
+is released, the macro powers down at once. If clk_raw has stopped while the
+clock is released, an RC timer on EN powers the macro down 0.65 to 1.7 us
+after EN falls (1.1 us at tt).
+
+An EN pulse too short to power the macro down still stops CLK_OUT, and the
+sequencer starts again from its first state, so READY rises only after a new
+settle count. You can raise EN again while the crystal still rings, and READY
+then rises only after the amplitude flags are true again. Note that a supply
+ramp with EN tied high also starts the macro, because the sequencer stays in
+reset until BIAS_OK rises.
 
 Results
 -------
 
-The locked rows and the project's own rows are listed below. The figures of
-the whole-circuit, clamp and negative resistance rows come from the whole
-sign-off run of revision 936342c in CI, whose circuits are unchanged since.
+The locked rows and the project's own rows are listed below. The hold rows
+(amplitude, duty cycle, clock, running supply current, kick offset and
+steered current) come from ``signoff sim signoff/cobtrel.toml hold`` at the
+five corners at revision ca08bd7 and again at tt at revision 8db7590, which
+only redrew the EN timer's resistor (clk_ppm -34.8 against -34.7 ppm, every
+other figure within its last digit). The powerdown rows come from ``signoff
+sim signoff/cobtrel.toml powerdown --corner tt`` and the sequencer and flow
+rows from ``make seqbench`` and ``make flow``, all at revision 8db7590. The
+other whole-circuit, clamp and negative resistance rows come from the whole
+sign-off run of revision 936342c in CI, before the clock stop added the
+analog enable gate and the EN timer, which change nothing while EN is high.
 The model rows come from ``make datasheet-runs-model`` (``signoff sim
 signoff/cobtrel.toml model`` at the five corners) at revision ac010e8, the
-run behind the model curves, and the loop, sequencer and flow rows from
-``signoff sim signoff/cobtrel.toml loop seqbench flow`` at revision e8e4d35,
-whose benches, model and circuits are those of ac010e8. Each is the worst over the five corners
+run behind the model curves, and the loop rows from ``signoff sim
+signoff/cobtrel.toml loop`` at revision e8e4d35, whose benches, model and
+circuits are those of ac010e8. Each is the worst over the five corners
 (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names fewer. In the source
 column, *extracted* means the drawn leaf that carries the figure is simulated
 from its extracted layout (capacitance only), *schematic* means the block is
@@ -185,22 +206,22 @@ and clamp leaf, schematic loop and buffer).
      - whole circuit
    * - xin_amplitude_high
      - at most 1.0 Vpp
-     - 0.840 Vpp
+     - 0.827 Vpp
      - ff_cold
      - whole circuit
    * - duty_cycle
      - 45 to 55%
-     - 49.7 to 53.3%
+     - 49.7 to 53.2%
      - ff_cold, ss_cold
      - whole circuit
    * - clock_typical
      - within 100 ppm
-     - -35.0 ppm
+     - -34.8 ppm
      - tt
      - whole circuit
    * - clock_corners
      - within 100 ppm
-     - -64.4 ppm
+     - -64.7 ppm
      - ss_cold
      - whole circuit
    * - clamp_capacitance
@@ -240,7 +261,7 @@ and clamp leaf, schematic loop and buffer).
      - whole circuit
    * - supply_powerdown
      - at most 2 uA
-     - 0.025 uA
+     - 0.027 uA
      - tt
      - whole circuit
    * - bias_startup, 1 us and 1 ms ramps and a dip to 0.5 V
@@ -285,12 +306,12 @@ and clamp leaf, schematic loop and buffer).
      - stock OpenROAD flow
    * - flow_setup_slack, 5% derate
      - at least 0 ns
-     - 23.09 ns
+     - 23.00 ns
      - slow Liberty
      - stock OpenROAD flow
    * - flow_hold_slack, 5% derate
      - at least 0 ns
-     - 0.204 ns
+     - 0.166 ns
      - fast Liberty
      - stock OpenROAD flow
    * - flags_at_rest, crystal at rest for 8 us after EN
@@ -325,7 +346,7 @@ and clamp leaf, schematic loop and buffer).
      - whole circuit
    * - hold_kick_offset
      - within 20 mV
-     - 1.24 mV
+     - 0.84 mV
      - ss_hot
      - whole circuit
    * - loop_in_control, steered current
@@ -336,6 +357,11 @@ and clamp leaf, schematic loop and buffer).
    * - reenable_ready_after_flags
      - at least 0 ns
      - 745 ns
+     - tt
+     - whole circuit
+   * - clock_stop, shortest CLK_OUT pulse and gap, EN at eight phases
+     - at least 45%
+     - 47.5% (a gap in the first release)
      - tt
      - whole circuit
 

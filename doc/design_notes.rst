@@ -508,6 +508,136 @@ with one small-start run on a ninth process beside it). Meeting
 a coarser step in hold, each of which would weaken a row, or a cheaper
 transistor model than the kit's.
 
+CI is now counted in units of one hold run at tt, taken from the hold run of
+the same CI, so that records from different machines compare. The hold bench
+prints ngspice's analysis time (analysis_cpu_s, from `rusage`) with its time
+points and Newton iterations. Two savings were kept, each checked on
+`signoff sim signoff/cobtrel.toml hold --corner tt` (extracted core, bias and
+clamp leaf, the rest schematic, held cycles of one nominal period), run on
+this machine beside one other ngspice run of the same size:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold run at tt
+     - Analysis CPU
+     - Time points
+     - Newton iterations
+   * - before the clock stop, Sparse, kick at 2 us
+     - 896.8 s
+     - 318,164
+     - 922,251
+   * - clock stop, Sparse, kick at 2 us
+     - 970.9 s
+     - 320,570
+     - 928,479
+   * - clock stop, KLU, kick at 2 us
+     - 803.9 s
+     - 320,530
+     - 928,527
+   * - clock stop, KLU, kick at 0.25 us
+     - 762.5 s
+     - 285,559
+     - 858,403
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sparse, 2 us
+     - KLU, 2 us
+     - KLU, 0.25 us
+   * - xin_vpp_min, xin_vpp_max
+     - 0.697200, 0.755912 V
+     - 0.697201, 0.755912 V
+     - 0.697205, 0.755884 V
+   * - xdiff_mean_mv_min, xdiff_mean_mv_max
+     - 5.897, 634.73 mV
+     - 5.899, 634.73 mV
+     - 5.894, 634.37 mV
+   * - steer_ua, idd_run_ua
+     - 22.1317, 369.901 uA
+     - 22.1317, 369.901 uA
+     - 22.1322, 369.897 uA
+   * - clk_ppm_release, clk_ppm
+     - -382.852, -34.686 ppm
+     - -382.863, -34.674 ppm
+     - -382.917, -34.678 ppm
+   * - duty_pct
+     - 49.832 to 52.549%
+     - 49.832 to 52.548%
+     - 49.833 to 52.548%
+   * - xin_kick_offset_mv
+     - 0.350
+     - 0.350
+     - 0.155
+
+KLU in place of Sparse took 17% less analysis time with the same points and
+iterations within 0.02%. The kick 0.25 us after the operating point in place
+of 2 us took 5% less again. It drops 11% of the time points, but the points
+before the kick are the cheapest of the run, with few iterations each. Every
+figure moved within the noise of its last printed digit, apart from
+xin_kick_offset_mv, which measures the time before the kick itself and
+stays far inside its 20 mV. Together the two save 21% of a hold run. The clock
+stop's cells (the OR gate, the EN timer and a fourth sequencer output) cost
+8% of the same run, with 0.8% more time points.
+
+The same bench at the four other corners took 681 to 724 s (ss_hot to
+ss_cold), with xin_kick_offset_mv at most 0.84 mV (ss_hot, 0.14 mV at
+ss_cold, where the core self-biases slowest), so the operating point is the
+state that the core settles to and the early kick leaves hold_kick_offset far
+inside its 20 mV. With the EN timer's resistor as one bar (revision
+8db7590) the hold run at tt took 670.3 s of analysis, 283,941 time points and
+854,728 iterations, which is the unit of CI on this machine. On that
+revision the powerdown bench took 270 s at tt (0.40 units), against 176 s
+for the bench of two EN phases that it replaced, and esd 387 to 415 s for
+both pads at each corner.
+
+The other transient benches of signoff/cobtrel.toml ran at tt once with
+Sparse and once with KLU (`signoff sim signoff/cobtrel.toml BENCH --corner
+tt`, esd and esdneg at 1.32 V on both pads). CPU is that of the whole
+command, from /usr/bin/time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sparse
+     - KLU
+     - Figures
+   * - powerdown
+     - 357 s
+     - 321 s
+     - idd_ua 0.02715 and 0.02717, clk_stop_min_pct 49.608 and 49.612,
+       47.486 and 47.479, ready_after_flags_ns 744.71 and 744.70
+   * - setpoint, 30 samples
+     - 464 s
+     - 393 s
+     - every figure the same
+   * - dutymm, 30 samples
+     - 278 s
+     - 237 s
+     - duty_pct 48.2735 to 50.3485 in both, no sample apart by more than
+       0.03 points
+   * - esd, both pads
+     - see below
+     - 441 s
+     - XIN pulsed: vpad_max_v 2.1785, oxide_max_v 2.2192 and
+       xin_vpp_after 0.7082 to 0.7124 V in both
+   * - esdneg, both pads
+     - 33 s
+     - 27 s
+     - vpad_min_v -2.8190 and -2.8189, every other figure the same
+   * - flags, startup, clampleak
+     - 22, 4.4, 1.9 s
+     - 22, 4.6, 1.9 s
+     - every figure the same, except iscr_na (2.665 and 2.678 pA)
+
+The esd run with XOUT pulsed stopped with Sparse at 3.53 us with "Timestep
+too small", 2.5 us after the pulse, while the clock ran normally, on the
+circuit with the clock stop's cells, and ran through with KLU. See EN timer
+and the esd bench for the other corners.
+
 Settle codes
 ------------
 
@@ -536,13 +666,109 @@ CLK_OUT edge follows one edge later.
 Last clock pulse at EN falling
 ------------------------------
 
-EN forces clk_raw low in the clock buffer, so when EN falls in the high half
-of the clock, the last CLK_OUT pulse ends one buffer delay after EN (2 to
-11 ns in the sequencer testbench, `make seqbench`). No logic after the buffer
-can lengthen it. The testbench accepts such a pulse only when EN fell during
-it and CLK_OUT fell within 1.05 ns of EN, and prints it as a note. Every
-other short pulse is a failure. The datasheet asks you to stop using CLK_OUT
-before EN falls.
+EN went straight to the analog blocks, and the clock buffer forces clk_raw
+low while disabled, so when EN fell in the high half of the clock the last
+CLK_OUT pulse ended one buffer delay after EN. The sequencer testbench cut it
+to 2 to 11 ns (`make seqbench`), and a whole-circuit run at tt of revision
+33ea590 with EN falling at five phases of one period left last pulses of
+21.0, 21.0, 5.8, 13.8 and 21.0 ns. No logic after the buffer can lengthen
+such a pulse, and a runt clock can corrupt the state of the processor that
+CLK_OUT drives.
+
+The sequencer now stops the clock before the analog powers down. It takes EN
+through a two-flop synchroniser on clk_raw, drops clk_en on a rising edge,
+the clock gate closes in the low phase that follows, and one edge later its
+hold output falls. The analog enable of the bias, core and buffer is EN ORed
+with that hold (a kit sg13g2_or2_1), so it falls with clk_raw high and the
+gate already closed. Before a release the hold is low and EN powers the
+analog down at once. If clk_raw stops while the clock is released, no edge
+can end the hold, so the hold is also gated by EN through an RC timer
+(spice/xo_entimer.spice). A finished stop resets the sequencer, so that a
+short EN pulse, which stops the clock without powering down, starts it again
+only through a whole settle count. The amplitude loop still takes EN
+itself and powers down at once, which does not touch the stop, because the
+sequencer reads no flag once the clock is released.
+
+With these changes the testbench finds every CLK_OUT pulse and gap at 20 ns
+for EN falling at sixteen phases of the period and just before both clock
+edges, with the analog enable falling 120 to 160 ns (four clock edges) after
+EN. The powerdown bench (`signoff sim signoff/cobtrel.toml powerdown --corner
+tt`, extracted core, bias and clamp leaf, the rest schematic) drops EN at
+eight phases of the period, from 11.4 to 98.9% in eighths, and gives a
+shortest CLK_OUT pulse of 49.61% and a shortest gap of 47.49% of the period,
+the latter in the first release after the kick, where the duty cycle is
+still settling. The analog enable fell 121 to 156 ns after EN and 19 to
+20 ns after the end of the last pulse.
+
+Supply current of the EN timer
+------------------------------
+
+The first EN timer was a resistor from EN into a capacitor, read by a kit
+buffer. After a normal stop its node crept down through the resistor for
+microseconds, so the buffer's input sat near its threshold, and the powerdown
+bench at tt gave 0.60 uA powered down in place of 0.025 uA. An NMOS driven by
+EN_B now empties the capacitor once the analog is off (0.027 uA in the same
+bench). A PMOS driven by the inverse of EN charges it at once when EN rises,
+because through the resistor it would take 0.5 to 1.5 us, and a release with
+SETTLE = 16 can come 1.15 us after EN rises. The timer reaches the buffer's
+threshold 1.13 us after EN falls at tt, 1.66 us at ss_cold and 0.65 us at
+ff_hot (hand-run deck of the resistors, capacitor and buffer alone), over
+three times the 200 ns that a stop takes.
+
+EN timer and the esd bench
+--------------------------
+
+With the EN timer's 1 MOhm drawn as five rhigh bars in series, esd with KLU
+stopped with "Timestep too small" at ss_cold with XIN pulsed, 0.28 ns into
+the pulse's rising edge (`signoff sim signoff/cobtrel.toml esd --corner
+ss_cold --at vdd=1.32 --at zap_xout=0,1`). Hand-run copies of that deck, cut
+at 1.2 us, ran through the edge with Sparse, without the timer, without its
+charging PMOS, and with the resistor as one bar of the same length. The stall
+follows small changes to the matrix rather than one device, as the pacing of
+this edge already showed (ESD bench time step at the pulse edge). The timer
+now uses one bar, with the same delay, and esd with KLU then ran all ten
+cases at the five corners (revision 8db7590). Its pad peaks moved by up to
+30 mV against the runs with five bars (2.667 against 2.696 V at tt with XOUT
+pulsed), which shows how finely the peak depends on the steps taken at the
+edge.
+
+Powerdown bench at other corners
+--------------------------------
+
+The powerdown bench's EN schedule is laid out for tt, where its rows lie.
+At ss_cold the clock was released again 0.64 us after AMP_OK and AMP_REG
+returned, too late by about 20 ns for the second fall, and at ff_hot AMP_REG
+came back only 7 us after EN rose again at the end of the 3.5 us low, so
+READY did not rise before the next fall. In both runs the measure stopped
+with an error (revision 8db7590). The first stop was clean at both corners:
+shortest pulse 52.0 and 53.1%, shortest gap 47.8 and 46.6% (the first
+release), analog off 131 ns after EN and 19 ns after the last pulse. At
+ff_hot the bench read 1.40 uA powered down, against 0.027 uA at tt.
+
+Start of the held window
+------------------------
+
+The hold measure took its 300 cycles from the kick, bounded by rising
+crossings of XIN - XOUT through the mean of the whole window. Whether the
+first crossing fell inside the kick's own cycle therefore depended on that
+level, and the kick's cycle swings highest at ff_cold: `make settle` at
+revision 0ec7400 read 0.894 Vpp there, while the CI run of 936342c read
+0.840 Vpp. The window now starts at the first rising crossing that comes a
+nominal period or more after the kick, which the measure finds from the
+bench's kick current, so the kick's cycle never counts. tests/cases holds a
+case, written by held_window_case.py, in which a window started at the kick
+reads 0.894 or 0.840 Vpp as the crossing level moves, and the held window
+reads 0.840 Vpp both times.
+
+The first hold runs with that start still bounded each held cycle by
+crossings of the window's mean, and two runs at tt of circuits that differ
+only away from the oscillator read 0.766 and 0.771 Vpp as their highest
+cycle. In the second, the pads' DC step after aac_rst fell had kept one
+cycle of XIN - XOUT above the mean, so two cycles merged into one whose
+peak-to-peak spanned the step. Each held cycle now lasts one nominal period
+from the first, and both runs read 0.697 to 0.756 Vpp. At the five corners
+the hold bench then gives 0.635 (ss_cold) to 0.827 Vpp (ff_cold), against
+0.635 to 0.840 Vpp in the CI run of 936342c.
 
 Icarus and unknown concatenations
 ---------------------------------
