@@ -21,7 +21,7 @@ Xc2 xout 0 cap_cmim w=101.6u l=101.6u
 C0 xin xout 2p
 Bdrive xout xin i={idrive*min(time/200n, 1)*sin(2*pi*25meg*time)}
 
-.options method=trap
+.options method=trap klu
 .save v(xin) v(xout)
 .tran {tstep} {tstop} 0 {tstep}
 

@@ -59,3 +59,48 @@ def gm_of_amplitude(vpp_points, gm_points, gm_small):
         return np.interp(amplitude, vpp, gm.real) + 1j * np.interp(amplitude, vpp, gm.imag)
 
     return gm_at
+
+
+def window_means(time, value, start, width, count):
+    """Time average of value over count successive windows of width from start."""
+    means = []
+    for k in range(count):
+        begin, end = start + k * width, start + (k + 1) * width
+        inside = (time >= begin) & (time <= end)
+        if time[-1] < end * (1 - 1e-6) or np.count_nonzero(inside) < 20:
+            raise SimulationError(f"too few points between {begin:g} and {end:g} s")
+        means.append(float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])))
+    return np.array(means)
+
+
+def final_level(levels, ratio_limit=0.8, floor=1e-6):
+    """Level that three equally spaced samples of a geometric decay head for (Aitken's extrapolation).
+
+    Steps below floor count as settled. Steps that shrink by less than
+    ratio_limit do not say where the decay ends, so they raise.
+    """
+    if len(levels) != 3:
+        raise ValueError("three levels are needed")
+    first, second = levels[1] - levels[0], levels[2] - levels[1]
+    if abs(second) <= floor:
+        return float(levels[2])
+    ratio = second / first if first != 0 else np.inf
+    if not abs(ratio) < ratio_limit:
+        raise SimulationError(f"the level does not decay (steps {first:.3g} then {second:.3g})")
+    return float(levels[2] + second * ratio / (1 - ratio))
+
+
+def gap_gain(starts, gaps):
+    """How much a run's gap grows per volt of its start, from the last two runs, or None.
+
+    A gap is a run's early pad level less the level it heads for. Both pads
+    are taken together, and an estimate outside 0.05 to 2 is refused.
+    """
+    if len(starts) < 2:
+        return None
+    moved = np.subtract(starts[-1], starts[-2])
+    change = np.subtract(gaps[-1], gaps[-2])
+    if not np.dot(moved, moved) > 0:
+        return None
+    alpha = float(np.dot(change, moved) / np.dot(moved, moved))
+    return alpha if 0.05 < alpha < 2.0 else None

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -27,15 +28,16 @@ class Environment:
         self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
         self.header = Path(header or os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
+        self.cpu_seconds = 0.0
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
 
-    def run(self, deck, parameters=None, minutes=10):
-        """Run benches/DECK in the corner's folder; return the printed values."""
+    def run(self, deck, parameters=None, minutes=10, lines=()):
+        """Run benches/DECK in the corner's folder, with extra LINES after its parameters; return the printed values."""
         source = ROOT / "benches" / deck
-        lines = source.read_text().splitlines()
-        title, body = lines[0], lines[1:]
+        text = source.read_text().splitlines()
+        title, body = text[0], text[1:]
         parameters = parameters or {}
         head = [title,
                 f".include {self.header}",
@@ -43,19 +45,23 @@ class Environment:
                 f".include {ROOT / 'spice/xo_clamp.spice'}",
                 f".include {STDCELLS}"]
         head += [f".param {name}={value}" for name, value in parameters.items()]
+        head += list(lines)
         name = Path(deck).stem
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(head + body + [".end", ""]))
         log = self.folder / f"{name}.log"
         print(f"running {deck}", flush=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True,
                                   text=True, timeout=60 * minutes)
         except subprocess.TimeoutExpired as expired:
             raise SimulationError(f"{deck} ran over {minutes} minutes") from expired
-        text = done.stdout + done.stderr
-        log.write_text(text)
-        check_log(text, deck, done.returncode)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        output = done.stdout + done.stderr
+        log.write_text(output)
+        check_log(output, deck, done.returncode)
         return {match[1]: float(match[2]) for match in PRINTED.finditer(done.stdout)}
 
 
