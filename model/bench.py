@@ -8,9 +8,10 @@ import sys
 import numpy as np
 
 from . import equations as eq
+from . import loop
 from .crystal import read_board
 from .describing import effective_gm, gm_of_amplitude, port_fundamentals
-from .detector import balance_amplitude, read_detector, regulated_amplitude
+from .detector import balance_amplitude, full_current, regulated_amplitude
 from .port import F_NOMINAL, read_noise, read_port, flicker_corner
 from .spice import Environment, SimulationError, read_table
 
@@ -18,9 +19,6 @@ from .spice import Environment, SimulationError, read_table
 DRIVES = (0.2e-3, 0.6e-3, 1.0e-3, 1.4e-3, 1.8e-3)
 DRIVE_RAMP = 200e-9
 DRIVE_WINDOW = (0.6e-6, 1.2e-6)
-
-# Detector run: envelope ramp in Vpp and s
-DETECTOR = {"vpp_from": 0.3, "vpp_to": 1.1, "tfrom": 0.4e-6, "tramp": 2.4e-6, "tstop": 2.8e-6}
 
 # Sequencer: two flops of synchroniser on the flags, then the state and
 # output registers, around the settle count of the product code
@@ -106,11 +104,10 @@ def main():
     result["describing"] = {"xin_vpp": list(map(float, vpp)), "rneg_ohm": [rneg_of_vpp(a) for a in vpp],
                             "rneg_without_buffer_ohm": list(map(float, rneg_df))}
 
-    # Detector flags and set point
-    env.run("loop_detector.spice", {"xin_dc": printed["xin_dc"], "vpp_step": 0, "tjump": 1.0, "tstep": "400p",
-                                    "tdwell": 1e-6, **DETECTOR})
-    detector = read_detector(env.folder / "detector.dat", F_NOMINAL, DETECTOR["tfrom"])
-    full = float(np.median(detector["icore"][detector["time"] < DETECTOR["tfrom"]]))
+    # Detector flags and set point, read off the ramp as the flags see it
+    steer = loop.steering(env, printed["xin_dc"])
+    detector = steer["detector"]
+    full = full_current(detector, loop.DETECTOR["tfrom"])
     set_vpp = balance_amplitude(detector["vpp"], detector["icore"], full)
     figure("amp_ok_vpp", detector["amp_ok_vpp"])
     figure("amp_reg_vpp", detector["amp_reg_vpp"])
@@ -172,23 +169,35 @@ def main():
                          "diodes_ff": small["diodes_ff"], "diodes_ppm": diodes_ppm,
                          "diodes_v_at_1a": printed["diodes_v_1a"]}
 
+    # Operating point that the product runs at: the loop's settled amplitude
+    # and the core's regulated current
+    held = loop.held_point(env, steer, Rm)
+    A0, I0 = held["a0_vpp"], held["icore0_a"]
+    env.run("model_noise.spice", {"icore_ref": I0})
+    figure("pn_amplitude_vpp", A0)
+    figure("pn_icore_ua", 1e6 * I0)
+
     # Phase noise, Leeson's form
-    S_e = _port_noise(env.folder / "noise_port.dat", F_NOMINAL) + 4 * eq.k_B * (273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))) * Rm
-    Im = 0.5 * set_vpp / abs(port.xin_per_current(omega, gm=gm_held))
+    noise = env.folder / "noise_regulated.dat"
+    S_e = _port_noise(noise, F_NOMINAL) + 4 * eq.k_B * (273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))) * Rm
+    Im = 0.5 * A0 / abs(port.xin_per_current(omega, gm=steady_gm(port, omega, gm_at(A0), Rm)))
     R_loss = float(np.real(port.impedance(omega, gm=0.0)))
     Q_L = eq.quality_factor(omega, Lm, Rm + R_loss)
-    f_c = flicker_corner(env.folder / "noise_port.dat", F_NOMINAL)
+    f_c = flicker_corner(noise, F_NOMINAL)
     F_kT = eq.noise_factor_kT(S_e, Rm)
     Ps = eq.carrier_power(Im, Rm)
     curve = eq.leeson(OFFSETS, F_NOMINAL, Q_L, F_kT, Ps, f_c)
     pn_10k = float(eq.leeson(1e4, F_NOMINAL, Q_L, F_kT, Ps, f_c))
-    print("phase noise is an estimate from .noise at the operating point, because ngspice has no periodic noise analysis", flush=True)
+    print("phase noise is an estimate from .noise at the regulated current and the settled amplitude, "
+          "because ngspice has no periodic noise analysis", flush=True)
     figure("pn_10k_dbc", pn_10k)
     figure("loaded_q", Q_L)
     result["phase_noise"] = {"offset_hz": list(OFFSETS), "dbc_hz": list(map(float, curve)), "at_10k_dbc_hz": pn_10k,
-                             "estimate": "from .noise at the start-up operating point; ngspice has no periodic noise analysis",
-                             "loaded_q": Q_L, "flicker_corner_hz": f_c, "carrier_ma": 1e3 * Im}
+                             "estimate": "from .noise with the core at its regulated current; ngspice has no periodic noise analysis",
+                             "loaded_q": Q_L, "flicker_corner_hz": f_c, "carrier_ma": 1e3 * Im,
+                             "xin_vpp": A0, "icore_a": I0}
 
+    figure("cpu_s", env.cpu_seconds)
     (env.folder / "model.json").write_text(json.dumps(result, indent=1, default=float))
     progress(f"wrote {env.folder / 'model.json'}")
 
