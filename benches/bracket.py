@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Settled amplitude of the whole circuit: bracket runs and long runs"""
+
+import math
+import os
+import sys
+
+import numpy
+
+F0 = 25e6
+
+# Settled amplitude's window, in Vpp
+LOW_EDGE, HIGH_EDGE = 0.6, 0.9
+
+# A bracket run is judged over its last cycles, which must start at least
+# PAD_SETTLE after aac_rst falls, while the pads' DC settles through Rfb,
+# and over which XIN's DC may move by PAD_DRIFT_LIMIT at most
+JUDGED_CYCLES = 50
+PAD_SETTLE = 10e-6
+PAD_DRIFT_LIMIT = 1e-3
+
+# A long run's envelope is fitted from this long after aac_rst falls
+FIT_FROM = 25e-6
+
+COLUMNS = ("time", "v(xin)", "v(xdut.aac_rst)")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_run(path):
+    """Time, XIN and aac_rst of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as stream:
+        header = [name.lower() for name in stream.readline().split()]
+        if tuple(header) != COLUMNS:
+            raise MeasureError(f"{path}: columns {header}, expected {list(COLUMNS)}")
+        try:
+            table = numpy.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable line ({error})") from None
+    if table.shape[0] < 2 or table.shape[1] != len(COLUMNS):
+        raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1] if table.size else 0} columns")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def release_time(time, aac_rst):
+    """When aac_rst first falls through half its high level, so the loop takes over."""
+    high = float(aac_rst.max())
+    if high < 0.5:
+        raise MeasureError("aac_rst never rose")
+    level = 0.5 * high
+    above = aac_rst >= level
+    falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    if not len(falls):
+        raise MeasureError("aac_rst never fell")
+    k = falls[0]
+    return float(time[k] + (level - aac_rst[k]) * (time[k + 1] - time[k]) / (aac_rst[k + 1] - aac_rst[k]))
+
+
+def cycles(time, value, start):
+    """Middle time, peak-to-peak and time average of value over each whole 25 MHz cycle from start."""
+    count = int(math.floor((time[-1] - start) * F0 + 1e-9))
+    middles, swings, means = [], [], []
+    for k in range(count):
+        begin, end = start + k / F0, start + (k + 1) / F0
+        first, last = numpy.searchsorted(time, begin), numpy.searchsorted(time, end, side="right")
+        if last - first < 20:
+            raise MeasureError(f"only {last - first} points in the cycle from {begin:g} s")
+        t, v = time[first:last], value[first:last]
+        middles.append(0.5 * (begin + end))
+        swings.append(float(v.max() - v.min()))
+        means.append(float(numpy.trapezoid(v, t) / (t[-1] - t[0])))
+    return numpy.array(middles), numpy.array(swings), numpy.array(means)
+
+
+def bracket_figures(columns):
+    """How far the envelope moves over the run's last cycles, beyond its own ripple, toward each edge.
+
+    A straight line through the per-cycle peak-to-peak gives the envelope at
+    the window's two ends, and the largest departure from it is the ripple.
+    The fall counts from 0.9 Vpp at most and the rise from 0.6 Vpp at least,
+    so an envelope that starts outside the window shows nothing until it
+    has crossed the edge.
+    """
+    time = columns["time"]
+    release = release_time(time, columns["v(xdut.aac_rst)"])
+    start = time[-1] - JUDGED_CYCLES / F0
+    if start - release < PAD_SETTLE:
+        raise MeasureError(f"the last {JUDGED_CYCLES} cycles start {1e6 * (start - release):.2f} us after aac_rst falls, "
+                           f"{1e6 * PAD_SETTLE:g} us wanted")
+    middle, swing, mean = cycles(time, columns["v(xin)"], start)
+    slope, intercept = numpy.polyfit(middle, swing, 1)
+    begin, end = middle[0] - 0.5 / F0, middle[-1] + 0.5 / F0
+    vpp_start, vpp_end = intercept + slope * begin, intercept + slope * end
+    ripple = float(numpy.abs(swing - (intercept + slope * middle)).max())
+
+    # The pads' DC must have settled, or it moves the envelope itself
+    pad_drift = numpy.polyfit(middle, mean, 1)[0] * (end - begin)
+    if abs(pad_drift) > PAD_DRIFT_LIMIT:
+        raise MeasureError(f"XIN's DC still moves {1e3 * pad_drift:.2f} mV over the judged window")
+    return [
+        ("release_us", 1e6 * release),
+        ("judged_from_us", 1e6 * start),
+        ("xin_vpp_start", vpp_start),
+        ("xin_vpp_end", vpp_end),
+        ("change_mv", 1e3 * (vpp_end - vpp_start)),
+        ("ripple_mv", 1e3 * ripple),
+        ("pad_drift_mv", 1e3 * pad_drift),
+        ("fall_mv", 1e3 * (min(vpp_start, HIGH_EDGE) - vpp_end - ripple)),
+        ("rise_mv", 1e3 * (vpp_end - max(vpp_start, LOW_EDGE) - ripple)),
+    ]
+
+
+def settled_fit(middle, swing, taus=numpy.geomspace(5e-6, 2e-3, 400)):
+    """A_inf + B exp(-t / tau) through the per-cycle peak-to-peak, tau from a fixed grid.
+
+    Returns the fit at the best tau and the A_inf of a second fit over the
+    later half of the cycles, whose difference is the asymptote's error.
+    """
+    def fit(t, a):
+        best = None
+        for tau in taus:
+            basis = numpy.column_stack([numpy.ones_like(t), numpy.exp(-(t - t[0]) / tau)])
+            coefficients, *_ = numpy.linalg.lstsq(basis, a, rcond=None)
+            rms = float(numpy.sqrt(numpy.mean((basis @ coefficients - a) ** 2)))
+            if best is None or rms < best[0]:
+                best = (rms, tau, coefficients)
+        return best
+
+    rms, tau, (settled, step) = fit(middle, swing)
+    half = len(middle) // 2
+    late_settled = fit(middle[half:], swing[half:])[2][0]
+    return settled, tau, step, rms, late_settled
+
+
+def long_figures(columns):
+    """Settled amplitude of a long run, from the envelope's fitted asymptote."""
+    time = columns["time"]
+    start = release_time(time, columns["v(xdut.aac_rst)"]) + FIT_FROM
+    middle, swing, mean = cycles(time, columns["v(xin)"], start)
+    if len(middle) < 4 * JUDGED_CYCLES:
+        raise MeasureError(f"{len(middle)} whole cycles after {1e6 * start:.2f} us, too few for an asymptote")
+    settled, tau, step, rms, late_settled = settled_fit(middle, swing)
+    span = middle[-1] - middle[0]
+    if tau >= 0.999 * 2e-3:
+        raise MeasureError("the envelope's time constant runs off the end of the grid")
+    return [
+        ("fitted_from_us", 1e6 * start),
+        ("run_us", 1e6 * (middle[-1] + 0.5 / F0)),
+        ("xin_vpp_first", swing[0]),
+        ("xin_vpp_last", swing[-1]),
+        ("settled_vpp", settled),
+        ("settled_error_mvpp", 1e3 * abs(settled - late_settled)),
+        ("tau_us", 1e6 * tau),
+        ("left_mvpp", 1e3 * step * math.exp(-span / tau)),
+        ("fit_rms_mvpp", 1e3 * rms),
+    ]
+
+
+MEASURES = {"bracket": bracket_figures, "long": long_figures}
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in MEASURES:
+        raise MeasureError(f"usage: bracket.py {'|'.join(MEASURES)} FILE")
+    print(f"reading {argv[2]}")
+    for name, value in MEASURES[argv[1]](read_run(argv[2])):
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)
