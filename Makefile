@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/xo_*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist osdi rtl layout pex plots sim ramp smallstart settle crossings seqbench flow test test-own signoff clean \
+.PHONY: all netlist osdi rtl layout pex plots sim ramp smallstart settle settled settled-high settled-low crossings seqbench flow test test-own signoff clean \
 	datasheet-runs datasheet-runs-transistor datasheet-runs-model datasheet datasheet-transistor datasheet-model
 .DELETE_ON_ERROR:
 
@@ -88,6 +88,20 @@ smallstart: all
 
 settle: all
 	signoff sim runs/cobtrel_runs.toml settle -j 5
+
+# The two bracket runs of signoff/cobtrel.toml carried on for 300 us, about
+# four of the loop's time constants, each into its own folder
+SETTLED_RUN := 300u
+SETTLED_HIGH := --corner ff_hot --at kick=8.2m
+SETTLED_LOW := --corner ss_cold --at kick=6m
+
+settled: settled-high settled-low
+
+settled-high: all
+	signoff sim runs/cobtrel_runs.toml settled $(SETTLED_HIGH) --at tstop=$(SETTLED_RUN) -j 1 --out build/settled/high
+
+settled-low: all
+	signoff sim runs/cobtrel_runs.toml settled $(SETTLED_LOW) --at tstop=$(SETTLED_RUN) -j 1 --out build/settled/low
 
 crossings: all
 	signoff run runs/crossings.toml -j 8
