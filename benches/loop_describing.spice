@@ -19,7 +19,9 @@ Iicore icore vss_macro dc {icore_ref}
 Xc1 xin 0 cap_cmim w=101.6u l=101.6u
 Xc2 xout 0 cap_cmim w=101.6u l=101.6u
 C0 xin xout 2p
-Bdrive xout xin i={idrive*min(time/200n, 1)*sin(2*pi*25meg*time)}
+* The drive starts at its crest, so that the port's capacitors take no DC
+* step from it, and is off at the operating point
+Bdrive xout xin i={idrive*(time > 0)*cos(2*pi*25meg*time)}
 
 .options method=trap klu
 .save v(xin) v(xout)

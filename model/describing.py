@@ -24,11 +24,11 @@ def fundamental(time, value, frequency, start, stop):
     return 2 * area / (t[-1] - t[0])
 
 
-def port_fundamentals(path, frequency, current, start, stop):
+def port_fundamentals(path, frequency, current, start, stop, cosine=False):
     """XIN amplitude (Vpp) and port impedance at the fundamental of a sine-driven run.
 
     The drive is current * sin(omega t) into XIN and out of XOUT, which is the
-    phasor -j * current.
+    phasor -j * current, or current * cos(omega t), the phasor current.
     """
     names, data = read_table(path, 3)
     time = data[:, 0]
@@ -36,7 +36,8 @@ def port_fundamentals(path, frequency, current, start, stop):
         raise SimulationError(f"{path} ends at {time[-1]:g} s, before {stop:g} s")
     xin = fundamental(time, data[:, 1], frequency, start, stop)
     xout = fundamental(time, data[:, 2], frequency, start, stop)
-    return 2 * abs(xin), (xin - xout) / (-1j * current)
+    drive = current if cosine else -1j * current
+    return 2 * abs(xin), (xin - xout) / drive
 
 
 def effective_gm(Zc, Y1, Y2, Y3):

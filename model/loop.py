@@ -31,7 +31,7 @@ LOCATOR_WINDOW = (0.6e-6, 1.2e-6)
 # through .ic and correct the start by their gap, the early level less the
 # level that three windows head for. A run counts as settled once the
 # correction that its gap calls for is within the tolerance on both pads.
-SETTLING = {"lead": 1.88e-6, "run": 1.56e-6, "start": 0.6e-6, "width": 0.32e-6,
+SETTLING = {"lead": 1.68e-6, "run": 1.36e-6, "start": 0.4e-6, "width": 0.32e-6,
             "tolerance": 1e-3, "attempts": 5}
 
 # Gap per volt of start assumed before two runs have measured it: the
@@ -183,7 +183,7 @@ def settled_point(env, drive, reference, memory):
         correction = np.divide(gap, alpha or GAIN_FLOOR)
         progress(f"    started at {start[0]:.4f} and {start[1]:.4f} V, {1e3 * gap[0]:+.2f} and {1e3 * gap[1]:+.2f} mV to go")
         if np.max(np.abs(correction)) <= SETTLING["tolerance"]:
-            amplitude, Zc = port_fundamentals(path, F_NOMINAL, drive, SETTLING["start"], SETTLING["run"])
+            amplitude, Zc = port_fundamentals(path, F_NOMINAL, drive, SETTLING["start"], SETTLING["run"], cosine=True)
             memory["offset"] = tuple(np.subtract(start, guess))
             if alpha:
                 memory["alpha"] = alpha
@@ -207,7 +207,7 @@ def held_point(env, steer, Rm):
         reference = I * current_factor
         env.run("loop_describing.spice", {"idrive": drive, "icore_ref": reference,
                                           "tstop": LOCATOR_WINDOW[1], "tstep": "400p"})
-        amplitude, Zc = port_fundamentals(path, F_NOMINAL, drive, *LOCATOR_WINDOW)
+        amplitude, Zc = port_fundamentals(path, F_NOMINAL, drive, *LOCATOR_WINDOW, cosine=True)
         scale = 0.5 * amplitude / drive
         progress(f"  ICORE {reference * 1e6:.1f} uA, XIN {amplitude:.3f} Vpp: {-Zc.real:.1f} Ohm negative, pads moving")
         grid.append((amplitude, reference, -Zc.real))
