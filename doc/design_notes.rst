@@ -607,8 +607,9 @@ cause is the set point's spread over process and temperature (the setpoint
 bench's balance point runs from 0.578 Vpp at ss_cold to 0.958 Vpp at ff_hot),
 which nearly fills the 0.5 to 1.0 Vpp window. Narrowing it needs a reference
 with less process and temperature slope than IREF times R in the detector's
-replica. That change has not been made, and the item stays open in
-signoff/pending (held_amplitude_settled).
+replica. That change has not been made. The rows settled_amplitude,
+loop_share_margin and the two bracket rows now carry the item (Settled
+amplitude at the corners, below).
 
 Clamp trigger before power-up
 -----------------------------
@@ -623,3 +624,59 @@ ds_clampiv of runs/datasheet.toml at tt, revisions a0f8752 and acb37e2).
 Six pairs of the kit's diodevdd_2kv and diodevss_2kv hold +1 A at 3.71 V
 between ideal 1.32 V rails and add 306.7 fF, but behind the VDD bond wire of
 the benches they hold 4.21 V, over row 6's 3.6 V.
+
+Describing runs before the pads settle
+--------------------------------------
+
+The loop bench read each describing point 0.6 to 1.2 us into its drive, while
+the pads' DC still moved through Rfb and the core. Driven at 1.45 mA with
+38.7 uA of ICORE at ff_hot, Rneg fell from 50.7 to 43.3 ohm as XIN's DC rose
+from 0.307 to 0.343 V with a time constant of about 1 us. At 0.86 mA and
+19.2 uA at ss_cold it rose from 56.7 to 70.7 ohm as XIN's DC fell from 0.331
+to 0.286 V, with a time constant of about 3 us (hand-run 20 us describing
+decks with the loop bench's netlists of revision 33ea590). The held point was
+33 mVpp too high at ff_hot and 28 mVpp too low at ss_cold. The describing
+points of the loop model are now taken with the pads settled, each started
+through .ic at the pad levels that a lead run heads for and corrected until
+it no longer drifts (doc/model.rst, Amplitude loop).
+
+Detector lag on the ramp
+------------------------
+
+The loop model read the steering curve off a ramp of 13 mV a cycle, and the
+detector's HOLD trailed it. At ss_cold and 0.58 Vpp the ramp read 17.45 uA of
+ICORE, ramps of 6.7, 3.3 and 1 mV a cycle read 16.59, 16.06 and 15.67 uA,
+and XIN held at 0.58 Vpp for 3 us read 15.49 uA (hand-run loop_detector decks
+with the netlists of revision 33ea590). The ramp reads each current about
+30 mVpp of amplitude late, which put the held point 14 to 19 mVpp too high at
+every corner. The detector run now holds its last amplitude for 15 cycles, and the
+rise of HOLD there gives the lag that is taken off each ramp cycle.
+
+Settled amplitude at the corners
+--------------------------------
+
+With the pads settled and the lag taken off, the loop model settles XIN at
+0.720, 0.702, 0.565, 0.973 and 0.772 Vpp at tt, ss_hot, ss_cold, ff_hot and
+ff_cold (loop bench, revision df18895), so settled_amplitude misses its 0.6 to
+0.9 Vpp at ss_cold and ff_hot. At ss_cold the core keeps 57.5% of the
+steering tail, and AMP_REG rises only below 65.5%, so loop_share_margin reads
+8.0 points against 10. The transistors agree: started at 0.90 Vpp at ff_hot
+the envelope rose by 2.3 mV over the last 2 us of a 12.6 us run, and started
+at 0.60 Vpp at ss_cold it fell by 0.9 mV over the last 2 us of a 21 us run
+(bracket bench, revision 9f01458), and a 36 us run at ff_hot fits to
+0.976 Vpp (settled run, revision d2a2ea7). The cause is the set voltage's
+spread over process and temperature, as in Held amplitude at ff_hot. Its fix
+is a reference of small process and temperature slope, which is not in this
+revision.
+
+Kick and the pads' DC in the bracket runs
+-----------------------------------------
+
+The board's kick charges Cm in a nanosecond, so the motional current starts
+as a sine and moves the pads' DC by about half the XIN amplitude, 0.3 V at
+0.6 Vpp. The first bracket run at ss_cold (kick 6m, 16 us) judged 10 us
+after aac_rst fell, and its measure stopped because XIN's DC still moved by
+15.9 mV over the judged cycles. The DC settles with a time constant of about
+3 us at ss_cold, so the low bracket run lasts 21 us and is judged over its
+last 50 cycles, from 18.5 us after aac_rst falls. Over those cycles the DC
+moved by 0.9 mV, inside the measure's 1 mV limit.

@@ -4,7 +4,7 @@ Oscillator model
 The model in model/ describes the Pierce oscillator by its small-signal
 two-node circuit, a describing function of the core, the crystal's envelope
 equation and the amplitude loop. Every parameter comes from block simulations
-that the same sign-off run makes at the same corner, through two command
+that the same sign-off run makes at the same corner, through three command
 benches of signoff/cobtrel.toml:
 
 .. list-table::
@@ -18,20 +18,25 @@ benches of signoff/cobtrel.toml:
      - model_agreement, model_startup, phase_noise (stretch)
    * - loop
      - ``python3 -m model.loop``
-     - loop_stability
+     - loop_stability, settled_amplitude, loop_share_margin
+   * - loop_settled
+     - ``python3 -m model.loop settled``
+     - settled_amplitude_mismatch (30 samples)
 
-Both run their decks in ngspice with the corner's models and netlists
+All three run their decks in ngspice with the corner's models and netlists
 ($SIGNOFF_HEADER and $SIGNOFF_NETLIST: the drawn core, bias and clamp leaf as
 extracted, the amplitude loop and clock buffer as schematics), and stop with a
 non-zero exit when a simulation fails or a result cannot be read. Only the
 crystal (Lm, Cm, Rm, C0) is taken as data, from benches/board.spice. The model
-bench writes model.json and the loop bench loop.json in the run's folder, for
-the datasheet's plots. Run one corner while you work:
+bench writes model.json, the loop bench loop.json and loop_settled
+settled.json in the run's folder, for the datasheet's plots. Run one corner
+while you work:
 
 .. code-block:: sh
 
    signoff sim signoff/cobtrel.toml model --corner tt --samples 0 -j 1
    signoff sim signoff/cobtrel.toml loop --corner tt --samples 0 -j 1
+   signoff sim signoff/cobtrel.toml loop_settled --corner ff_hot --samples 3 -j 1
 
 Negative resistance
 -------------------
@@ -128,7 +133,7 @@ Phase noise
 -----------
 
 ngspice has no periodic noise analysis, so the phase noise is an estimate from
-.noise at the start-up operating point, in Leeson's form:
+.noise, in Leeson's form:
 
 .. math::
 
@@ -136,12 +141,23 @@ ngspice has no periodic noise analysis, so the phase noise is an estimate from
    \left[1 + \left(\frac{f_0}{2 Q_L f_m}\right)^2\right]
    \left(1 + \frac{f_c}{f_m}\right)
 
-F k T is the open-circuit noise density of the port at 25 MHz, plus 4kTRm,
-over 4 Rm. Ps is Im^2 Rm / 2 at the set amplitude, QL is omega Lm over Rm plus
-the port's passive loss, and fc is the corner below which the port's
-input-referred noise doubles (none was found below 25 MHz at any corner, so
-fc is zero). With QL near 15,000 the resonator's corner lies near 800 Hz, so
-at 10 kHz the estimate sits on the floor.
+It is taken where the product runs, at the loop's settled amplitude A0 and
+with the core at its regulated current I0, both from the loop analysis below,
+which the model bench runs for itself. benches/model_noise.spice holds the
+loaded port of negres (pads, clamps, clock buffer, board capacitors and C0)
+with the loop released and the core's ICORE diode fed by a bench current of
+I0, and runs .noise about that operating point. F k T is the port's
+open-circuit noise density at 25 MHz, plus 4kTRm, over 4 Rm. Ps is
+Im^2 Rm / 2 with Im the motional current that gives A0 at XIN, QL is omega Lm
+over Rm plus the port's passive loss, and fc is the corner below which the
+port's input-referred noise doubles (none was found below 25 MHz at any
+corner, so fc is zero). With QL near 15,000 the resonator's corner lies near
+800 Hz, so at 10 kHz the estimate sits on the floor. Note that the bench
+current carries no noise, so the steering tail's own noise, which reaches the
+core through its 8:1 mirror, is left out. At the regulated current the
+port's open-circuit noise at 25 MHz is about 8 dB below its level at the
+start-up bias (6.1 against 15.2 nV/sqrt(Hz) at tt), where the estimate missed
+the stretch row at four corners.
 
 Amplitude loop
 --------------
@@ -159,15 +175,62 @@ Around the held amplitude A0 the loop is a product of block gains:
 
    * - Parameter
      - Block simulation
-   * - k_det (HOLD per Vpp at XIN), g_steer (ICORE current per HOLD volt)
-     - loop_detector: amplitude loop and bias with the core's ICORE diode, XIN ramped
+   * - steering curve ICORE(A), full current, k_det (HOLD per Vpp at XIN), g_steer (ICORE current per HOLD volt), AMP_REG's share
+     - loop_detector: amplitude loop and bias with the core's ICORE diode, XIN held at 0.3 Vpp, ramped to 1.1 Vpp at 13 mV a cycle, then held for 15 cycles
    * - dR/dI, dR/dA and the held point A0, I0
-     - loop_describing: core with pads, clamps, load capacitors and C0 at a bench ICORE current, driven at 25 MHz. Three runs around the set point give a plane in amplitude and current, crossed with the steering line, and three more around that crossing give the slopes and the held point
+     - loop_describing: core with pads, clamps, load capacitors and C0 at a bench ICORE current, driven at 25 MHz, with the pads' DC settled
    * - p_hold
      - loop_detector held at A0 with a 3% step up and back; the slower of the two 63% times, at least one cycle
 
-The phase margin is 180 degrees plus the phase of T at the crossover, and
-180 degrees when the gain never reaches one.
+HOLD trails the ramp, because the detector's follower must charge the hold
+capacitor further each cycle. On the plateau HOLD settles within 10 cycles,
+and its rise there, over the detector's gain, gives the lag as an amplitude
+(21 to 34 mVpp at the five corners). Each ramp cycle's HOLD and ICORE are
+therefore taken at its envelope less the lag. A run held at 0.58 Vpp at
+ss_cold gives the same ICORE within 0.2 uA. ICORE follows HOLD at once, so
+the core's share at AMP_REG's rise needs no such correction. It is the ramp's
+ICORE at the instant AMP_REG crosses half the supply, over the full current
+held at 0.3 Vpp. AMP_REG's own filter lets the ramp move on for about
+0.7 cycle first, so this share reads about 2 percentage points below a slow
+ramp's, on the safe side of the margin.
+
+The set point is where the steering leaves the core half of its full
+current. Three describing runs about it, at 0.9 and 1.1 times the amplitude
+with 0.85 times the current and at the set point with 1.15 times, give a
+plane Rneg(A, I), read 0.6 to 1.2 us into the drive. That plane's crossing
+with the steering curve only centres a second grid of three runs, which is
+taken with the pads' DC settled, and whose plane gives A0, I0 and both
+slopes. The held point is where that plane gives Rm along the steering
+curve, the curve taken again as a parabola within 0.05 Vpp of each estimate.
+
+The pads' DC follows the drive through Rfb and the core with a time constant
+of about 1 us at ff_hot and 3 us at ss_cold, and in that time Rneg moves by
+7 to 14 ohm, which is worth 30 mVpp of A0. A run of the second grid therefore
+starts from a lead run of 1.68 us from the operating point, whose pad levels
+over four windows of 8 cycles, from 0.4 us on, are carried to where they head
+for by Aitken's extrapolation. Later runs of 1.36 us start there through
+.ic on both pads. The drive starts at its crest, so the port's capacitors
+take no DC step from it. Each run's gap is the mean of a pad over its first
+window less the level that its three windows head for, and the start moves
+back by the gap over alpha, the gap per volt of start, which two runs
+measure (0.1 is assumed before that, so that no first run passes). A point
+counts as settled when that correction is within 1 mV on both pads, which is
+worth about 0.2 ohm or 0.5 mVpp of A0, and its fundamentals are then taken
+over the run's last 24 cycles. A point that has not settled after five runs
+stops the bench. From the second point on, alpha and the offset between the
+lead run's guess and the settled start carry over, so a point takes two to
+four runs. The settled state agrees with a 20 us run from the operating point
+within 0.1 ohm at ff_hot (43.26 ohm at 1.015 Vpp and 38.7 uA), and within
+0.2 ohm at ss_cold, where that run still creeps at its end. At tt and ss_cold
+two forms of drive (a sine ramped in over 200 ns and a cosine from its crest)
+give the same A0 within 0.3 mVpp.
+
+The settled share is I0 over the full current, and loop_share_margin is
+AMP_REG's share less that, in percentage points. The phase margin is
+180 degrees plus the phase of T at the crossover, and 180 degrees when the
+gain never reaches one. ``python3 -m model.loop settled`` runs the same
+steps up to A0 and leaves out the hold pole, for the mismatch samples of
+settled_amplitude_mismatch.
 
 Results
 -------
@@ -175,8 +238,8 @@ Results
 These figures come from the model with parameters from the drawn core, bias
 and clamp leaf as extracted and the amplitude loop and buffer as schematics,
 in `signoff sim signoff/cobtrel.toml model --samples 0 -j 1` at revision
-bdc3809 and the same command for loop at the revision that carries this
-document, one corner after another.
+bdc3809 (phase noise at df18895) and the same command for loop at df18895,
+one corner after another.
 
 .. list-table::
    :header-rows: 1
@@ -248,48 +311,98 @@ document, one corner after another.
      - 318, -4.8
      - 301, -4.6
    * - pn_10k_dbc, estimate
-     - -137.8
-     - -140.2
-     - -139.3
-     - -137.2
-     - -135.9
-   * - held amplitude A0 (Vpp)
-     - 0.733
-     - 0.721
-     - 0.556
-     - 1.020
-     - 0.791
+     - -145.3
+     - -145.8
+     - -146.1
+     - -144.5
+     - -144.5
+   * - steady set point (Vpp)
+     - 0.729
+     - 0.766
+     - 0.597
+     - 0.997
+     - 0.750
+   * - detector lag on the ramp (mVpp)
+     - 26.6
+     - 34.5
+     - 33.0
+     - 21.9
+     - 20.9
+   * - settled_vpp, A0 (Vpp)
+     - 0.720
+     - 0.702
+     - 0.565
+     - 0.973
+     - 0.772
+   * - core current at A0, I0 (uA)
+     - 24.4
+     - 27.4
+     - 16.3
+     - 41.2
+     - 24.7
+   * - settled share of the tail (%)
+     - 51.8
+     - 59.6
+     - 57.5
+     - 53.0
+     - 45.7
+   * - AMP_REG's share (%)
+     - 66.3
+     - 70.9
+     - 65.5
+     - 76.4
+     - 65.1
+   * - share_margin_pct (points)
+     - 14.5
+     - 11.3
+     - 8.0
+     - 23.3
+     - 19.4
+   * - envelope pole (krad/s)
+     - 4.8
+     - 5.2
+     - 6.9
+     - 4.2
+     - 4.3
    * - loop gain at DC
-     - 2.14
-     - 1.33
-     - 1.30
-     - 2.05
-     - 2.99
+     - 1.80
+     - 1.15
+     - 1.11
+     - 2.07
+     - 2.58
    * - crossover (krad/s)
-     - 7.7
-     - 3.9
-     - 4.1
-     - 8.8
-     - 11.0
+     - 7.2
+     - 2.9
+     - 3.2
+     - 7.6
+     - 10.3
    * - phase_margin_deg
-     - 117.8
-     - 138.9
-     - 140.2
-     - 119.3
-     - 109.5
+     - 123.7
+     - 150.8
+     - 154.8
+     - 118.9
+     - 112.8
 
-Each corner of the model bench takes about 65 s of CPU and each corner of
-the loop bench about 47 s (tt, one ngspice at a time).
+Each corner of the model bench takes 51 to 58 s of CPU, each corner of the
+loop bench 34 to 41 s, and each sample of loop_settled about 24 s (ngspice's
+own time, two benches at a time). Of a loop_settled sample, the detector run
+takes 8.5 s and the six describing points 13 s.
 
-The envelope pole (3.9 to 4.9 krad/s) dominates the loop, and the detector follows
-a step within one cycle, so the margin stays near 90 degrees plus the angle
-that the envelope pole leaves. The model's held amplitude is not the hold
-bench's: 1.02 against 0.76 to 0.82 Vpp at ff_hot and 0.56 against 0.64 to
-0.69 Vpp at ss_cold. The loop's describing runs leave out the buffer and the
-detector's loading and take a plane through four points, so A0 is only a
-guide to the operating point and hold remains the amplitude's judge. Note
-also that hold ends 12 us after its kick, well inside the loop's settling
-(below), so part of that difference is the hold bench's own.
+The settled amplitude misses its row at ss_cold (0.565 Vpp) and ff_hot
+(0.973 Vpp), and the share margin misses its row at ss_cold (8.0 points).
+Three samples of loop_settled at ff_hot gave 0.964 to 0.975 Vpp. Before the
+pads' DC was settled and the detector's lag taken off, the loop bench put A0
+at 0.733, 0.721, 0.556, 1.020 and 0.791 Vpp, and the phase noise estimate at
+the start-up bias read -137.8, -140.2, -139.3, -137.2 and -135.9 dBc/Hz. The
+settled pads moved A0 by +3, +0, +28, -33 and -4 mVpp, and the lag by -14 to
+-19 mVpp at every corner.
+
+The envelope pole dominates the loop, and the detector follows a step within
+one cycle, so the margin stays near 90 degrees plus the angle that the
+envelope pole leaves. The loop's describing runs leave out the clock buffer
+and the detector's loading at XIN. Against the transistors, A0 at tt is
+0.720 Vpp where loop_step holds 0.721 Vpp (below), and the bracket runs and
+long runs of the next section compare it at ff_hot and ss_cold.
 
 Step response on transistors
 ----------------------------
@@ -317,18 +430,23 @@ detector's pole lies far above the crossover:
    :header-rows: 1
 
    * - Figure at tt
-     - Model (loop bench)
+     - Model (loop bench, df18895)
+     - Model (loop bench, 871de7a)
      - Transistors (loop_step)
    * - amplitude shift for 2 uA
+     - 14.5 mVpp
      - 15.5 mVpp
      - 14.8 mVpp
    * - time constant
+     - 74 us
      - 78 us
      - 68 us
    * - overshoot
+     - none (phase margin 124 degrees)
      - none (phase margin 118 degrees)
      - none
    * - held amplitude
+     - 0.720 Vpp
      - 0.733 Vpp
      - 0.721 Vpp
 
@@ -338,5 +456,89 @@ the following commit). Note that the loop settles with a time constant near
 amplitude has settled, and a SETTLE count of 4096 cycles (164 us) covers
 about two time constants.
 
-Phase noise misses the stretch row's -140 dBc/Hz at four corners. It is the
-port's open-circuit noise at 25 MHz with the core at full start-up current.
+Settled amplitude on transistors
+--------------------------------
+
+Two whole-circuit runs check the model's settled amplitude against the
+transistors, as rows of signoff/cobtrel.toml. benches/bracket.spice is the
+hold bench's circuit and board from the operating point, with the kick at
+0.3 us and SETTLE at its 4096-cycle code, so CLK_OUT stays gated and its
+edges do not cut the 200 ps time step. Only XIN and aac_rst are saved.
+benches/bracket.py takes the peak-to-peak of XIN in each whole cycle of the
+run's last 50 cycles, fits a straight line through them, and calls the
+largest departure from that line the ripple.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Start
+     - Figure
+   * - settled_bracket_high
+     - ff_hot, where the model's A0 is highest
+     - kick 8.2m, 0.90 Vpp when judged, 12.6 us run
+     - fall_mv: fall below 0.9 Vpp less the ripple, at least 0
+   * - settled_bracket_low
+     - ss_cold, where the model's A0 is lowest
+     - kick 6.6m, 0.60 Vpp when judged, 21 us run
+     - rise_mv: rise above 0.6 Vpp less the ripple, at least 0
+
+The fall counts from 0.9 Vpp at most and the rise from 0.6 Vpp at least, so
+an envelope that is judged outside the window passes only once it has crossed
+the edge. The measure fails when the last 50 cycles start less than 10 us
+after aac_rst falls, or when XIN's DC still moves by more than 1 mV over
+them. The kick shifts the pads' DC by about half the amplitude, which settles
+through Rfb and the core with a time constant of about 1 us at ff_hot and
+3 us at ss_cold, hence the longer run at ss_cold. Each kick was chosen so
+that the envelope enters the judged cycles at the window's edge, and must be
+chosen again when the circuit moves the envelope's first microseconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (revision 9f01458, extracted core, bias and clamp leaf)
+     - Judged from
+     - Start
+     - Change
+     - Ripple
+     - Row figure
+     - CPU
+   * - ff_hot, kick 8.2m
+     - 10.60 us
+     - 0.898 Vpp
+     - +2.31 mV
+     - 0.013 mV
+     - fall_mv -2.33, missed
+     - about 220 s
+   * - ss_cold, kick 6.6m
+     - 19.00 us
+     - 0.596 Vpp
+     - -0.94 mV
+     - 0.028 mV
+     - rise_mv -5.36, missed
+     - 312 s
+
+Both rows miss on this circuit as the model says they must: at ff_hot the
+envelope rises from 0.90 Vpp toward the model's 0.973 Vpp, and at ss_cold it
+falls from 0.60 Vpp toward 0.565 Vpp. A run at ff_hot with kick 9m, judged at
+0.982 Vpp, fell by 0.1 mV/us, and a run at ss_cold with kick 6m stood at
+0.548 Vpp at 16 us and still rose, so the transistors hold about 0.97 Vpp at
+ff_hot and 0.55 to 0.59 Vpp at ss_cold.
+
+Two long runs outside CI carry the bracket runs on for 300 us, about four of
+the loop's time constants. ``benches/bracket.py long`` fits
+A + B exp(-t / tau) to the per-cycle peak-to-peak from 25 us after aac_rst
+falls, with tau on a fixed grid, and prints the asymptote as settled_vpp. Its
+error, settled_error_mvpp, is the asymptote's change when only the later half
+of the cycles is fitted, and left_mvpp is the part of the step still left at
+the run's end. Each run takes about 1.2 CPU hours (14 s a microsecond). A
+36 us run at ff_hot (revision d2a2ea7, fitted from 25.5 us) gave
+settled_vpp = 0.976 Vpp with an error of 1.7 mVpp and tau = 64 us, with
+52 mVpp of its step still to come:
+
+.. code-block:: sh
+
+   make settled-high      # ff_hot, into build/settled/high
+   make settled-low       # ss_cold, into build/settled/low
+

@@ -147,7 +147,7 @@ def _pad_levels(path, count):
 
 
 def settled_point(env, drive, reference, memory):
-    """XIN amplitude, port impedance and pad levels of a describing run whose pads' DC has settled.
+    """XIN amplitude, port impedance, pad starts and run count of a describing point with the pads' DC settled.
 
     memory carries, from one point to the next, the gap's gain alpha and how
     far the settled start lay from the lead run's guess.
@@ -220,11 +220,11 @@ def held_point(env, steer, Rm):
     for amplitude_factor, current_factor in GRID:
         drive = 0.5 * A * amplitude_factor / scale
         reference = I * current_factor
-        amplitude, Zc, levels, attempts = settled_point(env, drive, reference, memory)
+        amplitude, Zc, start, attempts = settled_point(env, drive, reference, memory)
         runs += attempts + 1
         scale = 0.5 * amplitude / drive
         progress(f"  ICORE {reference * 1e6:.1f} uA, XIN {amplitude:.3f} Vpp: {-Zc.real:.1f} Ohm negative, "
-                 f"pads settled at {levels[0]:.4f} and {levels[1]:.4f} V after {attempts + 1} runs")
+                 f"pads settled from {start[0]:.4f} and {start[1]:.4f} V after {attempts + 1} runs")
         points.append((amplitude, reference, -Zc.real))
     plane = fit_plane(*zip(*points))
     A0, I0 = held_on_steering(plane, vpp, icore, Rm, A)

@@ -111,7 +111,8 @@ def test_command_prints_figures(tmp_path):
     done = subprocess.run([sys.executable, str(BENCHES / "bracket.py"), "bracket", str(path)],
                           capture_output=True, text=True)
     assert done.returncode == 0
-    assert "fall_mv = 1.9" in done.stdout or "fall_mv = 2" in done.stdout
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(printed["fall_mv"]) == pytest.approx(2.0, abs=0.1)
 
 
 def test_missing_and_garbled_runs_fail(tmp_path):
