@@ -213,10 +213,11 @@ for by Aitken's extrapolation. Later runs of 1.36 us start there through
 take no DC step from it. Each run's gap is the mean of a pad over its first
 window less the level that its three windows head for, and the start moves
 back by the gap over alpha, the gap per volt of start, which two runs
-measure (0.1 is assumed before that, so that no first run passes). A point
-counts as settled when that correction is within 1 mV on both pads, which is
-worth about 0.2 ohm or 0.5 mVpp of A0, and its fundamentals are then taken
-over the run's last 24 cycles. A point that has not settled after five runs
+measure. The first correction takes alpha as one. A point counts as settled
+when the correction is within 1 mV on both pads, with alpha taken as 0.1
+until it is measured, so that a first run passes only with a gap under
+0.1 mV. That tolerance is worth about 0.2 ohm or 0.5 mVpp of A0. The
+point's fundamentals are then taken over the settled run's last 24 cycles. A point that has not settled after five runs
 stops the bench. From the second point on, alpha and the offset between the
 lead run's guess and the settled start carry over, so a point takes two to
 four runs. The settled state agrees with a 20 us run from the operating point
