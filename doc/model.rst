@@ -143,7 +143,10 @@ ngspice has no periodic noise analysis, so the phase noise is an estimate from
 
 It is taken where the product runs, at the loop's settled amplitude A0 and
 with the core at its regulated current I0, both from the loop analysis below,
-which the model bench runs for itself. benches/model_noise.spice holds the
+which the model bench runs for itself. If the start stalls before the flags
+rise, as with the planted fault aac_tail_half, the loop never takes over and
+the estimate is taken at the stall amplitude with the core at its full
+current. benches/model_noise.spice holds the
 loaded port of negres (pads, clamps, clock buffer, board capacitors and C0)
 with the loop released and the core's ICORE diode fed by a bench current of
 I0, and runs .noise about that operating point. F k T is the port's

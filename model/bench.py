@@ -120,6 +120,7 @@ def main():
     regulated_vpp = regulated_amplitude(detector["amp_ok_vpp"], detector["amp_reg_vpp"])
     figure("noise_uvpp", 1e6 * noise_vpp)
     figure("tau_start_us", 1e6 * eq.envelope_time_constant(rneg_model, Rm, Lm))
+    stall_vpp = None
     try:
         time, amplitude = eq.envelope(noise_vpp, regulated_vpp, rneg_of_vpp, Rm, Lm)
         t_amp_ok = eq.time_at(time, amplitude, detector["amp_ok_vpp"])
@@ -170,9 +171,13 @@ def main():
                          "diodes_v_at_1a": printed["diodes_v_1a"]}
 
     # Operating point that the product runs at: the loop's settled amplitude
-    # and the core's regulated current
-    held = loop.held_point(env, steer, Rm)
-    A0, I0 = held["a0_vpp"], held["icore0_a"]
+    # and the core's regulated current, or where the start stalls at full
+    # current if the loop never takes over
+    if stall_vpp is None:
+        held = loop.held_point(env, steer, Rm)
+        A0, I0 = held["a0_vpp"], held["icore0_a"]
+    else:
+        A0, I0 = stall_vpp, full
     env.run("model_noise.spice", {"icore_ref": I0})
     figure("pn_amplitude_vpp", A0)
     figure("pn_icore_ua", 1e6 * I0)
