@@ -93,7 +93,7 @@ settle: all
 # four of the loop's time constants, each into its own folder
 SETTLED_RUN := 300u
 SETTLED_HIGH := --corner ff_hot --at kick=8.2m
-SETTLED_LOW := --corner ss_cold --at kick=6m
+SETTLED_LOW := --corner ss_cold --at kick=6.6m
 
 settled: settled-high settled-low
 
