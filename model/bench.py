@@ -174,7 +174,7 @@ def main():
     # and the core's regulated current, or where the start stalls at full
     # current if the loop never takes over
     if stall_vpp is None:
-        held = loop.held_point(env, steer, Rm)
+        held = loop.held_point(env, steer, Rm, slopes=False)
         A0, I0 = held["a0_vpp"], held["icore0_a"]
     else:
         A0, I0 = stall_vpp, full

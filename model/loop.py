@@ -23,8 +23,14 @@ PLATEAU_SETTLED = 0.4e-6
 # its amplitude and current
 GRID = ((0.9, 0.85), (1.1, 0.85), (1.0, 1.15))
 
-# First pass, read before the pads' DC has settled, only to centre the second
+# First pass, read before the pads' DC has settled, only to find a first
+# crossing with the steering curve
 LOCATOR_WINDOW = (0.6e-6, 1.2e-6)
+
+# Second settled point along the steering curve at least this fraction of
+# the amplitude from the first, so that the secant between them is well
+# conditioned
+MIN_STEP = 0.03
 
 # Second pass with the pads' DC settled. A lead run from the operating point
 # gives a first guess of the settled pad levels; later runs start there
@@ -193,14 +199,32 @@ def settled_point(env, drive, reference, memory):
                           f"(ICORE {reference * 1e6:.1f} uA, drive {drive * 1e3:.3f} mA, gaps {gap})")
 
 
-def held_point(env, steer, Rm):
-    """Held amplitude and core current from describing runs around the steering's crossing."""
+def on_steering(point, rI, vpp, icore):
+    """A describing point's Rneg carried along ICORE to the steering curve at its own amplitude."""
+    amplitude, current, rneg = point
+    return rneg + rI * (steering_line(vpp, icore, amplitude)[0] - current)
+
+
+def secant_crossing(first, second, Rm):
+    """Amplitude at which Rneg, straight between two (amplitude, Rneg) points, equals Rm."""
+    (a1, r1), (a2, r2) = first, second
+    if r1 == r2 or a1 == a2:
+        raise ArithmeticError("the two settled points do not bracket a slope of Rneg")
+    return a1 + (Rm - r1) * (a2 - a1) / (r2 - r1)
+
+
+def held_point(env, steer, Rm, slopes=True):
+    """Held amplitude and core current from settled describing points on the steering curve.
+
+    With slopes, a third settled point off the curve gives the plane of Rneg
+    in amplitude and current for the loop gain.
+    """
     vpp, icore = steer["vpp"], steer["icore"]
     path = env.folder / "describing.dat"
     A, I = steer["set_vpp"], steering_line(vpp, icore, steer["set_vpp"])[0]
     scale = XIN_PER_AMPERE
 
-    # Centre the grid on a first crossing, read before the pads settle
+    # Find a first crossing, read before the pads settle
     grid = []
     for amplitude_factor, current_factor in GRID:
         drive = 0.5 * A * amplitude_factor / scale
@@ -211,26 +235,43 @@ def held_point(env, steer, Rm):
         scale = 0.5 * amplitude / drive
         progress(f"  ICORE {reference * 1e6:.1f} uA, XIN {amplitude:.3f} Vpp: {-Zc.real:.1f} Ohm negative, pads moving")
         grid.append((amplitude, reference, -Zc.real))
-    A, I = held_on_steering(fit_plane(*zip(*grid)), vpp, icore, Rm, A)
+    located = fit_plane(*zip(*grid))
+    A, I = held_on_steering(located, vpp, icore, Rm, A)
     progress(f"  first crossing {A:.3f} Vpp at {I * 1e6:.1f} uA")
-    located = A
 
-    # The same grid with the pads' DC settled
-    memory, points, runs = {}, [], 0
-    for amplitude_factor, current_factor in GRID:
-        drive = 0.5 * A * amplitude_factor / scale
-        reference = I * current_factor
+    memory, points = {}, []
+
+    def settle(target, reference):
+        nonlocal scale
+        drive = 0.5 * target / scale
         amplitude, Zc, start, attempts = settled_point(env, drive, reference, memory)
-        runs += attempts + 1
         scale = 0.5 * amplitude / drive
         progress(f"  ICORE {reference * 1e6:.1f} uA, XIN {amplitude:.3f} Vpp: {-Zc.real:.1f} Ohm negative, "
                  f"pads settled from {start[0]:.4f} and {start[1]:.4f} V after {attempts + 1} runs")
         points.append((amplitude, reference, -Zc.real))
-    plane = fit_plane(*zip(*points))
-    A0, I0 = held_on_steering(plane, vpp, icore, Rm, A)
+        return points[-1]
+
+    # Two settled points on the steering curve, the second where the located
+    # plane's slope along the curve puts the crossing, and a secant between them
+    rI = located[3]
+    first = settle(A, I)
+    current, curve_slope = steering_line(vpp, icore, first[0])
+    slope = located[2] + rI * curve_slope
+    if not slope < 0:
+        raise ArithmeticError(f"Rneg does not fall along the steering curve ({slope:.1f} Ohm/Vpp)")
+    step = (Rm - on_steering(first, rI, vpp, icore)) / slope
+    step = math.copysign(max(abs(step), MIN_STEP * first[0]), step)
+    second = settle(first[0] + step, steering_line(vpp, icore, first[0] + step)[0])
+    A0 = secant_crossing(*[(point[0], on_steering(point, rI, vpp, icore)) for point in (first, second)], Rm)
+    I0 = steering_line(vpp, icore, A0)[0]
     progress(f"  held point {A0:.3f} Vpp at {I0 * 1e6:.1f} uA")
-    return {"a0_vpp": A0, "icore0_a": I0, "plane": plane, "located_vpp": located, "settled_runs": runs,
-            "points": points, "located": grid}
+
+    # A third point off the curve for the plane's slopes
+    plane = None
+    if slopes:
+        settle(A0, I0 * GRID[2][1])
+        plane = fit_plane(*zip(*points))
+    return {"a0_vpp": A0, "icore0_a": I0, "plane": plane, "located_vpp": A, "points": points, "located": grid}
 
 
 def hold_pole(env, A0):
@@ -263,7 +304,7 @@ def main(argv):
     result = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": os.environ.get("SIGNOFF_SEED", "")}
 
     steer = steering(env)
-    held = held_point(env, steer, Rm)
+    held = held_point(env, steer, Rm, slopes=argv[1:] != ["settled"])
     settled = settled_figures(steer, held)
     figure("set_vpp", steer["set_vpp"])
     figure("detector_lag_mvpp", 1e3 * steer["lag_vpp"])

@@ -10,7 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.describing import final_level, gap_gain, window_means  # noqa: E402
 from model.detector import full_current, ramp_lag, read_detector, rising_time  # noqa: E402
-from model.loop import core_share, fit_plane, held_on_steering, settled_figures, steering_line  # noqa: E402
+from model.loop import (core_share, fit_plane, held_on_steering, on_steering, secant_crossing,  # noqa: E402
+                        settled_figures, steering_line)
 from model.spice import SimulationError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -119,6 +120,24 @@ def test_held_point_follows_a_curved_steering():
     residual = 2e6 * (40e-6 * numpy.exp(-2.5 * (grid - 0.4)) - 25e-6) - 100 * (grid - 0.7)
     assert amplitude == pytest.approx(grid[numpy.argmin(abs(residual))], abs=2e-4)
     assert abs(amplitude - 0.6) > 0.02
+
+
+def test_secant_crossing_between_and_beyond_two_points():
+    print("Rneg 60 ohm at 0.70 Vpp and 40 ohm at 0.75 Vpp, crossing 50 ohm")
+    assert secant_crossing((0.70, 60.0), (0.75, 40.0), 50.0) == pytest.approx(0.725)
+    assert secant_crossing((0.75, 40.0), (0.70, 60.0), 50.0) == pytest.approx(0.725)
+    assert secant_crossing((0.70, 60.0), (0.75, 56.0), 50.0) == pytest.approx(0.825)
+    with pytest.raises(ArithmeticError):
+        secant_crossing((0.70, 60.0), (0.75, 60.0), 50.0)
+
+
+def test_on_steering_moves_a_point_to_the_curve():
+    print("a point 1 uA above the steering curve with 2 ohm/uA")
+    vpp = numpy.linspace(0.4, 1.0, 61)
+    icore = 40e-6 - 60e-6 * (vpp - 0.4)
+    on_curve = 40e-6 - 60e-6 * 0.3
+    assert on_steering((0.7, on_curve + 1e-6, 55.0), 2e6, vpp, icore) == pytest.approx(53.0, abs=1e-6)
+    assert on_steering((0.7, on_curve - 1e-6, 55.0), 2e6, vpp, icore) == pytest.approx(57.0, abs=1e-6)
 
 
 def test_steering_line_needs_cycles_near_the_point():
