@@ -213,6 +213,20 @@ def secant_crossing(first, second, Rm):
     return a1 + (Rm - r1) * (a2 - a1) / (r2 - r1)
 
 
+def local_slopes(A0, along, curve_slope, point, curve_current, Rm):
+    """dR/dA and dR/dI at the held point A0, from Rneg's slope along the steering curve and one point off it.
+
+    Along the curve Rneg is Rm + along (A - A0), and ICORE is
+    curve_current(A) with slope curve_slope at A0.
+    """
+    amplitude, current, rneg = point
+    offset = current - curve_current(amplitude)
+    if offset == 0:
+        raise ArithmeticError("the point off the steering curve lies on it")
+    rI = (rneg - Rm - along * (amplitude - A0)) / offset
+    return along - rI * curve_slope, rI
+
+
 def held_point(env, steer, Rm, slopes=True):
     """Held amplitude and core current from settled describing points on the steering curve.
 
@@ -262,15 +276,18 @@ def held_point(env, steer, Rm, slopes=True):
     step = (Rm - on_steering(first, rI, vpp, icore)) / slope
     step = math.copysign(max(abs(step), MIN_STEP * first[0]), step)
     second = settle(first[0] + step, steering_line(vpp, icore, first[0] + step)[0])
-    A0 = secant_crossing(*[(point[0], on_steering(point, rI, vpp, icore)) for point in (first, second)], Rm)
-    I0 = steering_line(vpp, icore, A0)[0]
+    line = [(point[0], on_steering(point, rI, vpp, icore)) for point in (first, second)]
+    A0 = secant_crossing(*line, Rm)
+    I0, curve_slope = steering_line(vpp, icore, A0)
     progress(f"  held point {A0:.3f} Vpp at {I0 * 1e6:.1f} uA")
 
-    # A third point off the curve for the plane's slopes
+    # A third point off the curve, at the held amplitude, for the slopes
     plane = None
     if slopes:
-        settle(A0, I0 * GRID[2][1])
-        plane = fit_plane(*zip(*points))
+        along = (line[1][1] - line[0][1]) / (line[1][0] - line[0][0])
+        rA, rI = local_slopes(A0, along, curve_slope, settle(A0, I0 * GRID[2][1]),
+                              lambda amplitude: steering_line(vpp, icore, amplitude)[0], Rm)
+        plane = ((A0, I0), Rm, rA, rI)
     return {"a0_vpp": A0, "icore0_a": I0, "plane": plane, "located_vpp": A, "points": points, "located": grid}
 
 

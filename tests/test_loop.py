@@ -10,8 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.describing import final_level, gap_gain, window_means  # noqa: E402
 from model.detector import full_current, ramp_lag, read_detector, rising_time  # noqa: E402
-from model.loop import (core_share, fit_plane, held_on_steering, on_steering, secant_crossing,  # noqa: E402
-                        settled_figures, steering_line)
+from model.loop import (core_share, fit_plane, held_on_steering, local_slopes, on_steering,  # noqa: E402
+                        secant_crossing, settled_figures, steering_line)
 from model.spice import SimulationError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -138,6 +138,23 @@ def test_on_steering_moves_a_point_to_the_curve():
     on_curve = 40e-6 - 60e-6 * 0.3
     assert on_steering((0.7, on_curve + 1e-6, 55.0), 2e6, vpp, icore) == pytest.approx(53.0, abs=1e-6)
     assert on_steering((0.7, on_curve - 1e-6, 55.0), 2e6, vpp, icore) == pytest.approx(57.0, abs=1e-6)
+
+
+def test_local_slopes_of_a_known_plane():
+    print("plane dR/dA = -100 ohm/Vpp, dR/dI = 2 ohm/uA, steering -60 uA/Vpp")
+    def curve(amplitude):
+        return 40e-6 - 60e-6 * (amplitude - 0.4)
+
+    def rneg(amplitude, current):
+        return 50 - 100 * (amplitude - 0.72) + 2e6 * (current - curve(0.72))
+
+    along = -100 + 2e6 * -60e-6
+    point = (0.718, 1.15 * curve(0.72), rneg(0.718, 1.15 * curve(0.72)))
+    rA, rI = local_slopes(0.72, along, -60e-6, point, curve, 50.0)
+    assert rA == pytest.approx(-100, rel=1e-9)
+    assert rI == pytest.approx(2e6, rel=1e-9)
+    with pytest.raises(ArithmeticError):
+        local_slopes(0.72, along, -60e-6, (0.72, curve(0.72), 50.0), curve, 50.0)
 
 
 def test_steering_line_needs_cycles_near_the_point():
