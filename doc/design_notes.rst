@@ -656,11 +656,11 @@ Settled amplitude at the corners
 --------------------------------
 
 With the pads settled and the lag taken off, the loop model settles XIN at
-0.720, 0.702, 0.565, 0.973 and 0.772 Vpp at tt, ss_hot, ss_cold, ff_hot and
-ff_cold (loop bench, revision df18895), so settled_amplitude misses its 0.6 to
-0.9 Vpp at ss_cold and ff_hot. At ss_cold the core keeps 57.5% of the
+0.718, 0.700, 0.566, 0.975 and 0.771 Vpp at tt, ss_hot, ss_cold, ff_hot and
+ff_cold (loop bench, revision 1cf3e28), so settled_amplitude misses its 0.6 to
+0.9 Vpp at ss_cold and ff_hot. At ss_cold the core keeps 57.1% of the
 steering tail, and AMP_REG rises only below 65.5%, so loop_share_margin reads
-8.0 points against 10. The transistors agree: started at 0.90 Vpp at ff_hot
+8.4 points against 10. The transistors agree: started at 0.90 Vpp at ff_hot
 the envelope rose by 2.3 mV over the last 2 us of a 12.6 us run, and started
 at 0.60 Vpp at ss_cold it fell by 0.9 mV over the last 2 us of a 21 us run
 (bracket bench, revision 9f01458), and a 36 us run at ff_hot fits to

@@ -180,7 +180,7 @@ Around the held amplitude A0 the loop is a product of block gains:
      - Block simulation
    * - steering curve ICORE(A), full current, k_det (HOLD per Vpp at XIN), g_steer (ICORE current per HOLD volt), AMP_REG's share
      - loop_detector: amplitude loop and bias with the core's ICORE diode, XIN held at 0.3 Vpp, ramped to 1.1 Vpp at 13 mV a cycle, then held for 15 cycles
-   * - dR/dI, dR/dA and the held point A0, I0
+   * - the held point A0, I0, dR/dA and dR/dI
      - loop_describing: core with pads, clamps, load capacitors and C0 at a bench ICORE current, driven at 25 MHz, with the pads' DC settled
    * - p_hold
      - loop_detector held at A0 with a 3% step up and back; the slower of the two 63% times, at least one cycle
@@ -200,15 +200,23 @@ ramp's, on the safe side of the margin.
 The set point is where the steering leaves the core half of its full
 current. Three describing runs about it, at 0.9 and 1.1 times the amplitude
 with 0.85 times the current and at the set point with 1.15 times, give a
-plane Rneg(A, I), read 0.6 to 1.2 us into the drive. That plane's crossing
-with the steering curve only centres a second grid of three runs, which is
-taken with the pads' DC settled, and whose plane gives A0, I0 and both
-slopes. The held point is where that plane gives Rm along the steering
-curve, the curve taken again as a parabola within 0.05 Vpp of each estimate.
+plane Rneg(A, I), read 0.6 to 1.2 us into the drive. That plane only finds a
+first crossing with the steering curve, where Rneg equals Rm, and gives
+dR/dI for small moves onto the curve. Two points on the steering curve are
+then taken with the pads' DC settled: the first at that crossing, the second
+where the first plane's slope along the curve puts the crossing, at least 3%
+of the amplitude away. Each point's Rneg is carried along ICORE onto the
+curve at its own amplitude, and A0 is where the straight line between the two
+gives Rm, with I0 the curve's current there. The curve is taken as a parabola
+within 0.05 Vpp of each amplitude. The loop bench settles a third point at A0
+with 1.15 times I0, and its offset from the line gives dR/dI at the held
+point, and the line's slope less dR/dI times the curve's slope gives dR/dA.
+At ss_cold a plane through all three settled points puts A0 within 0.13 mVpp
+of the line's.
 
 The pads' DC follows the drive through Rfb and the core with a time constant
 of about 1 us at ff_hot and 3 us at ss_cold, and in that time Rneg moves by
-7 to 14 ohm, which is worth 30 mVpp of A0. A run of the second grid therefore
+7 to 14 ohm, which is worth 30 mVpp of A0. A settled point therefore
 starts from a lead run of 1.68 us from the operating point, whose pad levels
 over four windows of 8 cycles, from 0.4 us on, are carried to where they head
 for by Aitken's extrapolation. Later runs of 1.36 us start there through
@@ -223,7 +231,7 @@ until it is measured, so that a first run passes only with a gap under
 point's fundamentals are then taken over the settled run's last 24 cycles. A point that has not settled after five runs
 stops the bench. From the second point on, alpha and the offset between the
 lead run's guess and the settled start carry over, so a point takes two to
-four runs. The settled state agrees with a 20 us run from the operating point
+five runs. The settled state agrees with a 20 us run from the operating point
 within 0.1 ohm at ff_hot (43.26 ohm at 1.015 Vpp and 38.7 uA), and within
 0.2 ohm at ss_cold, where that run still creeps at its end. At tt and ss_cold
 two forms of drive (a sine ramped in over 200 ns and a cosine from its crest)
@@ -233,8 +241,8 @@ The settled share is I0 over the full current, and loop_share_margin is
 AMP_REG's share less that, in percentage points. The phase margin is
 180 degrees plus the phase of T at the crossover, and 180 degrees when the
 gain never reaches one. ``python3 -m model.loop settled`` runs the same
-steps up to A0 and leaves out the hold pole, for the mismatch samples of
-settled_amplitude_mismatch.
+steps up to A0 and leaves out the third settled point and the hold pole, for
+the mismatch samples of settled_amplitude_mismatch.
 
 Results
 -------
@@ -242,8 +250,8 @@ Results
 These figures come from the model with parameters from the drawn core, bias
 and clamp leaf as extracted and the amplitude loop and buffer as schematics,
 in `signoff sim signoff/cobtrel.toml model --samples 0 -j 1` at revision
-bdc3809 (phase noise at df18895) and the same command for loop at df18895,
-one corner after another.
+bdc3809 (phase noise at 1cf3e28) and the same command for loop at
+1cf3e28, two corners at a time.
 
 .. list-table::
    :header-rows: 1
@@ -315,9 +323,9 @@ one corner after another.
      - 318, -4.8
      - 301, -4.6
    * - pn_10k_dbc, estimate
-     - -145.3
+     - -145.2
      - -145.8
-     - -146.1
+     - -146.2
      - -144.5
      - -144.5
    * - steady set point (Vpp)
@@ -333,23 +341,23 @@ one corner after another.
      - 21.9
      - 20.9
    * - settled_vpp, A0 (Vpp)
-     - 0.720
-     - 0.702
-     - 0.565
-     - 0.973
-     - 0.772
+     - 0.718
+     - 0.700
+     - 0.566
+     - 0.975
+     - 0.771
    * - core current at A0, I0 (uA)
-     - 24.4
-     - 27.4
-     - 16.3
-     - 41.2
-     - 24.7
+     - 24.6
+     - 27.6
+     - 16.2
+     - 41.1
+     - 24.8
    * - settled share of the tail (%)
-     - 51.8
-     - 59.6
-     - 57.5
-     - 53.0
-     - 45.7
+     - 52.2
+     - 60.0
+     - 57.1
+     - 52.9
+     - 45.9
    * - AMP_REG's share (%)
      - 66.3
      - 70.9
@@ -357,55 +365,56 @@ one corner after another.
      - 76.4
      - 65.1
    * - share_margin_pct (points)
-     - 14.5
-     - 11.3
-     - 8.0
-     - 23.3
-     - 19.4
+     - 14.1
+     - 10.9
+     - 8.4
+     - 23.5
+     - 19.2
    * - envelope pole (krad/s)
      - 4.8
-     - 5.2
-     - 6.9
-     - 4.2
-     - 4.3
+     - 5.7
+     - 7.4
+     - 5.5
+     - 5.8
    * - loop gain at DC
-     - 1.80
-     - 1.15
-     - 1.11
-     - 2.07
-     - 2.58
+     - 1.88
+     - 1.06
+     - 0.85
+     - 1.57
+     - 1.96
    * - crossover (krad/s)
-     - 7.2
-     - 2.9
-     - 3.2
-     - 7.6
-     - 10.3
+     - 7.7
+     - 1.9
+     - none
+     - 6.6
+     - 9.8
    * - phase_margin_deg
-     - 123.7
-     - 150.8
-     - 154.8
-     - 118.9
-     - 112.8
+     - 122.0
+     - 161.4
+     - 180
+     - 129.5
+     - 120.7
 
-Each corner of the model bench takes 51 to 58 s of CPU, each corner of the
-loop bench 34 to 41 s, and each sample of loop_settled about 24 s (ngspice's
-own time, two benches at a time). Of a loop_settled sample, the detector run
-takes 8.5 s and the six describing points 13 s.
+Each corner of the model bench takes 44 to 52 s of CPU (36 s at tt before
+the phase noise moved to the regulated current), each corner of the loop
+bench 30 to 34 s, and each sample of loop_settled about 19 s, of which the
+detector run takes 8.5 s (ngspice's own time, two benches at a time).
 
-The settled amplitude misses its row at ss_cold (0.565 Vpp) and ff_hot
-(0.973 Vpp), and the share margin misses its row at ss_cold (8.0 points).
-Three samples of loop_settled at ff_hot gave 0.964 to 0.975 Vpp. Before the
+The settled amplitude misses its row at ss_cold (0.566 Vpp) and ff_hot
+(0.975 Vpp), and the share margin misses its row at ss_cold (8.4 points).
+Three samples of loop_settled at ff_hot gave 0.965 to 0.976 Vpp. Before the
 pads' DC was settled and the detector's lag taken off, the loop bench put A0
-at 0.733, 0.721, 0.556, 1.020 and 0.791 Vpp, and the phase noise estimate at
-the start-up bias read -137.8, -140.2, -139.3, -137.2 and -135.9 dBc/Hz. The
-settled pads moved A0 by +3, +0, +28, -33 and -4 mVpp, and the lag by -14 to
--19 mVpp at every corner.
+at 0.733, 0.721, 0.556, 1.020 and 0.791 Vpp, the core's share there at 54.3,
+62.0, 67.5, 49.8 and 46.1%, and the phase noise estimate at the start-up bias
+at -137.8, -140.2, -139.3, -137.2 and -135.9 dBc/Hz. The settled pads moved A0
+by +3, +0, +28, -33 and -4 mVpp, and the detector's lag, with the held point
+found on the steering curve, by -19, -21, -16, -12 and -15 mVpp.
 
 The envelope pole dominates the loop, and the detector follows a step within
 one cycle, so the margin stays near 90 degrees plus the angle that the
 envelope pole leaves. The loop's describing runs leave out the clock buffer
 and the detector's loading at XIN. Against the transistors, A0 at tt is
-0.720 Vpp where loop_step holds 0.721 Vpp (below), and the bracket runs and
+0.718 Vpp where loop_step holds 0.721 Vpp (below), and the bracket runs and
 long runs of the next section compare it at ff_hot and ss_cold.
 
 Step response on transistors
@@ -434,23 +443,23 @@ detector's pole lies far above the crossover:
    :header-rows: 1
 
    * - Figure at tt
-     - Model (loop bench, df18895)
+     - Model (loop bench, 1cf3e28)
      - Model (loop bench, 871de7a)
      - Transistors (loop_step)
    * - amplitude shift for 2 uA
-     - 14.5 mVpp
+     - 14.8 mVpp
      - 15.5 mVpp
      - 14.8 mVpp
    * - time constant
-     - 74 us
+     - 72 us
      - 78 us
      - 68 us
    * - overshoot
-     - none (phase margin 124 degrees)
+     - none (phase margin 122 degrees)
      - none (phase margin 118 degrees)
      - none
    * - held amplitude
-     - 0.720 Vpp
+     - 0.718 Vpp
      - 0.733 Vpp
      - 0.721 Vpp
 
@@ -514,18 +523,18 @@ chosen again when the circuit moves the envelope's first microseconds.
      - +2.31 mV
      - 0.013 mV
      - fall_mv -2.33, missed
-     - about 220 s
+     - 187 s
    * - ss_cold, kick 6.6m
      - 19.00 us
      - 0.596 Vpp
      - -0.94 mV
      - 0.028 mV
      - rise_mv -5.36, missed
-     - 312 s
+     - 316 s
 
 Both rows miss on this circuit as the model says they must: at ff_hot the
-envelope rises from 0.90 Vpp toward the model's 0.973 Vpp, and at ss_cold it
-falls from 0.60 Vpp toward 0.565 Vpp. A run at ff_hot with kick 9m, judged at
+envelope rises from 0.90 Vpp toward the model's 0.975 Vpp, and at ss_cold it
+falls from 0.60 Vpp toward 0.566 Vpp. A run at ff_hot with kick 9m, judged at
 0.982 Vpp, fell by 0.1 mV/us, and a run at ss_cold with kick 6m stood at
 0.548 Vpp at 16 us and still rose, so the transistors hold about 0.97 Vpp at
 ff_hot and 0.55 to 0.59 Vpp at ss_cold.
@@ -536,13 +545,16 @@ A + B exp(-t / tau) to the per-cycle peak-to-peak from 25 us after aac_rst
 falls, with tau on a fixed grid, and prints the asymptote as settled_vpp. Its
 error, settled_error_mvpp, is the asymptote's change when only the later half
 of the cycles is fitted, and left_mvpp is the part of the step still left at
-the run's end. Each run takes about 1.2 CPU hours (14 s a microsecond). A
-36 us run at ff_hot (revision d2a2ea7, fitted from 25.5 us) gave
-settled_vpp = 0.976 Vpp with an error of 1.7 mVpp and tau = 64 us, with
-52 mVpp of its step still to come:
+the run's end. Each run takes about 1.2 CPU hours (14 s a microsecond):
 
 .. code-block:: sh
 
    make settled-high      # ff_hot, into build/settled/high
    make settled-low       # ss_cold, into build/settled/low
+
+SETTLED_RUN shortens them while you work. A 36 us run at ff_hot
+(``make settled-high SETTLED_RUN=36u``, revision d2a2ea7, fitted from
+25.5 us, 501 s of CPU) gave settled_vpp = 0.976 Vpp with an error of
+1.7 mVpp and tau = 64 us, with 52 mVpp of its step still to come. The full
+runs have not been made.
 
