@@ -228,10 +228,10 @@ measure. The first correction takes alpha as one. A point counts as settled
 when the correction is within 1 mV on both pads, with alpha taken as 0.1
 until it is measured, so that a first run passes only with a gap under
 0.1 mV. That tolerance is worth about 0.2 ohm or 0.5 mVpp of A0. The
-point's fundamentals are then taken over the settled run's last 24 cycles. A point that has not settled after five runs
-stops the bench. From the second point on, alpha and the offset between the
-lead run's guess and the settled start carry over, so a point takes two to
-five runs. The settled state agrees with a 20 us run from the operating point
+point's fundamentals are then taken over the settled run's last 24 cycles.
+A point that has not settled after five runs stops the bench. From the
+second point on, alpha and the offset between the lead run's guess and the
+settled start carry over, so a point takes two to five runs. The settled state agrees with a 20 us run from the operating point
 within 0.1 ohm at ff_hot (43.26 ohm at 1.015 Vpp and 38.7 uA), and within
 0.2 ohm at ss_cold, where that run still creeps at its end. At tt and ss_cold
 two forms of drive (a sine ramped in over 200 ns and a cosine from its crest)
