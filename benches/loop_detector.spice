@@ -12,7 +12,7 @@ Vrst rst_src 0 0
 Rrst rst_src rst 1k
 
 Xbias vdd vss en en_b pbias nbias bias_ok xo_bias
-Xaac vdd vss xg icore rst amp_ok amp_reg pbias nbias en en_b xo_aac
+Xaac vdd vss xg icore rst amp_ok amp_reg pbias nbias en en_b bias_ok ref_ok xo_aac
 
 * The core's diode, which the steering pair draws ICORE from, with a meter
 Vmeter icore icore_diode 0

@@ -15,7 +15,7 @@ Xclamp_xin xin vdd_macro vss_macro xo_clamp
 Xclamp_xout xout vdd_macro vss_macro xo_clamp
 Xbias vdd_macro vss_macro en en_b pbias nbias bias_ok xo_bias
 Xcore vdd_macro vss_macro xin xout icore en en_b xgate xo_core
-Xaac vdd_macro vss_macro xgate icore rst amp_ok amp_reg pbias nbias en en_b xo_aac
+Xaac vdd_macro vss_macro xgate icore rst amp_ok amp_reg pbias nbias en en_b bias_ok ref_ok xo_aac
 Xc1 xin 0 cap_cmim w=101.6u l=101.6u
 Xc2 xout 0 cap_cmim w=101.6u l=101.6u
 C0 xin xout 2p

@@ -17,7 +17,7 @@ Xclamp_xin_a xin_a vdd_a vss_a xo_clamp
 Xclamp_xout_a xout_a vdd_a vss_a xo_clamp
 Xbias_a vdd_a vss_a en_a en_b_a pbias_a nbias_a bias_ok_a xo_bias
 Xcore_a vdd_a vss_a xin_a xout_a icore_a en_a en_b_a xgate_a xo_core
-Xaac_a vdd_a vss_a xgate_a icore_a rst_a amp_ok_a amp_reg_a pbias_a nbias_a en_a en_b_a xo_aac
+Xaac_a vdd_a vss_a xgate_a icore_a rst_a amp_ok_a amp_reg_a pbias_a nbias_a en_a en_b_a bias_ok_a ref_ok_a xo_aac
 Xclkbuf_a vdd_a vss_a xin_a xout_a clk_raw_a pbias_a nbias_a en_a en_b_a xo_clkbuf
 Xicg_a clk_gated_a clk_raw_a vss_a vdd_a vss_a sg13g2_lgcp_1
 Xc1_a xin_a 0 cap_cmim w=101.6u l=101.6u
@@ -35,7 +35,7 @@ Vrst_b rst_src_b 0 {vdd}
 Rrst_b rst_src_b rst_b 1k
 Xbias_b vdd_b vss_b en_b en_b_b pbias_b nbias_b bias_ok_b xo_bias
 Xcore_b vdd_b vss_b xin_b xout_b icore_b en_b en_b_b xgate_b xo_core
-Xaac_b vdd_b vss_b xgate_b icore_b rst_b amp_ok_b amp_reg_b pbias_b nbias_b en_b en_b_b xo_aac
+Xaac_b vdd_b vss_b xgate_b icore_b rst_b amp_ok_b amp_reg_b pbias_b nbias_b en_b en_b_b bias_ok_b ref_ok_b xo_aac
 Iin_b 0 xin_b dc 0 ac 1
 Iout_b 0 xout_b dc 0 ac 0
 

@@ -22,7 +22,7 @@ Xclamp_xin xin vdd_macro vss_macro xo_clamp
 Xclamp_xout xout vdd_macro vss_macro xo_clamp
 Xbias vdd_macro vss_macro en en_b pbias nbias bias_ok xo_bias
 Xcore vdd_macro vss_macro xin xout icore en en_b xgate xo_core
-Xaac vdd_macro vss_macro xgate icore rst amp_ok amp_reg pbias nbias en en_b xo_aac
+Xaac vdd_macro vss_macro xgate icore rst amp_ok amp_reg pbias nbias en en_b bias_ok ref_ok xo_aac
 Xclkbuf vdd_macro vss_macro xin xout clk_raw pbias nbias en en_b xo_clkbuf
 Xicg clk_gated clk_raw vss_macro vdd_macro vss_macro sg13g2_lgcp_1
 

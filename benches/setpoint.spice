@@ -14,7 +14,7 @@ Vrst rst_src 0 0
 Rrst rst_src rst 1k
 
 Xbias vdd vss en en_b pbias nbias bias_ok xo_bias
-Xaac vdd vss xg icore rst amp_ok amp_reg pbias nbias en en_b xo_aac
+Xaac vdd vss xg icore rst amp_ok amp_reg pbias nbias en en_b bias_ok ref_ok xo_aac
 
 * The core's diode, which the steering pair draws ICORE from
 Xdiode icore icore vdd vdd sg13_lv_pmos w=24u l=1u ng=4
@@ -43,12 +43,19 @@ meas tran vdd_level find v(vdd) at=0.4u
 let half = vdd_level / 2
 meas tran t_balance when share=0.5 rise=1 from=0.5u
 meas tran t_ok when v(amp_ok)=$&half rise=1 from=0.5u
+meas tran t_reg when v(amp_reg)=$&half rise=1 from=0.5u
 
 * Read the amplitude off the drive's envelope at each event
 meas tran set_vpp find v(envelope) at=$&t_balance
 meas tran amp_ok_vpp find v(envelope) at=$&t_ok
+meas tran amp_reg_vpp find v(envelope) at=$&t_reg
+meas tran reg_steer find share at=$&t_reg
 let tail_ua = 1e6 * tail_avg
-print tail_ua set_vpp amp_ok_vpp
+let amp_ok_pct = 100 * amp_ok_vpp / set_vpp
+
+* AMP_REG rises once the core's share of the tail falls below this
+let reg_share_pct = 100 * (1 - reg_steer)
+print tail_ua set_vpp amp_ok_vpp amp_ok_pct amp_reg_vpp reg_share_pct
 .endc
 
 .end

@@ -14,11 +14,11 @@ Xclamp_xout XOUT VDD VSS xo_clamp
 * Analog blocks
 Xbias VDD VSS EN en_b pbias nbias bias_ok xo_bias
 Xcore VDD VSS XIN XOUT icore EN en_b xgate xo_core
-Xaac VDD VSS xgate icore aac_rst amp_ok amp_reg pbias nbias EN en_b xo_aac
+Xaac VDD VSS xgate icore aac_rst amp_ok amp_reg pbias nbias EN en_b bias_ok ref_ok xo_aac
 Xclkbuf VDD VSS XIN XOUT clk_raw pbias nbias EN en_b xo_clkbuf
 
 * Wake-up sequencer
-Xseq VDD VSS clk_raw EN bias_ok amp_ok amp_reg SETTLE1 SETTLE0 aac_rst clk_en ready_int xo_seq_cosim
+Xseq VDD VSS clk_raw EN ref_ok amp_ok amp_reg SETTLE1 SETTLE0 aac_rst clk_en ready_int xo_seq_cosim
 
 * Clock gate and output drivers
 Xicg clk_gated clk_raw clk_en VDD VSS sg13g2_lgcp_1
