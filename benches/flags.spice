@@ -16,6 +16,7 @@ Ren en_src en 1k
 .options method=trap
 .save v(en) v(vdd_macro) v(vss_macro) v(xdut.amp_ok) v(xdut.amp_reg) v(xdut.aac_rst) v(xdut.clk_raw)
 + v(xdut.xaac.hold) v(xdut.xaac.aref) v(xdut.xaac.xdc) v(xdut.xaac.vb) v(xdut.icore) v(xin)
++ v(xdut.xaac.replica) v(xdut.ref_ok) v(xdut.bias_ok)
 
 .control
 set num_threads=1
@@ -34,6 +35,19 @@ meas tran hold_end find v(xdut.xaac.hold) at=8.1u
 meas tran aref_end find v(xdut.xaac.aref) at=8.1u
 meas tran icore_end find v(xdut.icore) at=8.1u
 print flag_peak_pct hold_end aref_end icore_end
+
+* Set voltage and when BIAS_OK and REF_OK rise after EN
+let vset = v(xdut.xaac.aref) - v(xdut.xaac.replica)
+let half = vdd_level / 2
+let bias_ok_v = v(xdut.bias_ok) - v(vss_macro)
+let ref_ok_v = v(xdut.ref_ok) - v(vss_macro)
+meas tran vset_end_v find vset at=8.1u
+meas tran t_bias_ok when bias_ok_v=$&half rise=1 from=101n
+meas tran t_ref_ok when ref_ok_v=$&half rise=1 from=101n
+meas tran vset_at_ref_ok_v find vset at=$&t_ref_ok
+let bias_ok_ns = 1e9 * (t_bias_ok - 101e-9)
+let ref_ok_ns = 1e9 * (t_ref_ok - 101e-9)
+print vset_end_v vset_at_ref_ok_v bias_ok_ns ref_ok_ns
 .endc
 
 .end
