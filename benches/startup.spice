@@ -33,8 +33,8 @@ XLU1 lu1 lu1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 XLN2 ln2 nbias 0 0 sg13_lv_nmos w=1u l=2u ng=1
 XLU2 ln2 ln2 vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 
-* Use gear: the reference's npn13G2 stalled the trapezoidal step in the 1 ms
-* ramp near 0.67 V, where REF_OK and the start-up kick balance each other
+* Use gear: the trapezoidal step stalled in the reference's npn13G2 at
+* ss_hot in the 1 ms ramp near 0.62 V, where REF_OK first switches
 .options method=gear
 
 .control

@@ -5,9 +5,14 @@ Cobtrel is a 25 MHz Pierce crystal oscillator hard macro on IHP SG13G2 that
 gives a processor its reference clock. An NMOS core amplifier with a PMOS
 current-source load drives the crystal between the XIN and XOUT pads. A
 constant-gm beta multiplier sets the start-up current, and a peak-detector
-amplitude loop lowers that current once XIN reaches about 0.7 Vpp. An
+amplitude loop lowers that current once XIN reaches about 0.75 Vpp. An
 AC-coupled differential-to-CMOS buffer squares XIN against XOUT, and a wake-up
 sequencer holds CLK_OUT low until the amplitude is steady.
+
+The loop's set voltage comes from its own reference, a Banba-type sum of a
+PTAT and a CTAT current from npn13G2 diodes in rppd resistors, so it moves
+little with process and temperature. The loop model puts the settled XIN
+amplitude at 0.70 to 0.81 Vpp over the five corners.
 
 Each pad carries a local diode-triggered SCR clamp whose N-well is tied to
 VDD, so its anode junction is reverse-biased and adds little capacitance. A
@@ -31,7 +36,7 @@ Block diagram
                │                                                                         │
                └──► xo_clkbuf (AC-coupled PMOS pair, XIN against XOUT) ── clk_raw ───────┤
                                                                                          ▼
-     EN, BIAS_OK, AMP_OK, AMP_REG, SETTLE[1:0] ──► xo_seq ── clk_en ──► sg13g2_lgcp_1 ──► CLK_OUT
+     EN, REF_OK, AMP_OK, AMP_REG, SETTLE[1:0] ───► xo_seq ── clk_en ──► sg13g2_lgcp_1 ──► CLK_OUT
                                                      │ aac_rst, READY
 
 Ports
@@ -94,9 +99,11 @@ Use
 ---
 
 Tie the crystal between XIN and XOUT and place a load capacitor from each pad
-to ground. Raise EN to start the macro. The bias starts first and its BIAS_OK
-releases the sequencer, which holds the core at full current so that the
-amplitude grows from noise. Once AMP_OK is synchronised to the crystal clock,
+to ground. Raise EN to start the macro. The bias starts first, then the loop's
+set-voltage reference, and REF_OK (BIAS_OK and the reference's own current
+sense) releases the sequencer, which holds the core at full current so that
+the amplitude grows from noise. Until REF_OK rises, both amplitude flags are
+held low and the loop steers no current away from the core. Once AMP_OK is synchronised to the crystal clock,
 the amplitude loop takes over. After the number of cycles that SETTLE selects
 with the amplitude steady, the clock gate passes the next whole cycle to
 CLK_OUT and READY rises. Do not use CLK_OUT before READY is high.
@@ -137,7 +144,7 @@ EN falls while CLK_OUT is high the last pulse is cut short. Stop using
 CLK_OUT before you lower EN. You can raise EN again while the crystal still
 rings, and READY then rises only after the amplitude flags are true again.
 Note that a supply ramp with EN tied high also starts the macro, because the
-sequencer stays in reset until BIAS_OK rises.
+sequencer stays in reset until REF_OK rises.
 
 Results
 -------

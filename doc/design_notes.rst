@@ -607,8 +607,7 @@ cause is the set point's spread over process and temperature (the setpoint
 bench's balance point runs from 0.578 Vpp at ss_cold to 0.958 Vpp at ff_hot),
 which nearly fills the 0.5 to 1.0 Vpp window. Narrowing it needs a reference
 with less process and temperature slope than IREF times R in the detector's
-replica. That change has not been made, and the item stays open in
-signoff/pending (held_amplitude_settled).
+replica. That change is described under Set-voltage reference below.
 
 Clamp trigger before power-up
 -----------------------------
@@ -623,3 +622,157 @@ ds_clampiv of runs/datasheet.toml at tt, revisions a0f8752 and acb37e2).
 Six pairs of the kit's diodevdd_2kv and diodevss_2kv hold +1 A at 3.71 V
 between ideal 1.32 V rails and add 306.7 fF, but behind the VDD bond wire of
 the benches they hold 4.21 V, over row 6's 3.6 V.
+
+Set-voltage reference
+---------------------
+
+The set voltage now comes from a reference inside xo_aac. Two npn13G2 diodes,
+one emitter (Q1) and eight (Q2), sit in two branches of 5 uA, and an amplifier
+holds their nodes equal, so each branch carries a PTAT current Ut ln 8 / R6
+and a CTAT current Vbe / R7 (a Banba cell). A 6 uA copy through R2 and R3 gives
+V_SET, a current times rppd, so the resistor's spread cancels. The same
+current sets NLOW, so the steering tail no longer follows the constant-gm
+bias: it ran from 33 uA (ss_cold) to 79 uA (ff_hot) and now from 50 to 70 uA,
+and the core's settled share of it stays between 38% and 53%. R6 against R7
+sets the slope. It was chosen by loop runs so that the settled amplitude
+stays flat over temperature, because the detector's own loss and the core's
+need both rise with temperature, and the result is a V_SET that falls by
+about 4 mV from 0 to 100 C. Q3 copies Q1's current against 0.3 uA from the
+bias, and REF_OK is that sense and BIAS_OK together. REF_OK low holds both
+flags low, opens the steered branch and holds the sequencer in reset.
+
+The failures met on the way, in order:
+
+- A first reference without an amplifier held Q1's node with an NMOS and a
+  PMOS mirror. Q1's collector was a node of tens of megaohms, and V_SET
+  relaxed between 0.07 and 0.40 V (hand-run transient decks of the reference
+  with the bias at tt, ss_hot and ff_hot, schematic). A 1 pF capacitor there
+  settled it at tt, but after a weak kick it hung for microseconds in a low
+  state. The amplifier form settles within 0.3 us without hunting.
+- A sense on a copy of the amplifier's output current (PREF) is fooled by
+  the start-up kick, which pulls the same node: REF_OK rose 5 ns after
+  BIAS_OK with V_SET at 0.09 V, and the kick toggled. Q3 carries current
+  only once the diodes conduct, so zero current and the low state with both
+  diodes off and the resistors carrying everything both read as not good.
+- The amplifier's mirror first ran at a different density from M61, so BGA
+  sat 4 to 5 mV above BGB, about 8% of Ut ln 8. At M61's density the offset
+  is under 1.5 mV at tt, ss_cold and ff_hot (hand-run operating points).
+- With the tail at about 55 uA everywhere, the steering tail had only 0.11 V
+  at ss_cold and gave 45 uA (operating point of the loop's detector deck).
+  M44 at L = 4 um lifts VB by 0.09 to 0.18 V, and every NLOW device got
+  twice the fingers, which gave 0.17 V and 49.5 uA.
+- The loop gain at ss_hot was then 1.40, so 1/(p_env (1 + T0)) was 98 us.
+  M8 and M9 at twice the width sit deeper in weak inversion and give 1.65
+  and 90 us (loop bench, schematic).
+- With the first comparator pull-ups from PREF, the setpoint ramp read
+  AMP_REG rising at a core share of 68% at tt. Smaller pull-ups put it at
+  68 to 76% at the five corners.
+- The startup bench stopped in the 1 ms ramp with "Timestep too small" in
+  Q1 at 0.54 to 0.56 ms (VDD near 0.67 V, tt, ss_hot and ff_cold), where the
+  kick was gated by REF_OK and the two inverters closed a loop of high gain
+  with the sense. The kick is now gated by the sense node itself, which let
+  tt and ff_cold through, but ss_hot still stopped at 0.58 ms, near 0.62 V,
+  where REF_OK first switches. With gear integration (the bench holds no
+  crystal) the bench runs through at the five corners and the three
+  crossings, with the same ratios as a trapezoidal run at a 0.2 us step.
+  Below about 0.8 V the sense and the kick still balance, and REF_OK may sit
+  between the rails, at a supply the macro is not specified for.
+
+The figures below come from `signoff sim signoff/cobtrel.toml loop` and
+`setpoint` at each corner (revision b7b35fb, schematic loop and buffer,
+extracted core, bias and clamp leaf). The set point is the setpoint bench's
+balance, the share is ICORE at the held point over the setpoint bench's tail,
+and the AMP_REG share is the core's share when AMP_REG rises on the setpoint
+ramp. On a ramp four times slower it read 1 to 5 points higher, so the
+ramp's figure errs toward a smaller margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - settled amplitude a0_vpp
+     - 0.750
+     - 0.696
+     - 0.698
+     - 0.809
+     - 0.800
+   * - set point, setpoint bench
+     - 0.699
+     - 0.688
+     - 0.698
+     - 0.718
+     - 0.718
+   * - tail, uA
+     - 58.6
+     - 53.3
+     - 49.7
+     - 69.8
+     - 66.2
+   * - settled share of the tail
+     - 45%
+     - 51%
+     - 53%
+     - 41%
+     - 38%
+   * - AMP_REG share
+     - 73%
+     - 73%
+     - 68%
+     - 76%
+     - 74%
+   * - AMP_OK over the set point
+     - 75%
+     - 83%
+     - 79%
+     - 70%
+     - 68%
+   * - loop gain
+     - 2.72
+     - 1.65
+     - 2.34
+     - 2.43
+     - 3.66
+   * - phase margin, deg
+     - 111.5
+     - 127.4
+     - 115.3
+     - 114.3
+     - 105.8
+   * - 1/(p_env (1 + T0)), us
+     - 68
+     - 90
+     - 73
+     - 70
+     - 55
+
+V_SET itself reads 198.2, 197.1, 196.3 and 194.4 mV at 0, 27, 50 and 100 C at
+tt, and stays within 192.6 to 199.3 mV over the five corners' processes,
+supplies and passives and the three crossings at those temperatures
+(hand-run operating points of the bias and the loop, extracted bias). The
+amplifier's offset stays within 1.3 mV there.
+
+One loop run at each crossing (the loop bench's decks run by hand with the
+crossing's models) gave 0.741 Vpp at ss, 1.08 V, 0 C with typical passives,
+0.796 Vpp at ff, 1.08 V, 100 C and 0.704 Vpp at ss, 1.32 V, 0 C, with phase
+margins of 111 to 119 degrees.
+
+The whole circuit holds XIN at 0.698 to 0.772 Vpp at tt, 0.642 to 0.698 Vpp at
+ss_hot and 0.760 to 0.833 Vpp at ff_hot over row 3's 300 cycles, steering 28.1,
+23.2 and 38.3 uA, with the clock at -31.8, -52.9 and -10.9 ppm and a supply
+of 423 uA at tt (`signoff sim signoff/cobtrel.toml hold`, schematic loop and
+buffer, revision b7b35fb). Those 300 cycles still end before the loop
+settles, so they bound the settled amplitude no better than before.
+
+With the reference feeding the tail, the start-up current at ss_hot rose by
+about 9%: negres reads 360 ohm there (343.7 ohm in the worst of 100 samples)
+and 655 ohm at ff_cold. The planted fault aac_tail_half (the tail with half its
+fingers) no longer stalls the start from noise: the model bench reaches READY
+in 1.75 ms at ss_hot and 1.59 ms at ss_cold with it, so model_startup cannot
+catch it. It takes the core's start-up negative resistance at ss_hot to
+235.8 ohm, and the fault now names negres_extracted.
+

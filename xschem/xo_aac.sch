@@ -433,10 +433,10 @@ C {devices/lab_pin.sym} 540 3970 0 0 {name=l283 lab=VDD}
 C {devices/lab_pin.sym} 540 4000 0 0 {name=l284 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 4000 0 0 {name=M58 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 3970 0 0 {name=l285 lab=PREF}
-C {devices/lab_pin.sym} 820 4000 0 0 {name=l286 lab=REF_OK_B}
+C {devices/lab_pin.sym} 820 4000 0 0 {name=l286 lab=SENSE}
 C {devices/lab_pin.sym} 860 4030 0 0 {name=l287 lab=KICK}
 C {devices/lab_pin.sym} 860 4000 0 0 {name=l288 lab=VSS}
-T {start-up: pulls PREF down until Q3 reports current} 880 4040 0 0 0.2 0.2 {}
+T {start-up: pulls PREF down while Q3 carries no current. SENSE and not REF_OK drives it, so no logic gain closes a loop with the kick below 0.8 V} 880 4040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 4000 0 0 {name=M59 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 3970 0 0 {name=l289 lab=KICK}
 C {devices/lab_pin.sym} 1140 4000 0 0 {name=l290 lab=EN}

@@ -4,9 +4,19 @@ Cobtrel is a 25 MHz Pierce crystal oscillator hard macro on IHP SG13G2 for a
 processor's reference clock. An NMOS core amplifier with a PMOS current-source
 load drives the crystal between the XIN and XOUT pads. A constant-gm beta
 multiplier sets its start-up current, and a peak-detector amplitude loop lowers
-that current once XIN reaches its set amplitude of about 0.7 Vpp. An AC-coupled
+that current once XIN reaches its set amplitude of about 0.75 Vpp. An AC-coupled
 differential-to-CMOS buffer squares XIN against XOUT, and a wake-up sequencer
 gates the clock until the amplitude is steady.
+
+The loop compares the detected peak with a set voltage V_SET from its own
+reference, a Banba-type sum of a PTAT and a CTAT current from npn13G2 diodes
+in rppd resistors. The same current sets the loop's steering tail, so the core's
+full current no longer follows the constant-gm bias, and V_SET is a current
+times an rppd resistor, so the resistor's spread cancels. Its start-up and
+current sense give REF_OK, which is BIAS_OK and V_SET good together. REF_OK
+releases the sequencer and enables the amplitude flags, so a reference that
+sits at zero after a ramp or a dip never reads the crystal at rest as
+regulated.
 
 Each pad carries a local diode-triggered SCR clamp whose N-well (G2) is tied to
 VDD. The anode junction is then reverse-biased and adds little capacitance, and
@@ -35,7 +45,7 @@ the whole-circuit benches simulate their extracted netlists.
              │                                                                         │
              └──► xo_clkbuf (AC-coupled PMOS pair, XIN against XOUT) ── clk_raw ───────┤
                                                                                        ▼
-   EN, BIAS_OK, AMP_OK, AMP_REG, SETTLE[1:0] ──► xo_seq ── clk_en ──► sg13g2_lgcp_1 ──► CLK_OUT
+   EN, REF_OK, AMP_OK, AMP_REG, SETTLE[1:0] ───► xo_seq ── clk_en ──► sg13g2_lgcp_1 ──► CLK_OUT
                                                    │ aac_rst, READY
 ```
 
