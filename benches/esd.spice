@@ -105,9 +105,11 @@ echo "largest oxide voltage: core $&ox_core V, buffer pair $&ox_pair V, detector
 let oxide_max_v = max(max(ox_core, ox_pair), ox_follower)
 print oxide_max_v
 
-* Set voltage before the pulse, its extremes while the supply rings, and at the end
+* Set voltage before the pulse, its extremes while the supply rings, and at
+* the end. REF_OK is judged against the middle of the ringing supply, as the
+* sequencer's input sees it.
 let vset = v(xdut.xaac.aref) - v(xdut.xaac.replica)
-let ref_ok_v = v(xdut.ref_ok) - v(vss_macro)
+let ref_ok_v = v(xdut.ref_ok) - (v(vdd_macro) + v(vss_macro)) / 2
 let before_from = tzap - 400e-9
 let ring_to = tzap + 2e-6
 let end_from = tend - 100 * 40e-9
@@ -115,9 +117,9 @@ meas tran vset_before_v avg vset from=$&before_from to=$&pulse_from
 meas tran vset_ring_min_v min vset from=$&pulse_from to=$&ring_to
 meas tran vset_ring_max_v max vset from=$&pulse_from to=$&ring_to
 meas tran vset_after_v avg vset from=$&end_from to=$&tend
-meas tran ref_ok_min_v min ref_ok_v from=$&pulse_from to=$&tend
+meas tran ref_ok_margin_v min ref_ok_v from=$&pulse_from to=$&tend
 let vset_after_ratio = vset_after_v / vset_before_v
-print vset_before_v vset_ring_min_v vset_ring_max_v vset_after_v vset_after_ratio ref_ok_min_v
+print vset_before_v vset_ring_min_v vset_ring_max_v vset_after_v vset_after_ratio ref_ok_margin_v
 
 * Resample on a uniform grid for the cycle measures, which starts a new plot
 linearize v(xin) v(tzap_ref) iclamp

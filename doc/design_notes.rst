@@ -677,6 +677,13 @@ The failures met on the way, in order:
   crossings, with the same ratios as a trapezoidal run at a 0.2 us step.
   Below about 0.8 V the sense and the kick still balance, and REF_OK may sit
   between the rails, at a supply the macro is not specified for.
+- With XIN pulsed at tt, the esd bench saw REF_OK fall for 9 ns while
+  BIAS_OK stayed above 0.9 V: the supply ring pulled the sense node up, and
+  such a glitch would reset the sequencer. 0.15 pF on SENSE and M53 at
+  L = 4 um keep REF_OK above 0.6 V through the same pulse (hand-run copy of
+  the esd deck cut at 3 us, schematic loop). The esd bench at tt then keeps
+  REF_OK at least 0.29 V above the middle of the ringing supply with either
+  pad pulsed, and V_SET returns to 0.1973 V against 0.1972 V before.
 
 The figures below come from `signoff sim signoff/cobtrel.toml loop` and
 `setpoint` at each corner (revision b7b35fb, schematic loop and buffer,

@@ -405,46 +405,50 @@ C {devices/lab_pin.sym} 820 3800 0 0 {name=l262 lab=PBIAS}
 C {devices/lab_pin.sym} 860 3770 0 0 {name=l263 lab=VDD}
 C {devices/lab_pin.sym} 860 3800 0 0 {name=l264 lab=VDD}
 T {about 0.3 uA from the bias, a fifth of Q1's current} 880 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 3800 0 0 {name=M53 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1180 3830 0 0 {name=l265 lab=SENSE}
-C {devices/lab_pin.sym} 1140 3800 0 0 {name=l266 lab=BIAS_OK}
-C {devices/lab_pin.sym} 1180 3770 0 0 {name=l267 lab=VDD}
-C {devices/lab_pin.sym} 1180 3800 0 0 {name=l268 lab=VDD}
-T {BIAS_OK low forces REF_OK low} 1200 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 3800 0 0 {name=M54 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1500 3770 0 0 {name=l269 lab=REF_OK}
-C {devices/lab_pin.sym} 1460 3800 0 0 {name=l270 lab=SENSE}
-C {devices/lab_pin.sym} 1500 3830 0 0 {name=l271 lab=VSS}
-C {devices/lab_pin.sym} 1500 3800 0 0 {name=l272 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3800 0 0 {name=M55 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3830 0 0 {name=l273 lab=REF_OK}
-C {devices/lab_pin.sym} 1780 3800 0 0 {name=l274 lab=SENSE}
-C {devices/lab_pin.sym} 1820 3770 0 0 {name=l275 lab=VDD}
-C {devices/lab_pin.sym} 1820 3800 0 0 {name=l276 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 4000 0 0 {name=M56 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 3970 0 0 {name=l277 lab=REF_OK_B}
-C {devices/lab_pin.sym} 180 4000 0 0 {name=l278 lab=REF_OK}
-C {devices/lab_pin.sym} 220 4030 0 0 {name=l279 lab=VSS}
-C {devices/lab_pin.sym} 220 4000 0 0 {name=l280 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 4000 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 4030 0 0 {name=l281 lab=REF_OK_B}
-C {devices/lab_pin.sym} 500 4000 0 0 {name=l282 lab=REF_OK}
-C {devices/lab_pin.sym} 540 3970 0 0 {name=l283 lab=VDD}
-C {devices/lab_pin.sym} 540 4000 0 0 {name=l284 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 4000 0 0 {name=M58 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 3970 0 0 {name=l285 lab=PREF}
-C {devices/lab_pin.sym} 820 4000 0 0 {name=l286 lab=SENSE}
-C {devices/lab_pin.sym} 860 4030 0 0 {name=l287 lab=KICK}
-C {devices/lab_pin.sym} 860 4000 0 0 {name=l288 lab=VSS}
-T {start-up: pulls PREF down while Q3 carries no current. SENSE and not REF_OK drives it, so no logic gain closes a loop with the kick below 0.8 V} 880 4040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 4000 0 0 {name=M59 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1180 3970 0 0 {name=l289 lab=KICK}
-C {devices/lab_pin.sym} 1140 4000 0 0 {name=l290 lab=EN}
-C {devices/lab_pin.sym} 1180 4030 0 0 {name=l291 lab=VSS}
-C {devices/lab_pin.sym} 1180 4000 0 0 {name=l292 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 4000 0 0 {name=M60 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1500 4030 0 0 {name=l293 lab=PREF}
-C {devices/lab_pin.sym} 1460 4000 0 0 {name=l294 lab=EN}
-C {devices/lab_pin.sym} 1500 3970 0 0 {name=l295 lab=VDD}
-C {devices/lab_pin.sym} 1500 4000 0 0 {name=l296 lab=VDD}
-T {turns the reference off while disabled} 1520 4040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1160 3800 0 0 {name=C11 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 3770 0 0 {name=l265 lab=SENSE}
+C {devices/lab_pin.sym} 1160 3830 0 0 {name=l266 lab=VSS}
+T {0.15 pF keeps REF_OK high through the supply ring of a pad pulse, which lifted SENSE for 9 ns} 1200 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 3800 0 0 {name=M53 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3830 0 0 {name=l267 lab=SENSE}
+C {devices/lab_pin.sym} 1460 3800 0 0 {name=l268 lab=BIAS_OK}
+C {devices/lab_pin.sym} 1500 3770 0 0 {name=l269 lab=VDD}
+C {devices/lab_pin.sym} 1500 3800 0 0 {name=l270 lab=VDD}
+T {BIAS_OK low forces REF_OK low. L = 4 um, so a ringing supply cannot pull SENSE up past C11} 1520 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3800 0 0 {name=M54 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3770 0 0 {name=l271 lab=REF_OK}
+C {devices/lab_pin.sym} 1780 3800 0 0 {name=l272 lab=SENSE}
+C {devices/lab_pin.sym} 1820 3830 0 0 {name=l273 lab=VSS}
+C {devices/lab_pin.sym} 1820 3800 0 0 {name=l274 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 4000 0 0 {name=M55 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 4030 0 0 {name=l275 lab=REF_OK}
+C {devices/lab_pin.sym} 180 4000 0 0 {name=l276 lab=SENSE}
+C {devices/lab_pin.sym} 220 3970 0 0 {name=l277 lab=VDD}
+C {devices/lab_pin.sym} 220 4000 0 0 {name=l278 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4000 0 0 {name=M56 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 3970 0 0 {name=l279 lab=REF_OK_B}
+C {devices/lab_pin.sym} 500 4000 0 0 {name=l280 lab=REF_OK}
+C {devices/lab_pin.sym} 540 4030 0 0 {name=l281 lab=VSS}
+C {devices/lab_pin.sym} 540 4000 0 0 {name=l282 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 4000 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 4030 0 0 {name=l283 lab=REF_OK_B}
+C {devices/lab_pin.sym} 820 4000 0 0 {name=l284 lab=REF_OK}
+C {devices/lab_pin.sym} 860 3970 0 0 {name=l285 lab=VDD}
+C {devices/lab_pin.sym} 860 4000 0 0 {name=l286 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 4000 0 0 {name=M58 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1180 3970 0 0 {name=l287 lab=PREF}
+C {devices/lab_pin.sym} 1140 4000 0 0 {name=l288 lab=SENSE}
+C {devices/lab_pin.sym} 1180 4030 0 0 {name=l289 lab=KICK}
+C {devices/lab_pin.sym} 1180 4000 0 0 {name=l290 lab=VSS}
+T {start-up: pulls PREF down while Q3 carries no current. SENSE and not REF_OK drives it, so no logic gain closes a loop with the kick below 0.8 V} 1200 4040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 4000 0 0 {name=M59 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3970 0 0 {name=l291 lab=KICK}
+C {devices/lab_pin.sym} 1460 4000 0 0 {name=l292 lab=EN}
+C {devices/lab_pin.sym} 1500 4030 0 0 {name=l293 lab=VSS}
+C {devices/lab_pin.sym} 1500 4000 0 0 {name=l294 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4000 0 0 {name=M60 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 4030 0 0 {name=l295 lab=PREF}
+C {devices/lab_pin.sym} 1780 4000 0 0 {name=l296 lab=EN}
+C {devices/lab_pin.sym} 1820 3970 0 0 {name=l297 lab=VDD}
+C {devices/lab_pin.sym} 1820 4000 0 0 {name=l298 lab=VDD}
+T {turns the reference off while disabled} 1840 4040 0 0 0.2 0.2 {}
