@@ -775,6 +775,15 @@ of 423 uA at tt (`signoff sim signoff/cobtrel.toml hold`, schematic loop and
 buffer, revision b7b35fb). Those 300 cycles still end before the loop
 settles, so they bound the settled amplitude no better than before.
 
+The loop now draws 52 uA of its own at tt with the crystal at rest (45 uA at
+ss, 60 uA at ff), against 35 uA before and the plan's 40 uA, because the
+reference's two 5 uA branches, its 6 uA copies and the 6 uA tails of the flags
+come on top of the detector's 10 uA bias (hand-run operating point of the bias
+and the loop). In regulation the steered current, 28 uA at tt, adds to it.
+Halving the detector bias, with M44 at half the W/L so that VB stays put, and
+the flags' tails with their pull-ups would bring it near 41 uA. That has not
+been done yet (signoff/pending, aac_supply).
+
 With the reference feeding the tail, the start-up current at ss_hot rose by
 about 9%: negres reads 360 ohm there (343.7 ohm in the worst of 100 samples)
 and 655 ohm at ff_cold. The planted fault aac_tail_half (the tail with half its
