@@ -17,7 +17,7 @@ Xclamp_xout xout vdd vss xo_clamp
 Xbias vdd vss en en_b pbias nbias bias_ok xo_bias
 Xcore vdd vss xin xout icore en en_b xgate xo_core
 Iicore icore vss dc {icore_ref}
-Xaac vdd vss xgate icore_loop rst amp_ok amp_reg pbias nbias en en_b xo_aac
+Xaac vdd vss xgate icore_loop rst amp_ok amp_reg pbias nbias en en_b bias_ok ref_ok xo_aac
 Xdiode icore_loop icore_loop vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 Xclkbuf vdd vss xin xout clk_raw pbias nbias en en_b xo_clkbuf
 Xicg clk_gated clk_raw vss vdd vss sg13g2_lgcp_1

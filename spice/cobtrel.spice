@@ -23,11 +23,11 @@ Xentimer VDD VSS EN en_b en_delayed xo_entimer
 * Analog blocks
 Xbias VDD VSS analog_en en_b pbias nbias bias_ok xo_bias
 Xcore VDD VSS XIN XOUT icore analog_en en_b xgate xo_core
-Xaac VDD VSS xgate icore aac_rst amp_ok amp_reg pbias nbias EN en_b xo_aac
+Xaac VDD VSS xgate icore aac_rst amp_ok amp_reg pbias nbias analog_en en_b bias_ok ref_ok xo_aac
 Xclkbuf VDD VSS XIN XOUT clk_raw pbias nbias analog_en en_b xo_clkbuf
 
 * Wake-up sequencer
-Xseq VDD VSS clk_raw EN en_delayed bias_ok amp_ok amp_reg SETTLE1 SETTLE0 aac_rst clk_en ready_int
+Xseq VDD VSS clk_raw EN en_delayed ref_ok amp_ok amp_reg SETTLE1 SETTLE0 aac_rst clk_en ready_int
 + analog_hold xo_seq_cosim
 
 * Clock gate and output drivers
