@@ -92,8 +92,8 @@ settle: all
 # The two bracket runs of signoff/cobtrel.toml carried on for 300 us, about
 # four of the loop's time constants, each into its own folder
 SETTLED_RUN := 300u
-SETTLED_HIGH := --corner ff_hot --at kick=8.2m
-SETTLED_LOW := --corner ss_cold --at kick=6.6m
+SETTLED_HIGH := --corner ff_cold --at kick=8.2m
+SETTLED_LOW := --corner ss_hot --at kick=6.6m
 
 settled: settled-high settled-low
 
