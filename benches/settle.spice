@@ -6,12 +6,13 @@
 .param vdd=1.2
 .param settle_code1=0 settle_code0=0
 
-* Start from the operating point with EN high, and kick the crystal 2 us later
-.param tkick=2u
+* Start from the operating point with EN high, and kick the crystal soon after
+.param tkick=0.25u
 Ven en_src 0 {vdd}
 Ren en_src en 1k
 
 .options method=trap
+.options klu
 .save v(xin) v(xout) v(clk_out) v(ready) i(vsup) v(xdut.icore) v(xdut.clk_raw) v(xdut.amp_ok) v(xdut.amp_reg) v(xdut.aac_rst)
 + @n.xdut.xaac.xm9.nsg13_lv_nmos[ids] @ikick[current]
 

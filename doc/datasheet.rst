@@ -104,8 +104,8 @@ to ground. Raise EN to start the macro. The bias starts first, then the loop's
 set-voltage reference, and REF_OK (BIAS_OK and the reference's own current
 sense) releases the sequencer, which holds the core at full current so that
 the amplitude grows from noise. Until REF_OK rises, both amplitude flags are
-held low and the loop steers no current away from the core. Once AMP_OK is synchronised to the crystal clock,
-the amplitude loop takes over. After the number of cycles that SETTLE selects
+held low and the loop steers no current away from the core. Once AMP_OK is
+synchronised to the crystal clock, the amplitude loop takes over. After the number of cycles that SETTLE selects
 with the amplitude steady, the clock gate passes the next whole cycle to
 CLK_OUT and READY rises. Do not use CLK_OUT before READY is high.
 
@@ -143,9 +143,9 @@ Lowering EN stops CLK_OUT first and then powers the macro down. The
 sequencer takes EN through a two-flop synchroniser on the crystal clock and
 drops clk_en and READY on a rising edge. The clock gate closes in the low
 phase that follows, so the last CLK_OUT pulse is whole, and one edge later the
-sequencer lets the analog enable fall: the bias, the core and the buffer
-and the amplitude loop power down, clk_raw goes low and the sequencer is reset. The last CLK_OUT
-pulse starts two or three clock edges after EN falls, the analog powers down
+sequencer lets the analog enable fall: the bias, the core, the buffer and
+the amplitude loop power down, clk_raw goes low and the sequencer is reset.
+The last CLK_OUT pulse starts two or three clock edges after EN falls, the analog powers down
 120 to 160 ns after EN, and at every phase of EN each CLK_OUT pulse and gap
 keeps the length that the duty cycle gives it. If EN falls before the clock
 is released, the macro powers down at once. If clk_raw has stopped while the
@@ -162,30 +162,18 @@ reset until REF_OK rises.
 Results
 -------
 
-The locked rows and the project's own rows are listed below. The hold rows
-(amplitude, duty cycle, clock, running supply current, kick offset and
-steered current) come from ``signoff sim signoff/cobtrel.toml hold`` at the
-five corners at revision ca08bd7 and again at tt at revision 8db7590, which
-only redrew the EN timer's resistor (clk_ppm -34.8 against -34.7 ppm, every
-other figure within its last digit). The powerdown rows come from ``signoff
-sim signoff/cobtrel.toml powerdown --corner tt`` and the sequencer and flow
-rows from ``make seqbench`` and ``make flow``, all at revision 8db7590. The
-other whole-circuit, clamp and negative resistance rows come from the whole
-sign-off run of revision 936342c in CI, before the clock stop added the
-analog enable gate and the EN timer, which change nothing while EN is high.
-The model rows come from ``make datasheet-runs-model`` (``signoff sim
-signoff/cobtrel.toml model`` at the five corners) at revision ac010e8, the
-run behind the model curves, and the loop rows from ``signoff sim
-signoff/cobtrel.toml loop`` at revision e8e4d35, whose benches, model and
-circuits are those of ac010e8. Each is the worst over the five corners
-(tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names fewer. In the source
-column, *extracted* means the drawn leaf that carries the figure is simulated
-from its extracted layout (capacitance only), *schematic* means the block is
-simulated from its schematic, and *whole circuit* means the whole macro with
-its extracted core, bias and clamp leaf and the amplitude loop, clock buffer
-and kit cells from their schematics. *Model* means the Python model with its
-parameters from block simulations of the same corner (extracted core, bias
-and clamp leaf, schematic loop and buffer).
+The locked rows come first, then the project's own. Every figure comes from
+``signoff sim signoff/cobtrel.toml BENCH --corner CORNER`` runs of each bench
+at every corner of its rows, at revision c677ff7, and each is the worst over
+the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names
+fewer. In the source column, *extracted* means the drawn leaf that carries
+the figure is simulated from its extracted layout (capacitance only),
+*schematic* means the block is simulated from its schematic, and *whole
+circuit* means the whole macro with its extracted core, bias and clamp leaf
+and the amplitude loop, clock buffer, EN timer and kit cells from their
+schematics. *Model* means the Python model with its parameters from block
+simulations of the same corner (extracted core, bias and clamp leaf,
+schematic loop and buffer).
 
 .. list-table::
    :header-rows: 1
@@ -198,37 +186,37 @@ and clamp leaf, schematic loop and buffer).
      - Source
    * - negres_extracted, negative resistance
      - at least 250 ohm
-     - 335.9 ohm
-     - ss_cold
+     - 360.3 ohm
+     - ss_hot
      - extracted core
    * - negres_mismatch, 100 samples
      - at least 250 ohm
-     - 334.1 ohm
-     - ss_hot, sample 78
+     - 343.6 ohm
+     - ss_hot, sample 45
      - extracted core
    * - xin_amplitude_low
      - at least 0.5 Vpp
-     - 0.635 Vpp
-     - ss_cold
+     - 0.642 Vpp
+     - ss_hot
      - whole circuit
    * - xin_amplitude_high
      - at most 1.0 Vpp
-     - 0.827 Vpp
+     - 0.828 Vpp
      - ff_cold
      - whole circuit
    * - duty_cycle
      - 45 to 55%
-     - 49.7 to 53.2%
+     - 49.6 to 53.3%
      - ff_cold, ss_cold
      - whole circuit
    * - clock_typical
      - within 100 ppm
-     - -34.8 ppm
+     - -32.1 ppm
      - tt
      - whole circuit
    * - clock_corners
      - within 100 ppm
-     - -64.7 ppm
+     - -57.2 ppm
      - ss_cold
      - whole circuit
    * - clamp_capacitance
@@ -244,31 +232,31 @@ and clamp leaf, schematic loop and buffer).
    * - esd_clamp_voltage, 1 A pulse
      - at most 3.6 V
      - 2.82 V
-     - ff_cold, XOUT
+     - ss_cold, XOUT
      - whole circuit
    * - esd_no_latch
      - at most 10 uA
-     - 0.013 uA
-     - ff_cold, XOUT
+     - 0.016 uA
+     - tt, XOUT
      - whole circuit
    * - esd_recovery_low
      - at least 0.5 Vpp
-     - 0.641 Vpp
-     - ss_cold, XOUT
+     - 0.643 Vpp
+     - ss_hot, XOUT
      - whole circuit
    * - esd_recovery_high
      - at most 1.0 Vpp
-     - 0.790 Vpp
-     - ff_hot, XIN
+     - 0.771 Vpp
+     - ff_cold, XIN
      - whole circuit
    * - supply_running
      - at most 1000 uA
-     - 370 uA
+     - 423 uA
      - tt
      - whole circuit
    * - supply_powerdown
      - at most 2 uA
-     - 0.027 uA
+     - 0.032 uA
      - tt
      - whole circuit
    * - bias_startup, 1 us and 1 ms ramps and a dip to 0.5 V
@@ -278,23 +266,23 @@ and clamp leaf, schematic loop and buffer).
      - extracted bias
    * - loop_stability
      - at least 45 deg
-     - 109.5 deg
+     - 115.7 deg
      - ff_cold
      - model
    * - model_startup, EN to READY from noise, SETTLE = 4096
      - at most 3 ms
-     - 1.19 ms
-     - ss_cold
+     - 1.01 ms
+     - ss_hot
      - model
    * - model_agreement
      - at most 10%
-     - 0.47%
-     - ss_cold
+     - 0.34%
+     - ss_hot
      - model against extracted core
-   * - phase_noise, stretch, missed
+   * - phase_noise, stretch
      - at most -140 dBc/Hz
-     - -135.9 dBc/Hz
-     - ff_cold
+     - -143.7 dBc/Hz
+     - ff_hot
      - model, estimate from .noise
    * - sequencer_bench
      - 0 failures
@@ -321,10 +309,45 @@ and clamp leaf, schematic loop and buffer).
      - 0.166 ns
      - fast Liberty
      - stock OpenROAD flow
+   * - settled_amplitude
+     - 0.6 to 0.9 Vpp
+     - 0.678 to 0.781 Vpp
+     - ss_hot, ff_cold
+     - model
+   * - settled_amplitude_mismatch, 30 samples
+     - 0.5 to 1.0 Vpp
+     - 0.646 Vpp
+     - ss_hot, sample 25
+     - model
+   * - loop_share_margin
+     - at least 10 points
+     - 23.4 points
+     - ss_cold
+     - model
+   * - settled_bracket_high, fall from 0.9 Vpp beyond ripple
+     - at least 0 mV
+     - 3.95 mV
+     - ff_cold
+     - whole circuit
+   * - settled_bracket_low, rise from 0.6 Vpp beyond ripple
+     - at least 0 mV
+     - 1.72 mV
+     - ss_hot
+     - whole circuit
+   * - clock_stop, shortest CLK_OUT pulse and gap, EN at eight phases
+     - at least 45%
+     - 47.5% (a gap in the first release)
+     - tt
+     - whole circuit
+   * - vset_startup, 1 us and 1 ms ramps and a dip to 0.5 V
+     - 0.9 to 1.1
+     - 1.000
+     - every corner
+     - schematic loop, extracted bias
    * - flags_at_rest, crystal at rest for 8 us after EN
      - at most 10% of VDD
-     - 0.005%
-     - tt
+     - 0.012%
+     - ss_cold
      - whole circuit
    * - duty_mismatch, buffer alone, 30 samples
      - 45 to 55%
@@ -333,8 +356,8 @@ and clamp leaf, schematic loop and buffer).
      - schematic
    * - setpoint_mismatch, 30 samples
      - 0.5 to 1.0 Vpp
-     - 0.988 Vpp
-     - ff_hot, sample 22
+     - 0.658 Vpp
+     - ss_hot, sample 25
      - schematic loop, extracted bias
    * - esd_negative_clamp_voltage, -1 A pulse
      - at least -3.6 V
@@ -343,32 +366,27 @@ and clamp leaf, schematic loop and buffer).
      - whole circuit
    * - esd_oxide_voltage, 1 A pulse
      - at most 3.6 V
-     - 2.71 V
-     - ff_cold, XOUT
+     - 2.57 V
+     - ss_cold, XOUT
      - whole circuit
    * - esd_negative_oxide_voltage, -1 A pulse
      - at most 3.6 V
-     - 3.35 V
+     - 3.36 V
      - ss_cold, XOUT
      - whole circuit
    * - hold_kick_offset
      - within 20 mV
-     - 0.84 mV
-     - ss_hot
+     - 1.68 mV
+     - ff_hot
      - whole circuit
    * - loop_in_control, steered current
      - at least 2 uA
-     - 16.9 uA
-     - ss_hot
+     - 18.9 uA
+     - ss_cold
      - whole circuit
    * - reenable_ready_after_flags
      - at least 0 ns
      - 745 ns
-     - tt
-     - whole circuit
-   * - clock_stop, shortest CLK_OUT pulse and gap, EN at eight phases
-     - at least 45%
-     - 47.5% (a gap in the first release)
      - tt
      - whole circuit
 

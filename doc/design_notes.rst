@@ -669,9 +669,9 @@ Last clock pulse at EN falling
 EN went straight to the analog blocks, and the clock buffer forces clk_raw
 low while disabled, so when EN fell in the high half of the clock the last
 CLK_OUT pulse ended one buffer delay after EN. The sequencer testbench cut it
-to 2 to 11 ns (`make seqbench`), and a whole-circuit run at tt of revision
-33ea590 with EN falling at five phases of one period left last pulses of
-21.0, 21.0, 5.8, 13.8 and 21.0 ns. No logic after the buffer can lengthen
+to 2 to 11 ns (`make seqbench`), and in the third design review a
+whole-circuit run at tt of revision 33ea590 with EN falling at five phases of
+one period left last pulses of 21.0, 21.0, 5.8, 13.8 and 21.0 ns. No logic after the buffer can lengthen
 such a pulse, and a runt clock can corrupt the state of the processor that
 CLK_OUT drives.
 
@@ -685,9 +685,10 @@ analog down at once. If clk_raw stops while the clock is released, no edge
 can end the hold, so the hold is also gated by EN through an RC timer
 (spice/xo_entimer.spice). A finished stop resets the sequencer, so that a
 short EN pulse, which stops the clock without powering down, starts it again
-only through a whole settle count. The amplitude loop still takes EN
-itself and powers down at once, which does not touch the stop, because the
-sequencer reads no flag once the clock is released.
+only through a whole settle count. The amplitude loop takes the analog
+enable too, because its REF_OK holds the sequencer in reset: with EN on the
+loop, REF_OK would fall with EN and reset the sequencer before the gate had
+closed.
 
 With these changes the testbench finds every CLK_OUT pulse and gap at 20 ns
 for EN falling at sixteen phases of the period and just before both clock
@@ -903,6 +904,18 @@ after aac_rst fell, and its measure stopped because XIN's DC still moved by
 3 us at ss_cold, so the low bracket run lasts 21 us and is judged over its
 last 50 cycles, from 18.5 us after aac_rst falls. Over those cycles the DC
 moved by 0.9 mV, inside the measure's 1 mV limit.
+
+With the set-voltage reference the loop model puts the settled amplitude
+highest at ff_cold and lowest at ss_hot, so the brackets moved there. The
+high bracket at ff_cold, 12.6 us long with a kick of 8.2 mA, stopped the same
+way: XIN's DC still moved by 1.27 mV over its last 50 cycles. At 16 us it
+moved by 0.42 mV and the envelope fell from 0.877 Vpp by 3.95 mV beyond its
+ripple. A kick of 8.5 mA put the judged cycles at 0.907 Vpp, and the
+envelope fell there too, by 4.94 mV, but the measure counts a fall only below
+0.9 Vpp and read -2.23 mV. The row therefore starts the run at 8.2 mA, whose
+judged cycles lie just inside the window's edge. The low bracket at ss_hot (6.6 mA, 21 us)
+rose from 0.614 Vpp by 1.72 mV beyond its ripple with the DC moving 0.32 mV
+(`signoff sim signoff/cobtrel.toml bracket` at revision c677ff7).
 
 Set-voltage reference
 ---------------------

@@ -279,20 +279,122 @@ sequencer testbench.
      - EN falling in the high half of clk_raw cuts the last CLK_OUT pulse
        to 2 to 11 ns, because EN forces clk_raw low (DR6).
      - minor
-     - None in the circuit. The datasheet asks you to stop using CLK_OUT
-       before EN falls.
-     - seqbench prints each such pulse as a note, and fails on any other
-       short pulse.
+     - Accepted at first with a datasheet warning, then mended under RV7.
+     - See RV7.
    * - DR22
      - Row 3's 300 cycles end 12 us after the kick, while the loop settles
        with a time constant near 70 us. At ff_hot the settle run still rises
        at 40 us toward about 1.0 Vpp, and the loop bench settles it at
        1.020 Vpp.
      - serious
-     - None yet. The set point's spread over process and temperature must
-       narrow (design_notes.rst, Held amplitude at ff_hot).
-     - The loop bench prints the held point at every corner (CI). The item
-       stays open in signoff/pending as held_amplitude_settled.
+     - Mended under RV6.
+     - See RV6.
+
+Review of the drawn and modelled macro
+--------------------------------------
+
+The landed design of revision 33ea590 was read with its waveforms, and the
+plan, changed for a new set-voltage reference, a clock stop and a CPU budget
+in hold runs, was read once more by hand calculation. RV6 to RV9 were
+measured on the design, DR23 to DR27 were found in the changed plan. The
+figures in the last column come from ``signoff sim`` runs of the named bench
+at revision c677ff7 (extracted core, bias and clamp leaf, the amplitude loop,
+clock buffer and kit cells from their schematics) unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and whether it exists
+   * - RV6
+     - Row 3's 300 cycles end 12 us after the kick, long before the loop
+       settles. At ff_hot a run kicked to 1.0 Vpp still fell 1.8 mV/us at
+       18 us toward 1.02 Vpp, at ss_cold the loop settled near 0.56 Vpp.
+       V_SET was IREF x R of the constant-gm bias, which follows 1/(mobility
+       x R).
+     - serious
+     - V_SET and the steering tail come from a Banba-type reference of
+       npn13G2 diodes inside xo_aac (design_notes.rst, Set-voltage
+       reference). V_SET is 194 to 198 mV from 0 to 100 C at tt.
+     - settled_amplitude (loop model, every corner, 0.6 to 0.9 Vpp):
+       0.678 to 0.781 Vpp. settled_amplitude_mismatch (30 samples at ss_hot,
+       0.5 to 1.0 Vpp). The bracket rows of DR24. Long runs outside CI at
+       ff_cold and ss_hot (``make settled``), recorded in design_notes.rst.
+   * - RV7
+     - EN falling in the high half of clk_raw cut the last CLK_OUT pulse to
+       2 to 11 ns, accepted at first under DR21.
+     - serious
+     - The sequencer synchronises EN, drops clk_en on a rising edge and
+       keeps the analog enabled through analog_hold until the clock gate has
+       closed. An RC timer on EN ends the hold if clk_raw stops while
+       released.
+     - powerdown drops EN at eight phases of the period at tt (clock_stop,
+       at least 45% of a period): shortest pulse 49.6%, shortest gap 47.5%.
+       seqbench (CI) sweeps sixteen phases, both clock edges, short EN
+       pulses and a stalled clk_raw.
+   * - RV8
+     - The same clean clone took 135 CPU minutes on one machine and 322 on
+       another, so an absolute CPU budget says little.
+     - minor
+     - CI is counted in units of its own hold run at tt (DR27).
+     - hold prints analysis_cpu_s. CI time, below.
+   * - RV9
+     - hold's 300 cycles started at the kick, so the kick's own cycle
+       counted or not with the crossing level (0.894 against 0.840 Vpp at
+       ff_cold).
+     - minor
+     - The window starts at the first rising crossing a nominal period or
+       more after the kick, and each held cycle lasts one nominal period.
+     - tests/test_measure.py, on a case in tests/cases where the two
+       readings differ.
+   * - DR23
+     - A higher set point at ss_cold needs 78 to 90% of the steering tail,
+       above AMP_REG's threshold near 77%, so READY never rises from noise.
+     - serious
+     - The reference also sets the tail (50 to 70 uA over the corners), and
+       AMP_REG's pull-ups come from the same current.
+     - loop_share_margin (loop model, every corner, at least 10 points):
+       23.4 points at ss_cold, settled share 39.6 to 54.3%. make smallstart
+       at ss_cold, recorded in design_notes.rst.
+   * - DR24
+     - Runs started 0.15 Vpp either side of the model's figure show only
+       that the settled point lies within 0.15 Vpp of it.
+     - serious
+     - The bracket bench starts the whole circuit at the window's edges and
+       judges the envelope's last 50 cycles, at least 10 us after aac_rst
+       falls, with XIN's DC moving under 1 mV there.
+     - settled_bracket_high at ff_cold: falls 3.95 mV from 0.877 Vpp.
+       settled_bracket_low at ss_hot: rises 1.72 mV from 0.614 Vpp.
+   * - DR25
+     - A reference stuck at zero after a dip would read the crystal at rest
+       as regulated and release a clock of about 0.1 Vpp.
+     - serious
+     - The reference has its own start-up, gated by its current sense.
+       REF_OK (BIAS_OK and the sense) holds both flags low, opens the steered
+       branch and holds the sequencer in reset.
+     - startup (vset_startup, 1 us and 1 ms ramps and a dip to 0.5 V, every
+       corner): 1.000. flags_at_rest at every corner. esd prints V_SET and
+       REF_OK's margin after the pulse.
+   * - DR26
+     - The model's describing runs were read 0.6 to 1.2 us into the drive,
+       before the pads' DC settles, 0.03 to 0.06 Vpp off at the ff corners.
+     - serious
+     - Each describing point starts from the pad levels that a lead run
+       heads for and is corrected until it drifts under 1 mV. The detector's
+       lag on its ramp is taken off the steering curve.
+     - The loop bench (every corner). The long runs compare the model with
+       the transistors (design_notes.rst, Settled amplitude from long runs).
+   * - DR27
+     - 322 CPU minutes on two cores is at least 161 minutes, over CI's 120.
+     - serious
+     - Budget CI at 8 of its own hold runs at tt. KLU in the transient
+       benches and the hold kick 0.25 us after the operating point, each
+       shown at tt to leave every figure within its last digit.
+     - CI time, below. The budget is missed (signoff/pending, ci_time).
 
 CI time
 -------

@@ -249,9 +249,8 @@ Results
 
 These figures come from the model with parameters from the drawn core, bias
 and clamp leaf as extracted and the amplitude loop and buffer as schematics,
-in `signoff sim signoff/cobtrel.toml model --samples 0 -j 1` at revision
-bdc3809 (phase noise at 1cf3e28) and the same command for loop at
-1cf3e28, two corners at a time.
+in ``signoff sim signoff/cobtrel.toml model`` and ``loop`` at each corner, one
+ngspice run at a time per bench, at revision c677ff7.
 
 .. list-table::
    :header-rows: 1
@@ -263,159 +262,171 @@ bdc3809 (phase noise at 1cf3e28) and the same command for loop at
      - ff_hot
      - ff_cold
    * - Rneg, model (ohm)
-     - 475.5
-     - 345.4
-     - 337.5
-     - 574.1
-     - 613.2
+     - 519.3
+     - 361.6
+     - 445.5
+     - 542.5
+     - 656.0
    * - Rneg, transistors (ohm)
-     - 473.7
-     - 344.0
-     - 335.9
-     - 572.8
-     - 611.3
+     - 518.5
+     - 360.4
+     - 444.9
+     - 541.1
+     - 655.1
    * - rneg_error_pct
-     - 0.37
-     - 0.41
-     - 0.47
-     - 0.24
-     - 0.31
-   * - start-up time constant (us)
-     - 38.1
-     - 54.9
-     - 56.4
-     - 30.9
-     - 28.8
-   * - noise at XIN (uVpp)
-     - 0.22
      - 0.17
-     - 0.15
+     - 0.34
+     - 0.13
+     - 0.27
+     - 0.12
+   * - start-up time constant (us)
+     - 34.6
+     - 52.1
+     - 41.0
+     - 32.9
+     - 26.8
+   * - noise at XIN (uVpp)
+     - 0.26
+     - 0.18
+     - 0.20
      - 0.32
-     - 0.28
+     - 0.34
    * - AMP_OK reached (ms)
-     - 0.64
-     - 0.95
-     - 1.02
-     - 0.51
-     - 0.48
-   * - startup_ms, EN to READY
-     - 0.83
-     - 1.11
-     - 1.19
-     - 0.70
-     - 0.67
-   * - ppm_per_ff
-     - -0.0129
-     - -0.0110
-     - -0.0109
-     - -0.0150
-     - -0.0153
-   * - clamp (fF, ppm)
-     - 106.5, -1.38
-     - 108.5, -1.20
-     - 107.8, -1.19
-     - 105.5, -1.60
-     - 104.8, -1.62
-   * - six diode pairs (fF, ppm)
-     - 311, -4.0
-     - 329, -3.6
-     - 310, -3.4
-     - 318, -4.8
-     - 301, -4.6
-   * - pn_10k_dbc, estimate
-     - -145.2
-     - -145.8
-     - -146.2
-     - -144.5
-     - -144.5
-   * - steady set point (Vpp)
-     - 0.729
-     - 0.766
-     - 0.597
-     - 0.997
-     - 0.750
-   * - detector lag on the ramp (mVpp)
-     - 26.6
-     - 34.5
-     - 33.0
-     - 21.9
-     - 20.9
-   * - settled_vpp, A0 (Vpp)
-     - 0.718
-     - 0.700
-     - 0.566
-     - 0.975
-     - 0.771
-   * - core current at A0, I0 (uA)
-     - 24.6
-     - 27.6
-     - 16.2
-     - 41.1
-     - 24.8
-   * - settled share of the tail (%)
-     - 52.2
-     - 60.0
-     - 57.1
-     - 52.9
-     - 45.9
-   * - AMP_REG's share (%)
-     - 66.3
-     - 70.9
-     - 65.5
-     - 76.4
-     - 65.1
-   * - share_margin_pct (points)
-     - 14.1
-     - 10.9
-     - 8.4
-     - 23.5
-     - 19.2
-   * - envelope pole (krad/s)
-     - 4.8
-     - 5.7
-     - 7.4
-     - 5.5
-     - 5.8
-   * - loop gain at DC
-     - 1.88
-     - 1.06
+     - 0.54
      - 0.85
-     - 1.57
-     - 1.96
+     - 0.68
+     - 0.51
+     - 0.41
+   * - startup_ms, EN to READY
+     - 0.73
+     - 1.01
+     - 0.86
+     - 0.68
+     - 0.60
+   * - ppm_per_ff
+     - -0.0131
+     - -0.0112
+     - -0.0111
+     - -0.0155
+     - -0.0155
+   * - clamp (fF, ppm)
+     - 106.5, -1.41
+     - 108.5, -1.22
+     - 107.8, -1.21
+     - 105.5, -1.65
+     - 104.8, -1.65
+   * - six diode pairs (fF, ppm)
+     - 311, -4.1
+     - 329, -3.7
+     - 310, -3.5
+     - 318, -4.9
+     - 301, -4.7
+   * - pn_10k_dbc, estimate
+     - -145.3
+     - -145.7
+     - -146.4
+     - -143.7
+     - -144.6
+   * - steady set point (Vpp)
+     - 0.712
+     - 0.704
+     - 0.695
+     - 0.749
+     - 0.731
+   * - detector lag on the ramp (mVpp)
+     - 23.6
+     - 32.1
+     - 25.7
+     - 23.4
+     - 18.7
+   * - settled_vpp, A0 (Vpp)
+     - 0.735
+     - 0.678
+     - 0.698
+     - 0.771
+     - 0.781
+   * - core current at A0, I0 (uA)
+     - 25.4
+     - 26.3
+     - 23.4
+     - 30.1
+     - 25.3
+   * - settled share of the tail (%)
+     - 45.5
+     - 54.3
+     - 49.2
+     - 46.8
+     - 39.6
+   * - AMP_REG's share (%)
+     - 77.3
+     - 79.5
+     - 72.6
+     - 84.4
+     - 78.6
+   * - share_margin_pct (points)
+     - 31.8
+     - 25.2
+     - 23.4
+     - 37.6
+     - 39.0
+   * - envelope pole (krad/s)
+     - 5.7
+     - 4.9
+     - 6.0
+     - 5.2
+     - 5.9
+   * - loop gain at DC
+     - 1.94
+     - 1.45
+     - 1.72
+     - 1.78
+     - 2.30
    * - crossover (krad/s)
-     - 7.7
-     - 1.9
-     - none
-     - 6.6
-     - 9.8
+     - 9.4
+     - 5.2
+     - 8.4
+     - 7.6
+     - 12.3
    * - phase_margin_deg
-     - 122.0
-     - 161.4
-     - 180
-     - 129.5
-     - 120.7
+     - 120.9
+     - 133.6
+     - 125.6
+     - 124.2
+     - 115.7
+   * - 1/(p_env (1 + T0)) (us)
+     - 60
+     - 83
+     - 61
+     - 69
+     - 51
 
-Each corner of the model bench takes 44 to 52 s of CPU (36 s at tt before
-the phase noise moved to the regulated current), each corner of the loop
-bench 30 to 34 s, and each sample of loop_settled about 19 s, of which the
-detector run takes 8.5 s (ngspice's own time, two benches at a time).
+Each corner of the model bench takes 51 to 62 s of CPU and each corner of the
+loop bench 34 to 38 s, by the benches' own cpu_s, with several benches
+running side by side. Each sample of loop_settled takes about 19 s, of which
+the detector run takes 8.5 s.
 
-The settled amplitude misses its row at ss_cold (0.566 Vpp) and ff_hot
-(0.975 Vpp), and the share margin misses its row at ss_cold (8.4 points).
-Three samples of loop_settled at ff_hot gave 0.965 to 0.976 Vpp. Before the
-pads' DC was settled and the detector's lag taken off, the loop bench put A0
-at 0.733, 0.721, 0.556, 1.020 and 0.791 Vpp, the core's share there at 54.3,
-62.0, 67.5, 49.8 and 46.1%, and the phase noise estimate at the start-up bias
-at -137.8, -140.2, -139.3, -137.2 and -135.9 dBc/Hz. The settled pads moved A0
-by +3, +0, +28, -33 and -4 mVpp, and the detector's lag, with the held point
-found on the steering curve, by -19, -21, -16, -12 and -15 mVpp.
+Every corner meets settled_amplitude (0.678 to 0.781 Vpp) and
+loop_share_margin (23.4 points or more). The five crossings of
+runs/crossings.toml give 0.692 to 0.777 Vpp with share margins of 24.9 points
+or more and phase margins of 118.7 to 129.4 degrees (``signoff sim
+runs/crossings.toml loop`` at each crossing, revision c677ff7), and the 30
+mismatch samples of loop_settled at ss_hot give 0.646 to 0.738 Vpp.
+
+Before the set-voltage reference, on the circuit of revision 1cf3e28, this
+model put A0 at 0.718, 0.700, 0.566, 0.975 and 0.771 Vpp and the share margin
+at 14.1, 10.9, 8.4, 23.5 and 19.2 points, and the loop bench of the first
+describing window (0.6 to 1.2 us into the drive, no lag correction) put A0
+at 0.733, 0.721, 0.556, 1.020 and 0.791 Vpp. On that circuit the settled pads
+moved A0 by +3, +0, +28, -33 and -4 mVpp, and the detector's lag, with the
+held point found on the steering curve, by -19, -21, -16, -12 and -15 mVpp.
 
 The envelope pole dominates the loop, and the detector follows a step within
 one cycle, so the margin stays near 90 degrees plus the angle that the
 envelope pole leaves. The loop's describing runs leave out the clock buffer
 and the detector's loading at XIN. Against the transistors, A0 at tt is
-0.718 Vpp where loop_step holds 0.721 Vpp (below), and the bracket runs and
-long runs of the next section compare it at ff_hot and ss_cold.
+0.735 Vpp, and loop_step held 0.721 Vpp on the circuit before the reference
+(below). The bracket runs and long runs of the next section compare the
+model with the transistors at ff_cold and ss_hot.
 
 Step response on transistors
 ----------------------------
@@ -464,7 +475,8 @@ detector's pole lies far above the crossover:
      - 0.721 Vpp
 
 The transistor run took 27 minutes of CPU (revision 3e68cd8 with the fit of
-the following commit). Note that the loop settles with a time constant near
+the following commit). Every run in this table precedes the set-voltage
+reference, and the step has not been run again on the present circuit. Note that the loop settles with a time constant near
 70 us, so the 300 cycles (12 us) of the hold bench end well before the
 amplitude has settled, and a SETTLE count of 4096 cycles (164 us) covers
 about two time constants.
@@ -489,12 +501,12 @@ largest departure from that line the ripple.
      - Start
      - Figure
    * - settled_bracket_high
-     - ff_hot, where the model's A0 is highest
-     - kick 8.2m, 0.90 Vpp when judged, 12.6 us run
+     - ff_cold, where the model's A0 is highest
+     - kick 8.2m, 0.877 Vpp when judged, 16 us run
      - fall_mv: fall below 0.9 Vpp less the ripple, at least 0
    * - settled_bracket_low
-     - ss_cold, where the model's A0 is lowest
-     - kick 6.6m, 0.60 Vpp when judged, 21 us run
+     - ss_hot, where the model's A0 is lowest
+     - kick 6.6m, 0.614 Vpp when judged, 21 us run
      - rise_mv: rise above 0.6 Vpp less the ripple, at least 0
 
 The fall counts from 0.9 Vpp at most and the rise from 0.6 Vpp at least, so
@@ -503,41 +515,49 @@ the edge. The measure fails when the last 50 cycles start less than 10 us
 after aac_rst falls, or when XIN's DC still moves by more than 1 mV over
 them. The kick shifts the pads' DC by about half the amplitude, which settles
 through Rfb and the core with a time constant of about 1 us at ff_hot and
-3 us at ss_cold, hence the longer run at ss_cold. Each kick was chosen so
+3 us at ss_cold, hence runs of 16 and 21 us. Each kick was chosen so
 that the envelope enters the judged cycles at the window's edge, and must be
 chosen again when the circuit moves the envelope's first microseconds.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run (revision 9f01458, extracted core, bias and clamp leaf)
+   * - Run (extracted core, bias and clamp leaf)
      - Judged from
      - Start
      - Change
      - Ripple
      - Row figure
-     - CPU
-   * - ff_hot, kick 8.2m
+   * - ff_cold, kick 8.2m, revision c677ff7
+     - 14.00 us
+     - 0.877 Vpp
+     - -4.00 mV
+     - 0.052 mV
+     - fall_mv 3.95, met
+   * - ss_hot, kick 6.6m, revision c677ff7
+     - 19.00 us
+     - 0.614 Vpp
+     - +1.75 mV
+     - 0.022 mV
+     - rise_mv 1.72, met
+   * - ff_hot, kick 8.2m, revision 9f01458, before the reference
      - 10.60 us
      - 0.898 Vpp
      - +2.31 mV
      - 0.013 mV
      - fall_mv -2.33, missed
-     - 187 s
-   * - ss_cold, kick 6.6m
+   * - ss_cold, kick 6.6m, revision 9f01458, before the reference
      - 19.00 us
      - 0.596 Vpp
      - -0.94 mV
      - 0.028 mV
      - rise_mv -5.36, missed
-     - 316 s
 
-Both rows miss on this circuit as the model says they must: at ff_hot the
-envelope rises from 0.90 Vpp toward the model's 0.975 Vpp, and at ss_cold it
-falls from 0.60 Vpp toward 0.566 Vpp. A run at ff_hot with kick 9m, judged at
-0.982 Vpp, fell by 0.1 mV/us, and a run at ss_cold with kick 6m stood at
-0.548 Vpp at 16 us and still rose, so the transistors hold about 0.97 Vpp at
-ff_hot and 0.55 to 0.59 Vpp at ss_cold.
+On the present circuit both rows are met: the envelope falls from just
+inside 0.9 Vpp at ff_cold and rises from just inside 0.6 Vpp at ss_hot. On
+the circuit before the reference both missed, as the model of that circuit
+said they must: at ff_hot the envelope rose from 0.90 Vpp toward the model's
+0.975 Vpp, and at ss_cold it fell from 0.60 Vpp toward 0.566 Vpp.
 
 Two long runs outside CI carry the bracket runs on for 300 us, about four of
 the loop's time constants. ``benches/bracket.py long`` fits
@@ -549,8 +569,8 @@ the run's end. Each run takes about 1.2 CPU hours (14 s a microsecond):
 
 .. code-block:: sh
 
-   make settled-high      # ff_hot, into build/settled/high
-   make settled-low       # ss_cold, into build/settled/low
+   make settled-high      # ff_cold, into build/settled/high
+   make settled-low       # ss_hot, into build/settled/low
 
 SETTLED_RUN shortens them while you work. A 36 us run at ff_hot
 (``make settled-high SETTLED_RUN=36u``, revision d2a2ea7, fitted from

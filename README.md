@@ -36,7 +36,7 @@ the whole-circuit benches simulate their extracted netlists.
           VDD ──────────────┬───────────────────────────────┐
                             │                               │
    XIN pad ──┬── xo_clamp ──┤    xo_bias ── PBIAS, NBIAS, BIAS_OK ──► xo_aac ── ICORE ──┐
-             │   (SCRs+leaf)│       ▲ EN                              ▲ RST  │AMP_OK   │
+             │   (SCRs+leaf)│       ▲ ANALOG_EN                       ▲ RST  │AMP_OK   │
              ├── C1 (board) │       │                                 │      ▼AMP_REG  ▼
              ├──────────────┼───► gate    xo_core    drain ◄──────────────────────────┐
              │              │     (NMOS gm, PMOS load, Rfb XIN–XOUT)                   │
@@ -46,7 +46,9 @@ the whole-circuit benches simulate their extracted netlists.
              └──► xo_clkbuf (AC-coupled PMOS pair, XIN against XOUT) ── clk_raw ───────┤
                                                                                        ▼
    EN, REF_OK, AMP_OK, AMP_REG, SETTLE[1:0] ───► xo_seq ── clk_en ──► sg13g2_lgcp_1 ──► CLK_OUT
-                                                   │ aac_rst, READY
+                                                   │ aac_rst, READY, analog_hold
+                                                   ▼
+                        ANALOG_EN = EN or analog_hold (held until the clock gate has closed)
 ```
 
 ## Ports
@@ -55,90 +57,104 @@ the whole-circuit benches simulate their extracted netlists.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, VSS is the substrate tie |
 | XIN, XOUT | analog pad | crystal and load capacitors, off the macro |
-| EN | input | 1 runs, 0 powers down and resets the sequencer |
+| EN | input | 1 runs; 0 stops CLK_OUT after its current pulse, then powers down and resets the sequencer |
 | SETTLE[1:0] | input | cycles of regulated amplitude before release: 16, 1024, 2048 or 4096 (16 is a test setting) |
 | CLK_OUT | output | gated 25 MHz clock |
 | READY | output | high once CLK_OUT is released |
 
+EN falling first drops the clock gate's enable on a rising edge of the
+crystal clock, so the last CLK_OUT pulse is whole, and the analog blocks power
+down one edge later. Before the clock is released, EN powers the macro down at
+once, and if the crystal clock has stopped while released, an RC timer on EN
+does so after about 1 us.
+
 ## Results
 
 doc/datasheet.rst is the user guide, with these results and the main curves.
-The figures below come from the whole sign-off run inside `.ci/run` on a clean
-clone of revision 936342c, which ended SIGNOFF OPEN with every built row met
-and only the rows of signoff/pending open. The core, the bias and the clamp
-leaf are simulated from their extracted layouts (capacitance only, fingers
-joined by `make pex`), and the amplitude loop, the clock buffer and the kit's
-cells from their schematics, so each figure is marked extracted where a drawn
-leaf carries it. Each is the worst over the five corners (tt, ss_hot,
-ss_cold, ff_hot, ff_cold) unless the row names fewer. The circuits are
-unchanged since that run. The model, loop, sequencer and flow rows come from
-`signoff sim` runs of their benches at revisions ac010e8 (model) and e8e4d35
-(loop, seqbench, flow), with the same benches and circuits.
+The figures below come from `signoff sim signoff/cobtrel.toml BENCH --corner
+CORNER` runs of every bench at every corner of its rows, at revision c677ff7,
+whose circuits and benches are those of this revision. The core, the bias and
+the clamp leaf are simulated from their extracted layouts (capacitance only,
+fingers joined by `make pex`), and the amplitude loop, the clock buffer, the
+EN timer and the kit's cells from their schematics. A figure marked extracted
+is carried by a drawn leaf, *whole circuit* means the whole macro so built,
+and *model* means the Python model with its parameters from block runs of the
+same corner. Each is the worst over the five corners (tt, ss_hot, ss_cold,
+ff_hot, ff_cold) unless the row names fewer.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| negres_extracted, negative resistance | at least 250 ohm | 335.9 ohm (extracted core) | ss_cold |
-| negres_mismatch, 100 samples | at least 250 ohm | 334.1 ohm (extracted core) | ss_hot, sample 78 |
-| xin_amplitude_low | at least 0.5 Vpp | 0.635 Vpp | ss_cold |
-| xin_amplitude_high | at most 1.0 Vpp | 0.840 Vpp | ff_cold |
-| duty_cycle | 45 to 55% | 49.7 to 53.3% | ff_cold, ss_cold |
-| clock_typical | within 100 ppm | -35.0 ppm | tt |
-| clock_corners | within 100 ppm | -64.4 ppm | ss_cold |
+| negres_extracted, negative resistance | at least 250 ohm | 360.3 ohm (extracted core) | ss_hot |
+| negres_mismatch, 100 samples | at least 250 ohm | 343.6 ohm (extracted core) | ss_hot, sample 45 |
+| xin_amplitude_low | at least 0.5 Vpp | 0.642 Vpp (whole circuit) | ss_hot |
+| xin_amplitude_high | at most 1.0 Vpp | 0.828 Vpp (whole circuit) | ff_cold |
+| duty_cycle | 45 to 55% | 49.6 to 53.3% (whole circuit) | ff_cold, ss_cold |
+| clock_typical | within 100 ppm | -32.1 ppm (whole circuit) | tt |
+| clock_corners | within 100 ppm | -57.2 ppm (whole circuit) | ss_cold |
 | clamp_capacitance | at most 120 fF | 108.5 fF (extracted leaf with the SCR model) | ss_hot |
-| clamp_leakage | at most 100 nA | 34.8 nA | ff_hot |
-| esd_clamp_voltage | at most 3.6 V | 2.82 V | ff_cold, XOUT |
-| esd_no_latch | at most 10 uA | 0.013 uA | ff_cold, XOUT |
-| esd_recovery_low | at least 0.5 Vpp | 0.641 Vpp | ss_cold, XOUT |
-| esd_recovery_high | at most 1.0 Vpp | 0.790 Vpp | ff_hot, XIN |
-| supply_running | at most 1000 uA | 370 uA | tt |
-| supply_powerdown | at most 2 uA | 0.025 uA | tt |
-| bias_startup, worst of 1 us and 1 ms ramps and a dip to 0.5 V | 0.9 to 1.1 | 1.000 | every corner |
-| loop_stability, phase margin of the amplitude loop | at least 45 deg | 109.5 deg (model, extracted core, bias and clamp leaf) | ff_cold |
-| model_startup, EN to READY from noise, SETTLE = 4096 | at most 3 ms | 1.19 ms (model) | ss_cold |
-| model_agreement, model against transistors on negative resistance | at most 10% | 0.47% (model against extracted core) | ss_cold |
-| phase_noise at 10 kHz, stretch, estimate from .noise | at most -140 dBc/Hz | -135.9 dBc/Hz (model), missed | ff_cold |
+| clamp_leakage | at most 100 nA | 34.8 nA (extracted leaf with the SCR model) | ff_hot |
+| esd_clamp_voltage | at most 3.6 V | 2.82 V (whole circuit) | ss_cold, XOUT |
+| esd_no_latch | at most 10 uA | 0.016 uA (whole circuit) | tt, XOUT |
+| esd_recovery_low | at least 0.5 Vpp | 0.643 Vpp (whole circuit) | ss_hot, XOUT |
+| esd_recovery_high | at most 1.0 Vpp | 0.771 Vpp (whole circuit) | ff_cold, XIN |
+| supply_running | at most 1000 uA | 423 uA (whole circuit) | tt |
+| supply_powerdown | at most 2 uA | 0.032 uA (whole circuit) | tt |
+| bias_startup, worst of 1 us and 1 ms ramps and a dip to 0.5 V | 0.9 to 1.1 | 1.000 (extracted bias) | every corner |
+| loop_stability, phase margin of the amplitude loop | at least 45 deg | 115.7 deg (model) | ff_cold |
+| model_startup, EN to READY from noise, SETTLE = 4096 | at most 3 ms | 1.01 ms (model) | ss_hot |
+| model_agreement, model against transistors on negative resistance | at most 10% | 0.34% (model against extracted core) | ss_hot |
+| phase_noise at 10 kHz, stretch, estimate from .noise | at most -140 dBc/Hz | -143.7 dBc/Hz (model) | ff_hot |
 | sequencer_bench, failed checks | 0 | 0 (Icarus) | no corner |
 | sequencer_reset, unknown outputs after reset | 0 | 0 (Icarus) | no corner |
 | flow_routing, violations after detailed routing | 0 | 0 (stock OpenROAD flow) | no corner |
-| flow_setup_slack, 5% derate | at least 0 ns | 23.09 ns | slow |
-| flow_hold_slack, 5% derate | at least 0 ns | 0.204 ns | fast |
+| flow_setup_slack, 5% derate | at least 0 ns | 23.00 ns | slow |
+| flow_hold_slack, 5% derate | at least 0 ns | 0.166 ns | fast |
 
-The project's own rows, from the same run:
+The project's own rows, from the same runs:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| flags_at_rest, flags with the crystal at rest for 8 us after EN | at most 10% of VDD | 0.005% | tt |
-| duty_mismatch, buffer alone, 30 samples | 45 to 55% | 47.6% | ff_cold, sample 21 |
-| setpoint_mismatch, amplitude where the steering balances, 30 samples | 0.5 to 1.0 Vpp | 0.988 Vpp | ff_hot, sample 22 |
-| esd_negative_clamp_voltage, -1 A pulse | at least -3.6 V | -3.02 V | ss_cold, XIN |
-| esd_oxide_voltage, 1 A pulse | at most 3.6 V | 2.71 V | ff_cold, XOUT |
-| esd_negative_oxide_voltage, -1 A pulse | at most 3.6 V | 3.35 V | ss_cold, XOUT |
-| hold_kick_offset, XIN at the kick against its operating point | within 20 mV | 1.24 mV | ss_hot |
-| loop_in_control, steered current in regulation | at least 2 uA | 16.9 uA | ss_hot |
-| reenable_ready_after_flags, EN raised again while the crystal rings | at least 0 ns | 745 ns | tt |
+| settled_amplitude, XIN where the loop model settles | 0.6 to 0.9 Vpp | 0.678 to 0.781 Vpp (model) | ss_hot, ff_cold |
+| settled_amplitude_mismatch, 30 samples | 0.5 to 1.0 Vpp | 0.646 Vpp (model) | ss_hot, sample 25 |
+| loop_share_margin, AMP_REG's threshold over the settled share of the tail | at least 10 points | 23.4 points (model) | ss_cold |
+| settled_bracket_high, fall beyond ripple from 0.9 Vpp | at least 0 mV | 3.95 mV (whole circuit) | ff_cold |
+| settled_bracket_low, rise beyond ripple from 0.6 Vpp | at least 0 mV | 1.72 mV (whole circuit) | ss_hot |
+| clock_stop, shortest CLK_OUT pulse or gap, EN falling at eight phases | at least 45% of a period | 47.5% (whole circuit) | tt |
+| vset_startup, V_SET after 1 us and 1 ms ramps and a dip to 0.5 V | 0.9 to 1.1 | 1.000 (schematic loop, extracted bias) | every corner |
+| flags_at_rest, flags with the crystal at rest for 8 us after EN | at most 10% of VDD | 0.012% (whole circuit) | ss_cold |
+| duty_mismatch, buffer alone, 30 samples | 45 to 55% | 47.6% (schematic) | ff_cold, sample 21 |
+| setpoint_mismatch, amplitude where the steering balances, 30 samples | 0.5 to 1.0 Vpp | 0.658 Vpp (schematic loop) | ss_hot, sample 25 |
+| esd_negative_clamp_voltage, -1 A pulse | at least -3.6 V | -3.02 V (whole circuit) | ss_cold, XIN |
+| esd_oxide_voltage, 1 A pulse | at most 3.6 V | 2.57 V (whole circuit) | ss_cold, XOUT |
+| esd_negative_oxide_voltage, -1 A pulse | at most 3.6 V | 3.36 V (whole circuit) | ss_cold, XOUT |
+| hold_kick_offset, XIN at the kick against its operating point | within 20 mV | 1.68 mV (whole circuit) | ff_hot |
+| loop_in_control, steered current in regulation | at least 2 uA | 18.9 uA (whole circuit) | ss_cold |
+| reenable_ready_after_flags, EN raised again while the crystal rings | at least 0 ns | 745 ns (whole circuit) | tt |
 
 Each drawn leaf also passes its own configuration (signoff/xo_core.toml,
-xo_bias.toml and xo_clampleaf.toml, SIGNOFF PASS in the same CI run) with zero
-DRC errors, an LVS match and one row on the block alone, simulated from
-signoff's own extraction: the core's port negative resistance with a bench
-ICORE current, the bias ratio after the three supply cases, and the clamp
-capacitance of the leaf.
+xo_bias.toml and xo_clampleaf.toml) with zero DRC errors, an LVS match and one
+row on the block alone, simulated from signoff's own extraction: the core's
+port negative resistance with a bench ICORE current, the bias ratio after the
+three supply cases, and the clamp capacitance of the leaf.
 
-That CI run took 2311 s (38.5 minutes) on 8 cores and 267 CPU minutes, over
-the 30 minutes and 120 CPU minutes that the plan budgets; the five hold runs
-alone need about 99 CPU minutes. The miss stays open in signoff/pending, and
-doc/design_review.rst (DR12) and doc/design_notes.rst (CI time) give the
-measures.
+The settled amplitude is the amplitude the product runs at for hours, while
+row 3's 300 held cycles end 12 us after the kick, inside the loop's settling
+(time constant 55 to 90 us). The loop model settles XIN at 0.735 Vpp at tt and
+0.678 to 0.781 Vpp over the corners, and at 0.692 to 0.777 Vpp at the five
+crossings of runs/crossings.toml. The bracket runs show the whole circuit
+moving inward from both edges of the 0.6 to 0.9 Vpp window, and the long runs
+of doc/design_notes.rst (Settled amplitude from long runs) follow the envelope
+until it settles.
 
 The clock frequency is taken over the last 100 of the 300 held cycles. With
-SETTLE = 16 the clock is released at about 2.9 us, 0.9 us after the kick, and
-its frequency over the first 100 cycles after release is 318 to 424 ppm low
-(clk_ppm_release), so that setting is only for testing. The clock comes within
-100 ppm of its settled frequency 88 to 139 cycles after such a release
-(`make settle`, 40 us runs at the five corners, revision 0ec7400), and every
-product setting waits 1024 cycles or more. At ff_hot the held amplitude is
-still rising at 40 us toward about 1.0 Vpp, an open item in signoff/pending
-(doc/design_notes.rst, Held amplitude at ff_hot).
+SETTLE = 16 the clock is released about 0.9 us after the kick, and its
+frequency over the first 100 cycles after release is several hundred ppm low
+(clk_ppm_release), so that setting is only for testing. Every product setting
+waits 1024 cycles or more.
+
+CI is counted in units of its own hold run at tt. Its record, against the
+budget of 8 units and 30 minutes on 8 cores, is in doc/design_review.rst (CI
+time); the budget is missed and stays open in signoff/pending (ci_time).
 
 ## Use
 
@@ -159,7 +175,7 @@ matplotlib and the klayout module, and
 | `make seqbench` | runs the sequencer's self-checking testbench and reset test in Icarus |
 | `make flow` | runs the sequencer through the kit's stock OpenROAD flow into build/flow and prints its routing and slack figures |
 | `make datasheet-runs`, `make datasheet` | runs the datasheet's benches and the model outside CI, then draws the curves of doc/datasheet.rst |
-| `make ramp`, `make smallstart`, `make settle`, `make crossings` | runs outside CI, recorded in doc/design_notes.rst |
+| `make ramp`, `make smallstart`, `make settle`, `make settled`, `make crossings` | runs outside CI, recorded in doc/design_notes.rst |
 
 Open rows, unbuilt parts and their best figures are listed in signoff/pending,
 which `make test` prints.
@@ -170,7 +186,7 @@ which `make test` prints.
 |---|---|
 | xschem/ | leaf schematics: xo_core, xo_bias, xo_aac, xo_clkbuf, xo_clampleaf |
 | layout/ | Magic scripts of the drawn leaves, the resistor-layer fix, the finger merge and the layout plot |
-| spice/ | hand-written parents: the clamp, the sequencer's ngspice wrapper, the top level |
+| spice/ | hand-written parents (the clamp, the sequencer's ngspice wrapper, the top level) and the EN timer |
 | veriloga/ | the SCR model |
 | rtl/ | the wake-up sequencer |
 | model/ | the Python model of the oscillator and the amplitude loop (doc/model.rst) |
