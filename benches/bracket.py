@@ -2,10 +2,11 @@
 """Settled amplitude of the whole circuit: bracket runs and long runs"""
 
 import math
-import os
 import sys
 
 import numpy
+
+from measure import MeasureError, read_wrdata
 
 F0 = 25e6
 
@@ -25,29 +26,12 @@ FIT_FROM = 25e-6
 COLUMNS = ("time", "v(xin)", "v(xdut.aac_rst)")
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_run(path):
     """Time, XIN and aac_rst of a wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as stream:
-        header = [name.lower() for name in stream.readline().split()]
-        if tuple(header) != COLUMNS:
-            raise MeasureError(f"{path}: columns {header}, expected {list(COLUMNS)}")
-        try:
-            table = numpy.loadtxt(stream, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: unreadable line ({error})") from None
-    if table.shape[0] < 2 or table.shape[1] != len(COLUMNS):
-        raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1] if table.size else 0} columns")
-    if not numpy.all(numpy.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not finite")
-    if numpy.any(numpy.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+    columns = read_wrdata(path)
+    if tuple(columns) != COLUMNS:
+        raise MeasureError(f"{path}: columns {list(columns)}, expected {list(COLUMNS)}")
+    return columns
 
 
 def release_time(time, aac_rst):

@@ -431,6 +431,15 @@ amplitude, as DR13 asks. The amplitude was still growing at that moment, since
 hold holds 0.635 to 0.69 Vpp at ss_cold, which is why SETTLE = 16 is a test
 setting: the product codes must cover the envelope's settling.
 
+With the set-voltage reference (revision ad8d668, the circuit of c677ff7) the
+same bench reached READY sooner: AMP_OK rose at 147.2 us with XIN at
+0.529 Vpp, aac_rst fell at 147.3 us, AMP_REG rose at 169.4 us and READY at
+170.2 us with XIN at 0.586 Vpp (2,916 s of CPU on one core, beside other
+runs). AMP_REG rose 22 us after aac_rst fell, as the envelope grew toward
+the set amplitude, and the core's settled share of 49% at ss_cold leaves
+AMP_REG's threshold 23 points away (loop_share_margin), so the start from noise cannot wait in
+regulation for ever (DR23).
+
 ESD bench time step at the pulse edge
 -------------------------------------
 
@@ -979,77 +988,16 @@ The failures met on the way, in order:
   REF_OK at least 0.29 V above the middle of the ringing supply with either
   pad pulsed, and V_SET returns to 0.1973 V against 0.1972 V before.
 
-The figures below come from `signoff sim signoff/cobtrel.toml loop` and
-`setpoint` at each corner (revision b7b35fb, schematic loop and buffer,
-extracted core, bias and clamp leaf). The set point is the setpoint bench's
-balance, the share is ICORE at the held point over the setpoint bench's tail,
-and the AMP_REG share is the core's share when AMP_REG rises on the setpoint
-ramp. On a ramp four times slower it read 1 to 5 points higher, so the
-ramp's figure errs toward a smaller margin.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - settled amplitude a0_vpp
-     - 0.750
-     - 0.696
-     - 0.698
-     - 0.809
-     - 0.800
-   * - set point, setpoint bench
-     - 0.699
-     - 0.688
-     - 0.698
-     - 0.718
-     - 0.718
-   * - tail, uA
-     - 58.6
-     - 53.3
-     - 49.7
-     - 69.8
-     - 66.2
-   * - settled share of the tail
-     - 45%
-     - 51%
-     - 53%
-     - 41%
-     - 38%
-   * - AMP_REG share
-     - 73%
-     - 73%
-     - 68%
-     - 76%
-     - 74%
-   * - AMP_OK over the set point
-     - 75%
-     - 83%
-     - 79%
-     - 70%
-     - 68%
-   * - loop gain
-     - 2.72
-     - 1.65
-     - 2.34
-     - 2.43
-     - 3.66
-   * - phase margin, deg
-     - 111.5
-     - 127.4
-     - 115.3
-     - 114.3
-     - 105.8
-   * - 1/(p_env (1 + T0)), us
-     - 68
-     - 90
-     - 73
-     - 70
-     - 55
+With the reference, the loop model of the first describing window put the
+settled amplitude at 0.750, 0.696, 0.698, 0.809 and 0.800 Vpp at tt, ss_hot,
+ss_cold, ff_hot and ff_cold, with loop gains of 1.65 to 3.66 and phase
+margins of 105.8 to 127.4 degrees, and the setpoint bench's balance at 0.688
+to 0.718 Vpp (revision b7b35fb). With the model's describing points taken
+after the pads settle and the detector's lag taken off, the loop bench gives
+0.735, 0.678, 0.698, 0.771 and 0.781 Vpp, settled shares of 39.6 to 54.3% of
+the tail, AMP_REG's threshold at 72.6 to 84.4% and loop gains of 1.45 to 2.30
+(revision c677ff7, doc/model.rst, Results). The loop settles with
+1/(p_env (1 + T0)) of 51 to 83 us.
 
 V_SET itself reads 198.2, 197.1, 196.3 and 194.4 mV at 0, 27, 50 and 100 C at
 tt, and stays within 192.6 to 199.3 mV over the five corners' processes,
@@ -1057,10 +1005,12 @@ supplies and passives and the three crossings at those temperatures
 (hand-run operating points of the bias and the loop, extracted bias). The
 amplifier's offset stays within 1.3 mV there.
 
-One loop run at each crossing (the loop bench's decks run by hand with the
-crossing's models) gave 0.741 Vpp at ss, 1.08 V, 0 C with typical passives,
-0.796 Vpp at ff, 1.08 V, 100 C and 0.704 Vpp at ss, 1.32 V, 0 C, with phase
-margins of 111 to 119 degrees.
+At the five crossings of runs/crossings.toml the loop bench gives 0.737 Vpp
+(ss, 1.08 V, 0 C, typical passives), 0.756 Vpp (ff, 1.08 V, 100 C), 0.703 Vpp
+(ss, 1.32 V, 0 C), 0.777 Vpp (ss_hot with bcs passives) and 0.692 Vpp
+(ff_cold with wcs passives), with share margins of 24.9 to 37.7 points and
+phase margins of 118.7 to 129.4 degrees (``signoff sim runs/crossings.toml
+loop``, revision c677ff7).
 
 The whole circuit holds XIN at 0.698 to 0.772 Vpp at tt, 0.642 to 0.698 Vpp at
 ss_hot and 0.760 to 0.833 Vpp at ff_hot over row 3's 300 cycles, steering 28.1,
