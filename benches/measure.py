@@ -65,16 +65,16 @@ def kick_time(time, current):
 
 
 def held_bounds(time, value, kick, count, nominal=25e6):
-    """count cycles of value from the first whole cycle after the kick.
+    """count cycles of one nominal period each, from one period after the kick.
 
-    The window starts at the first rising crossing that comes a nominal period
-    or more after the kick, so the kick's own cycle never counts, whatever
-    level the crossings are taken at. Each held cycle then lasts one nominal
-    period: while the pads' DC settles, a crossing of the window's mean can
-    go missing and merge two cycles into one that spans the DC step.
+    The window is fixed by time alone, so the kick's own cycle never counts
+    and no crossing level can move the start. A crossing of the run's mean
+    can lie many cycles late while the pads' DC settles after the kick, and
+    peak-to-peak and cycle means over a whole period need no crossing.
     """
-    first = cycle_bounds(time, value, kick + 1.0 / nominal, 1)[0]
-    bounds = first + numpy.arange(count + 1) / nominal
+    if time[0] > kick:
+        raise MeasureError(f"the run starts after the kick at {kick:g} s")
+    bounds = kick + (1 + numpy.arange(count + 1)) / nominal
     if bounds[-1] > time[-1]:
         raise MeasureError(f"the run ends {1e9 * (bounds[-1] - time[-1]):.1f} ns before the last held cycle")
     return bounds

@@ -12,7 +12,7 @@ sequencer holds CLK_OUT low until the amplitude is steady.
 The loop's set voltage comes from its own reference, a Banba-type sum of a
 PTAT and a CTAT current from npn13G2 diodes in rppd resistors, so it moves
 little with process and temperature. The loop model puts the settled XIN
-amplitude at 0.70 to 0.81 Vpp over the five corners.
+amplitude at 0.735 Vpp at tt and 0.68 to 0.78 Vpp over the five corners.
 
 Each pad carries a local diode-triggered SCR clamp whose N-well is tied to
 VDD, so its anode junction is reverse-biased and adds little capacitance. A
@@ -27,7 +27,7 @@ Block diagram
             VDD ──────────────┬───────────────────────────────┐
                               │                               │
      XIN pad ──┬── xo_clamp ──┤    xo_bias ── PBIAS, NBIAS, BIAS_OK ──► xo_aac ── ICORE ──┐
-               │   (SCRs+leaf)│       ▲ EN                              ▲ RST  │AMP_OK   │
+               │   (SCRs+leaf)│       ▲ ANALOG_EN                       ▲ RST  │AMP_OK   │
                ├── C1 (board) │       │                                 │      ▼AMP_REG  ▼
                ├──────────────┼───► gate    xo_core    drain ◄──────────────────────────┐
                │              │     (NMOS gm, PMOS load, Rfb XIN–XOUT)                   │
@@ -37,7 +37,9 @@ Block diagram
                └──► xo_clkbuf (AC-coupled PMOS pair, XIN against XOUT) ── clk_raw ───────┤
                                                                                          ▼
      EN, REF_OK, AMP_OK, AMP_REG, SETTLE[1:0] ───► xo_seq ── clk_en ──► sg13g2_lgcp_1 ──► CLK_OUT
-                                                     │ aac_rst, READY
+                                                     │ aac_rst, READY, analog_hold
+                                                     ▼
+                          ANALOG_EN = EN or analog_hold (held until the clock gate has closed)
 
 Ports
 -----
@@ -119,7 +121,7 @@ CLK_OUT and READY rises. Do not use CLK_OUT before READY is high.
    * - 0, 0
      - 16
      - Test setting. The clock is released inside the loop's settling and
-       runs 318 to 424 ppm low for its first 100 cycles.
+       runs 342 to 421 ppm low for its first 100 cycles.
    * - 0, 1
      - 1024
      - Product setting
@@ -131,13 +133,13 @@ CLK_OUT and READY rises. Do not use CLK_OUT before READY is high.
      - Product setting
 
 After a release at 16 cycles from a 0.7 Vpp start, the clock comes within
-100 ppm of its settled frequency 3.5 to 5.6 us (88 to 139 cycles) later at
+100 ppm of its settled frequency 3.7 to 6.2 us (92 to 156 cycles) later at
 the five corners (whole circuit, 40 us hold runs of ``make settle`` at
-revision 0ec7400). Every product setting waits at least 1024 cycles, so
+revision 79050da). Every product setting waits at least 1024 cycles, so
 CLK_OUT is released with XIN inside 0.5 to 1.0 Vpp and the clock within
-100 ppm. The amplitude loop itself settles with a time constant near 70 us
-(model, and 68 us in a transistor step response at tt), so at the longest
-code the amplitude is still a few percent from its final value at release.
+100 ppm. The amplitude loop itself settles with a time constant of 51 to
+83 us (model, and 72 us in the long run at ss_hot), so at the longest code
+the amplitude is still a few percent from its final value at release.
 
 Lowering EN stops CLK_OUT first and then powers the macro down. The
 sequencer takes EN through a two-flop synchroniser on the crystal clock and
@@ -164,8 +166,9 @@ Results
 
 The locked rows come first, then the project's own. Every figure comes from
 ``signoff sim signoff/cobtrel.toml BENCH --corner CORNER`` runs of each bench
-at every corner of its rows, at revision c677ff7, and each is the worst over
-the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names
+at every corner of its rows, at revision c677ff7 (the hold figures measured
+again from the same waveforms with this revision's held window), and each is
+the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names
 fewer. In the source column, *extracted* means the drawn leaf that carries
 the figure is simulated from its extracted layout (capacitance only),
 *schematic* means the block is simulated from its schematic, and *whole
@@ -201,7 +204,7 @@ schematic loop and buffer).
      - whole circuit
    * - xin_amplitude_high
      - at most 1.0 Vpp
-     - 0.828 Vpp
+     - 0.826 Vpp
      - ff_cold
      - whole circuit
    * - duty_cycle
@@ -421,12 +424,12 @@ XIN amplitude and duty cycle
 
 .. figure:: datasheet/hold.png
 
-   Left, XIN peak-to-peak of every cycle from the kick at 2 us to 40 us.
+   Left, XIN peak-to-peak of every cycle from the kick at 0.25 us to 40 us.
    Middle and right, the XIN range over the 300 cycles that row 3 holds and
    the CLK_OUT duty cycle range after release, at each corner's temperature
    (ss corners drawn left, ff corners right of their temperature). Whole
    circuit, long hold runs of ``signoff sim runs/cobtrel_runs.toml settle``
-   at revision 0ec7400.
+   at revision 79050da, measured with the held window of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -438,40 +441,40 @@ XIN amplitude and duty cycle
      - Clock, last 100 cycles
      - Supply current
    * - tt
-     - 0.697 to 0.819 Vpp
-     - 49.8 to 52.5%
-     - -23.3 ppm
-     - 370 uA
+     - 0.698 to 0.755 Vpp
+     - 49.8 to 52.6%
+     - -21.1 ppm
+     - 423 uA
    * - ss_hot
-     - 0.643 to 0.748 Vpp
-     - 50.1 to 53.0%
-     - -34.9 ppm
+     - 0.642 to 0.692 Vpp
+     - 50.2 to 53.0%
+     - -35.8 ppm
      - 402 uA
    * - ss_cold
-     - 0.634 to 0.763 Vpp
-     - 50.3 to 53.3%
-     - -44.4 ppm
-     - 202 uA
+     - 0.644 to 0.695 Vpp
+     - 49.7 to 53.3%
+     - -32.4 ppm
+     - 384 uA
    * - ff_hot
-     - 0.758 to 0.834 Vpp
-     - 50.4 to 52.2%
-     - 3.9 ppm
-     - 729 uA
+     - 0.760 to 0.823 Vpp
+     - 50.3 to 52.1%
+     - -10.1 ppm
+     - 495 uA
    * - ff_cold
-     - 0.761 to 0.894 Vpp
-     - 49.7 to 52.0%
-     - -9.5 ppm
-     - 390 uA
+     - 0.762 to 0.826 Vpp
+     - 49.6 to 52.0%
+     - -8.8 ppm
+     - 436 uA
 
-The clock figure of these runs is taken over the last 100 of the 925 cycles
-after release, at 36 to 40 us, where it drifts by under 0.31 ppm/us. Note
-that the XIN amplitude at ff_hot is still rising at 40 us (0.83 Vpp, by about
-2.3 mV/us). The model puts its settled amplitude at 1.02 Vpp and, fitted to
-the last 18 us of the run, the transistor run heads for about 1.0 Vpp, at the
-upper edge of the 0.5 to 1.0 Vpp window. Row 3, taken over 300 cycles from
-0.7 Vpp, is met, but the settled amplitude at ff_hot is an open item in
-signoff/pending. At ss_cold the amplitude falls toward about 0.59 Vpp
-(model 0.56 Vpp).
+The clock figure of these runs is taken over the last 100 of the 969 cycles
+after release, at 36 to 40 us, where it drifts by under 0.26 ppm/us. The
+first 300 cycles equal those of the hold bench, whose runs end at 12.65 us.
+The envelope is still moving at 40 us, toward the settled amplitude that the
+loop model gives (0.678 Vpp at ss_hot to 0.781 Vpp at ff_cold). Two runs of
+300 us (``make settled``) follow it until it settles: at ss_hot it settles at
+0.680 Vpp with a time constant of 72 us, against 0.678 Vpp from the model,
+and at ff_cold at FFCOLD_SETTLED Vpp against 0.781 Vpp. The bracket rows check
+the same in CI from each edge of the 0.6 to 0.9 Vpp window.
 
 Pad clamp
 ~~~~~~~~~
@@ -561,11 +564,12 @@ Start-up from noise
    revision 0ec7400, as the figure's footnote names them.
 
 The model starts from the noise at XIN that .noise gives over the crystal's
-bandwidth (0.15 to 0.32 uVpp), grows it with the negative resistance of a
+bandwidth (0.18 to 0.34 uVpp), grows it with the negative resistance of a
 describing function of the core taken from short transistor runs, and adds
 the synchroniser, the loop's capture and the settle count. The start-up from
-EN to READY is 0.83 ms at tt, 1.11 ms at ss_hot, 1.19 ms at ss_cold, 0.70 ms
-at ff_hot and 0.67 ms at ff_cold, of which 164 us is the settle count.
+EN to READY is 0.73 ms at tt, 1.01 ms at ss_hot, 0.86 ms at ss_cold, 0.68 ms
+at ff_hot and 0.60 ms at ff_cold, of which 164 us is the settle count (model
+run at revision 94a6536).
 doc/model.rst gives the equations and what is simulated for each parameter.
 
 Frequency pulling
@@ -579,9 +583,9 @@ Frequency pulling
    gives the slope and the frequency error of the unloaded pad at each
    corner.
 
-Added at both pads, 1 fF moves the clock by -0.011 to -0.015 ppm. The clamp's
-105 to 109 fF costs 1.2 to 1.6 ppm, and the six diode pairs' 301 to 329 fF
-would cost 3.4 to 4.8 ppm. The frequency error that remains comes mostly from
+Added at both pads, 1 fF moves the clock by -0.011 to -0.016 ppm. The clamp's
+105 to 109 fF costs 1.2 to 1.7 ppm, and the six diode pairs' 301 to 329 fF
+would cost 3.5 to 4.9 ppm (model run at revision 94a6536). The frequency error that remains comes mostly from
 the corners of the load capacitors, which the benches draw from the kit's
 cap_cmim.
 
@@ -590,14 +594,17 @@ Phase noise
 
 .. figure:: datasheet/phase_noise.png
 
-   Phase noise in Leeson's form from the noise of the core and bias at the
-   start-up operating point, with the crystal's loaded Q. An estimate from
-   .noise, because ngspice has no periodic noise analysis.
+   Phase noise in Leeson's form from the noise of the loaded port with the
+   core at its regulated current and XIN at the loop model's settled
+   amplitude, with the crystal's loaded Q. An estimate from .noise, because
+   ngspice has no periodic noise analysis. Model run at revision 94a6536.
 
-At 10 kHz the estimate is -140.2 dBc/Hz at ss_hot and -135.9 dBc/Hz at
-ff_cold, so the stretch row of -140 dBc/Hz is missed at four of the five
-corners. The estimate takes the core at its full start-up current, not at
-the regulated current, and a clocked buffer's noise is not in it.
+At 10 kHz the estimate is -146.4 dBc/Hz at ss_cold to -143.7 dBc/Hz at
+ff_hot, so the stretch row of -140 dBc/Hz is met at every corner. The
+estimate takes the core at the current that the loop holds (23 to 30 uA of
+ICORE, 40 to 54% of the start-up current), and a clocked buffer's noise is
+not in it. Taken at the start-up bias on the circuit before the set-voltage
+reference, the estimate read -135.9 to -140.2 dBc/Hz.
 
 Layout
 ------

@@ -186,8 +186,9 @@ def settle_case(folder, corner, temp, vdd):
     xin = 0.35 + amplitude * numpy.sin(2 * numpy.pi * 25e6 * time)
     xout = 0.35 - amplitude * numpy.sin(2 * numpy.pi * 25e6 * time)
     ready = vdd * (time > 2.9e-6)
-    table = numpy.column_stack([time, xin, xout, ready])
-    numpy.savetxt(run / "settle.dat", table, header="time v(xin) v(xout) v(ready)", comments=" ")
+    kick = 7e-3 * ((time >= 2e-6) & (time < 2.001e-6))
+    table = numpy.column_stack([time, xin, xout, ready, kick])
+    numpy.savetxt(run / "settle.dat", table, header="time v(xin) v(xout) v(ready) kick", comments=" ")
 
 
 def test_plots_from_the_test_cases(tmp_path):
@@ -214,6 +215,13 @@ def test_plots_fail_on_a_missing_or_garbled_input(tmp_path):
     (settle / "spec" / "settle" / "tt" / "settle.dat").write_text("time v(xin)\n0 0.1\nfoo bar\n")
     with pytest.raises(MeasureError):
         plot.main(["plot.py", "hold", f"{settle}@abc1234", str(tmp_path / "out.png")])
+    kickless = tmp_path / "kickless"
+    settle_case(kickless, "tt", 27, 1.2)
+    data = kickless / "spec" / "settle" / "tt" / "settle.dat"
+    table = numpy.loadtxt(data, skiprows=1)[:, :4]
+    numpy.savetxt(data, table, header="time v(xin) v(xout) v(ready)", comments=" ")
+    with pytest.raises(MeasureError, match="no column kick"):
+        plot.main(["plot.py", "hold", f"{kickless}@abc1234", str(tmp_path / "out.png")])
 
 
 def test_dc_points_reader(tmp_path):

@@ -111,9 +111,8 @@ def test_amplitude_extremes_in_both_orders():
 
 def test_held_window_starts_after_the_kick():
     found = figures()
-    # Rising crossings lie on whole periods, so the first one a period after
-    # the kick comes two periods after it
-    assert found["held_after_kick_ns"][0] == pytest.approx(2e9 / F0, abs=0.1)
+    # The window opens exactly one period after the kick
+    assert found["held_after_kick_ns"][0] == pytest.approx(1e9 / F0, abs=0.01)
 
 
 def held_case():
@@ -127,7 +126,7 @@ def test_held_window_leaves_out_the_kick_cycle():
     assert start == pytest.approx(99.5e-9, abs=0.1e-9)
     bounds = measure.held_bounds(time, xin - xout, start, 18)
     swing = measure.peak_to_peak(time, xin, bounds)
-    assert bounds[0] >= start + 1 / F0
+    assert bounds[0] == pytest.approx(start + 1 / F0, rel=1e-9)
     assert (swing.min(), swing.max()) == pytest.approx((0.840, 0.840), abs=0.002)
 
 
@@ -163,7 +162,7 @@ def test_held_cycles_last_one_period_when_a_crossing_goes_missing():
     held = measure.held_bounds(time, value, kick, 10)
     assert numpy.diff(crossed).max() == pytest.approx(2 * period, rel=1e-3)
     assert numpy.diff(held) == pytest.approx(numpy.full(10, period), rel=1e-9)
-    assert 2 * period <= held[0] < 2.05 * period
+    assert held[0] == pytest.approx(kick + period, rel=1e-9)
 
 
 def test_held_cycles_must_fit_in_the_run():
@@ -341,3 +340,27 @@ def test_settle_time_needs_a_final_window():
     rises = chirped_edges(10e-6, -400, end=12e-6)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(rises, 12e-6)
+
+
+def test_held_window_opens_one_period_after_the_kick_during_a_dc_step():
+    time = numpy.arange(0, 2e-6, 25e-12)
+    period = 1 / F0
+    kick = 100e-9
+    after = time >= kick
+    # XIN - XOUT swings 0.7 V about a DC step of 1 V that decays over 400 ns,
+    # so its first six cycles never cross the run's mean
+    step = 1.0 * numpy.exp(-(time - kick) / 400e-9) * after
+    value = 0.35 * numpy.sin(2 * numpy.pi * F0 * (time - kick)) * after + step
+    crossed = measure.cycle_bounds(time, value, kick + period, 1)
+    held = measure.held_bounds(time, value, kick, 10)
+    assert crossed[0] > kick + 5 * period
+    assert held[0] == pytest.approx(kick + period, rel=1e-9)
+    swing = measure.peak_to_peak(time, value, held)
+    # The sine's 0.7 V plus about half of the step's 86 mV fall over the cycle
+    assert swing[0] == pytest.approx(0.743, abs=0.005)
+
+
+def test_held_window_needs_the_kick_inside_the_run():
+    time = numpy.arange(1e-6, 2e-6, 25e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.held_bounds(time, numpy.sin(2 * numpy.pi * F0 * time), 0.5e-6, 10)

@@ -343,12 +343,13 @@ def hold_corners(run):
 
 
 def hold_waveform(folder):
+    """Columns of a settle run and the time of its crystal kick."""
     print(f"reading {folder / 'settle.dat'}")
     columns = measure.read_wrdata(folder / "settle.dat")
-    for name in ("v(xin)", "v(xout)", "v(ready)"):
+    for name in ("v(xin)", "v(xout)", "v(ready)", "kick"):
         if name not in columns:
             raise MeasureError(f"{folder / 'settle.dat'}: no column {name}")
-    return columns
+    return columns, measure.kick_time(columns["time"], columns["kick"])
 
 
 def hold_command(args):
@@ -367,8 +368,8 @@ def hold_command(args):
         right.plot([temp, temp], duty, "-", color=colour, lw=3)
         print(f"{corner}: XIN {vpp[0]:.3f} to {vpp[1]:.3f} Vpp, duty {duty[0]:.1f} to {duty[1]:.1f}%")
 
-        columns = hold_waveform(folder)
-        time, swing = envelope(columns["time"], columns["v(xin)"], columns["v(xout)"], args.kick)
+        columns, kick = hold_waveform(folder)
+        time, swing = envelope(columns["time"], columns["v(xin)"], columns["v(xout)"], kick)
         step = max(1, len(time) // 400)
         left.plot(1e6 * time[::step], swing[::step], color=colour, lw=0.8, label=f"{corner}, {parameters.get('vdd', float('nan')):g} V")
     for axis, low, high in ((left, 0.5, 1.0), (middle, 0.5, 1.0), (right, 45, 55)):
@@ -491,17 +492,17 @@ def startup_command(args):
 
         # Place the hold run on the model's time axis, then show both from its kick
         parameters, figures, folder = holds[corner]
-        columns = hold_waveform(folder)
-        hold_time, hold_vpp = envelope(columns["time"], columns["v(xin)"], columns["v(xout)"], args.kick)
+        columns, kick = hold_waveform(folder)
+        hold_time, hold_vpp = envelope(columns["time"], columns["v(xin)"], columns["v(xout)"], kick)
         ready = measure.crossings(columns["time"], columns["v(ready)"], parameters["vdd"] / 2)
         shift, how = align_hold(models[corner], hold_time, hold_vpp, ready[0] if len(ready) else None)
         notes.append(f"{corner} {how}")
-        origin = 1e6 * (args.kick + shift)
+        origin = 1e6 * (kick + shift)
         right.plot(time - origin, startup["xin_vpp"], color=colour, lw=0.9)
         right.plot(1e6 * (hold_time + shift) - origin, hold_vpp, color=colour, lw=0.9, ls="--")
-        span = 1e6 * (hold_time[-1] - args.kick)
+        span = 1e6 * (hold_time[-1] - kick)
         if len(ready):
-            right.axvline(1e6 * (ready[0] - args.kick), color=colour, lw=0.6, ls=":")
+            right.axvline(1e6 * (ready[0] - kick), color=colour, lw=0.6, ls=":")
     left.set_xlabel("time from EN (ms)")
     left.set_ylabel("XIN (Vpp)")
     left.legend(fontsize=6, loc="lower right")
@@ -570,7 +571,6 @@ def main(argv):
     command = commands.add_parser("hold", help="XIN amplitude and duty cycle of the long hold runs")
     command.add_argument("run", help=runs)
     command.add_argument("out")
-    command.add_argument("--kick", type=float, default=2e-6, help="time of the crystal kick (s)")
     command.set_defaults(func=hold_command)
 
     command = commands.add_parser("clamp", help="pulse I-V of the clamp and the kit diodes")
@@ -585,7 +585,6 @@ def main(argv):
     command.add_argument("model", help=runs)
     command.add_argument("out")
     command.add_argument("--hold", help=runs)
-    command.add_argument("--kick", type=float, default=2e-6, help="time of the crystal kick in the hold run (s)")
     command.set_defaults(func=startup_command)
 
     for name, func in (("pulling", pulling_command), ("phase-noise", phase_noise_command)):

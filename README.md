@@ -73,7 +73,9 @@ does so after about 1 us.
 doc/datasheet.rst is the user guide, with these results and the main curves.
 The figures below come from `signoff sim signoff/cobtrel.toml BENCH --corner
 CORNER` runs of every bench at every corner of its rows, at revision c677ff7,
-whose circuits and benches are those of this revision. The core, the bias and
+whose circuits and benches are those of this revision. Only the hold
+measure's window has changed since, and the hold figures are measured again
+from the same waveforms with this revision's window. The core, the bias and
 the clamp leaf are simulated from their extracted layouts (capacitance only,
 fingers joined by `make pex`), and the amplitude loop, the clock buffer, the
 EN timer and the kit's cells from their schematics. A figure marked extracted
@@ -87,7 +89,7 @@ ff_hot, ff_cold) unless the row names fewer.
 | negres_extracted, negative resistance | at least 250 ohm | 360.3 ohm (extracted core) | ss_hot |
 | negres_mismatch, 100 samples | at least 250 ohm | 343.6 ohm (extracted core) | ss_hot, sample 45 |
 | xin_amplitude_low | at least 0.5 Vpp | 0.642 Vpp (whole circuit) | ss_hot |
-| xin_amplitude_high | at most 1.0 Vpp | 0.828 Vpp (whole circuit) | ff_cold |
+| xin_amplitude_high | at most 1.0 Vpp | 0.826 Vpp (whole circuit) | ff_cold |
 | duty_cycle | 45 to 55% | 49.6 to 53.3% (whole circuit) | ff_cold, ss_cold |
 | clock_typical | within 100 ppm | -32.1 ppm (whole circuit) | tt |
 | clock_corners | within 100 ppm | -57.2 ppm (whole circuit) | ss_cold |
