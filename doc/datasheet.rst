@@ -313,12 +313,12 @@ schematic loop and buffer).
      - fast Liberty
      - stock OpenROAD flow
    * - settled_amplitude
-     - 0.6 to 0.9 Vpp
+     - 0.605 to 0.895 Vpp
      - 0.678 to 0.781 Vpp
      - ss_hot, ff_cold
      - model
    * - settled_amplitude_mismatch, 30 samples
-     - 0.5 to 1.0 Vpp
+     - 0.505 to 0.995 Vpp
      - 0.646 Vpp
      - ss_hot, sample 25
      - model
@@ -473,8 +473,10 @@ The envelope is still moving at 40 us, toward the settled amplitude that the
 loop model gives (0.678 Vpp at ss_hot to 0.781 Vpp at ff_cold). Two runs of
 300 us (``make settled``) follow it until it settles: at ss_hot it settles at
 0.680 Vpp with a time constant of 72 us, against 0.678 Vpp from the model,
-and at ff_cold at FFCOLD_SETTLED Vpp against 0.781 Vpp. The bracket rows check
-the same in CI from each edge of the 0.6 to 0.9 Vpp window.
+and at ff_cold at 0.779 Vpp with 45 us against 0.781 Vpp. The model's rows
+of the settled amplitude therefore hold it within the window less a
+tolerance of 5 mVpp, and the bracket rows check the transistors in CI from
+each edge of the 0.6 to 0.9 Vpp window.
 
 Pad clamp
 ~~~~~~~~~

@@ -780,6 +780,18 @@ from the first, and both runs read 0.697 to 0.756 Vpp. At the five corners
 the hold bench then gives 0.635 (ss_cold) to 0.827 Vpp (ff_cold), against
 0.635 to 0.840 Vpp in the CI run of 936342c.
 
+That start was still a crossing of the mean over the rest of the run. In the
+40 us settle runs of revision 79050da, whose first 300 cycles are those of
+the hold runs, the pads' DC after the kick kept XIN - XOUT off that mean for
+up to 19 cycles, and the window opened 81 to 761 ns after the kick, against
+42 ns in the hold runs. Since each held cycle lasts one nominal period and
+a peak-to-peak or a mean over a whole period needs no crossing, the window
+now opens exactly one period after the kick, fixed by time. The hold runs of
+the five corners then read within 2.5 mV of their earlier figures (0.642 to
+0.826 Vpp), and the settle runs read the same 300 cycles as the hold runs.
+tests/test_measure.py holds a case in which a DC step keeps the crossings
+away for six cycles.
+
 Icarus and unknown concatenations
 ---------------------------------
 
@@ -901,6 +913,22 @@ at 0.60 Vpp at ss_cold it fell by 0.9 mV over the last 2 us of a 21 us run
 0.976 Vpp (settled run, revision d2a2ea7). The cause is the set voltage's
 spread over process and temperature, as in Held amplitude at ff_hot. Its fix
 is the set-voltage reference below.
+
+Settled amplitude from long runs
+--------------------------------
+
+`make settled` carries the two bracket runs on for 300 us and fits
+A + B exp(-t / tau) to the per-cycle peak-to-peak from 25 us after aac_rst
+falls (benches/bracket.py long). At revision c677ff7 (extracted core, bias
+and clamp leaf, the rest schematic) the run at ff_cold from 0.856 Vpp settled
+at 0.7786 Vpp with tau = 45 us, and the run at ss_hot from 0.620 Vpp at
+0.6797 Vpp with tau = 72 us. Fitting only the later half of each run moved
+the asymptote by 0.12 and 0.03 mVpp. The loop model gives 0.7810 and
+0.6780 Vpp there, so it lies within 2.4 mVpp of the transistors, and its two
+rows of the settled amplitude are narrowed by 5 mVpp at each edge. The runs
+took 6,724 and 5,829 s of CPU, each on one core beside other runs. An earlier
+36 us run at ff_hot on the circuit before the reference (revision d2a2ea7)
+fitted 0.976 Vpp.
 
 Kick and the pads' DC in the bracket runs
 -----------------------------------------

@@ -347,8 +347,9 @@ clock buffer and kit cells from their schematics) unless a run is named.
        counted or not with the crossing level (0.894 against 0.840 Vpp at
        ff_cold).
      - minor
-     - The window starts at the first rising crossing a nominal period or
-       more after the kick, and each held cycle lasts one nominal period.
+     - The window starts exactly one nominal period after the kick, and
+       each held cycle lasts one nominal period, so no crossing level enters
+       the window.
      - tests/test_measure.py, on a case in tests/cases where the two
        readings differ.
    * - DR23

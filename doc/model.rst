@@ -572,9 +572,32 @@ the run's end. Each run takes about 1.2 CPU hours (14 s a microsecond):
    make settled-high      # ff_cold, into build/settled/high
    make settled-low       # ss_hot, into build/settled/low
 
-SETTLED_RUN shortens them while you work. A 36 us run at ff_hot
-(``make settled-high SETTLED_RUN=36u``, revision d2a2ea7, fitted from
-25.5 us, 501 s of CPU) gave settled_vpp = 0.976 Vpp with an error of
-1.7 mVpp and tau = 64 us, with 52 mVpp of its step still to come. The full
-runs have not been made.
+SETTLED_RUN shortens them while you work. The full runs at revision c677ff7
+(extracted core, bias and clamp leaf, the rest schematic) gave:
 
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - settled_vpp
+     - settled_error_mvpp
+     - tau
+     - Model's A0
+     - CPU
+   * - ff_cold, kick 8.2m, 300 us
+     - 0.7786 Vpp
+     - 0.12
+     - 45 us
+     - 0.7810 Vpp
+     - 6,724 s
+   * - ss_hot, kick 6.6m, 300 us
+     - 0.6797 Vpp
+     - 0.03
+     - 72 us
+     - 0.6780 Vpp
+     - 5,829 s
+
+The model lies within 2.4 mVpp of the transistors at both corners.
+settled_amplitude and settled_amplitude_mismatch are therefore narrowed by a
+tolerance of 5 mVpp, about twice that, to 0.605 to 0.895 Vpp and 0.505 to
+0.995 Vpp.

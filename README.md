@@ -116,8 +116,8 @@ The project's own rows, from the same runs:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| settled_amplitude, XIN where the loop model settles | 0.6 to 0.9 Vpp | 0.678 to 0.781 Vpp (model) | ss_hot, ff_cold |
-| settled_amplitude_mismatch, 30 samples | 0.5 to 1.0 Vpp | 0.646 Vpp (model) | ss_hot, sample 25 |
+| settled_amplitude, XIN where the loop model settles | 0.605 to 0.895 Vpp (0.6 to 0.9 less the model's tolerance) | 0.678 to 0.781 Vpp (model) | ss_hot, ff_cold |
+| settled_amplitude_mismatch, 30 samples | 0.505 to 0.995 Vpp | 0.646 Vpp (model) | ss_hot, sample 25 |
 | loop_share_margin, AMP_REG's threshold over the settled share of the tail | at least 10 points | 23.4 points (model) | ss_cold |
 | settled_bracket_high, fall beyond ripple from 0.9 Vpp | at least 0 mV | 3.95 mV (whole circuit) | ff_cold |
 | settled_bracket_low, rise beyond ripple from 0.6 Vpp | at least 0 mV | 1.72 mV (whole circuit) | ss_hot |
@@ -144,9 +144,11 @@ row 3's 300 held cycles end 12 us after the kick, inside the loop's settling
 (time constant 55 to 90 us). The loop model settles XIN at 0.735 Vpp at tt and
 0.678 to 0.781 Vpp over the corners, and at 0.692 to 0.777 Vpp at the five
 crossings of runs/crossings.toml. The bracket runs show the whole circuit
-moving inward from both edges of the 0.6 to 0.9 Vpp window, and the long runs
-of doc/design_notes.rst (Settled amplitude from long runs) follow the envelope
-until it settles.
+moving inward from both edges of the 0.6 to 0.9 Vpp window, and two 300 us
+runs outside CI (`make settled`, doc/design_notes.rst) follow the envelope
+until it settles: 0.680 Vpp at ss_hot and 0.779 Vpp at ff_cold, within
+2.4 mVpp of the model. The model's rows are therefore narrowed by a tolerance
+of 5 mVpp.
 
 The clock frequency is taken over the last 100 of the 300 held cycles. With
 SETTLE = 16 the clock is released about 0.9 us after the kick, and its
