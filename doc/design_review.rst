@@ -320,10 +320,11 @@ clock buffer and kit cells from their schematics) unless a run is named.
      - V_SET and the steering tail come from a Banba-type reference of
        npn13G2 diodes inside xo_aac (design_notes.rst, Set-voltage
        reference). V_SET is 194 to 198 mV from 0 to 100 C at tt.
-     - settled_amplitude (loop model, every corner, 0.6 to 0.9 Vpp):
-       0.678 to 0.781 Vpp. settled_amplitude_mismatch (30 samples at ss_hot,
-       0.5 to 1.0 Vpp). The bracket rows of DR24. Long runs outside CI at
-       ff_cold and ss_hot (``make settled``), recorded in design_notes.rst.
+     - settled_amplitude (loop model, every corner, 0.6 to 0.9 Vpp less a
+       5 mVpp tolerance): 0.678 to 0.781 Vpp, and 0.692 to 0.777 Vpp at the
+       five crossings. settled_amplitude_mismatch (30 samples at ss_hot):
+       0.646 to 0.738 Vpp. The bracket rows of DR24. Long runs outside CI
+       (``make settled``): 0.779 Vpp at ff_cold, 0.680 Vpp at ss_hot.
    * - RV7
      - EN falling in the high half of clk_raw cut the last CLK_OUT pulse to
        2 to 11 ns, accepted at first under DR21.
@@ -360,7 +361,8 @@ clock buffer and kit cells from their schematics) unless a run is named.
        AMP_REG's pull-ups come from the same current.
      - loop_share_margin (loop model, every corner, at least 10 points):
        23.4 points at ss_cold, settled share 39.6 to 54.3%. make smallstart
-       at ss_cold, recorded in design_notes.rst.
+       at ss_cold reached READY at 170 us with XIN at 0.586 Vpp
+       (design_notes.rst).
    * - DR24
      - Runs started 0.15 Vpp either side of the model's figure show only
        that the settled point lies within 0.15 Vpp of it.
@@ -387,8 +389,10 @@ clock buffer and kit cells from their schematics) unless a run is named.
      - Each describing point starts from the pad levels that a lead run
        heads for and is corrected until it drifts under 1 mV. The detector's
        lag on its ramp is taken off the steering curve.
-     - The loop bench (every corner). The long runs compare the model with
-       the transistors (design_notes.rst, Settled amplitude from long runs).
+     - The loop bench (every corner). The long runs settle within 2.4 mVpp
+       of the model at ff_cold and ss_hot (design_notes.rst, Settled
+       amplitude from long runs), so the model's rows carry a 5 mVpp
+       tolerance.
    * - DR27
      - 322 CPU minutes on two cores is at least 161 minutes, over CI's 120.
      - serious
