@@ -2,11 +2,10 @@
 """Settled amplitude of the whole circuit: bracket runs and long runs"""
 
 import math
-import sys
 
 import numpy
 
-from measure import MeasureError, read_wrdata
+from measure import MeasureError, read_wrdata, run_command
 
 F0 = 25e6
 
@@ -160,8 +159,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

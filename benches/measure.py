@@ -343,9 +343,14 @@ def main(argv):
         say(name, value)
 
 
-if __name__ == "__main__":
+def run_command(main, label="measure"):
+    """Run a command's main on sys.argv; a MeasureError ends it with status 1."""
     try:
         main(sys.argv)
     except MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
+        print(f"{label} error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_command(main)

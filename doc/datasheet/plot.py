@@ -598,8 +598,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasureError as error:
-        print(f"datasheet error: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_command(main, "datasheet")

@@ -228,6 +228,14 @@ module xo_seq_tb;
     real shortest_pulse = 0.0;
     real shortest_gap = 0.0;
 
+    // A pulse or a gap lasts half a period, and never less than MIN_PULSE_PCT
+    task automatic check_half(input real length, input string level);
+        if (length > HALF_PERIOD + TOLERANCE || length < HALF_PERIOD - TOLERANCE)
+            fail($sformatf("CLK_OUT %s for %0.2f ns", level, length));
+        if (100.0 * length / (2.0 * HALF_PERIOD) < MIN_PULSE_PCT)
+            fail($sformatf("CLK_OUT %s for %0.2f ns, under %0.0f%% of the period", level, length, MIN_PULSE_PCT));
+    endtask
+
     always @(negedge ready)
         out_fall_valid = 1'b0;
 
@@ -244,10 +252,7 @@ module xo_seq_tb;
         end else if (out_fall_valid) begin
             if (gap < shortest_gap)
                 shortest_gap = gap;
-            if (gap > HALF_PERIOD + TOLERANCE || gap < HALF_PERIOD - TOLERANCE)
-                fail($sformatf("CLK_OUT low for %0.2f ns", gap));
-            if (100.0 * gap / (2.0 * HALF_PERIOD) < MIN_PULSE_PCT)
-                fail($sformatf("CLK_OUT gap of %0.2f ns under %0.0f%% of the period", gap, MIN_PULSE_PCT));
+            check_half(gap, "low");
         end
     end
 
@@ -258,10 +263,7 @@ module xo_seq_tb;
         out_fall_valid = ready;
         if (width < shortest_pulse)
             shortest_pulse = width;
-        if (width > HALF_PERIOD + TOLERANCE || width < HALF_PERIOD - TOLERANCE)
-            fail($sformatf("CLK_OUT high for %0.2f ns", width));
-        if (100.0 * width / (2.0 * HALF_PERIOD) < MIN_PULSE_PCT)
-            fail($sformatf("runt CLK_OUT pulse of %0.2f ns", width));
+        check_half(width, "high");
     end
 
     // Check that the analog stays on until the clock gate has closed
