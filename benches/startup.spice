@@ -73,13 +73,15 @@ else
 end
 
 * Stop each case 20 us after the supply has settled. The 1 ms ramp takes
-* 1 us steps while the supply creeps up.
+* steps of at most 200 ns while the supply creeps up: at 1 us the step
+* collapsed in the reference's npn13G2 near 0.6 V with the bias's fingers
+* apart (ff_hot), and with reltol 1e-4 at tt with them joined.
 let case_stop = vector(3) * 0
 let case_step = vector(3) * 0
 let case_stop[0] = 21u
 let case_step[0] = 20n
 let case_stop[1] = 1.02m
-let case_step[1] = 1u
+let case_step[1] = 200n
 let case_stop[2] = 62u
 let case_step[2] = 20n
 

@@ -647,6 +647,18 @@ too small", 2.5 us after the pulse, while the clock ran normally, on the
 circuit with the clock stop's cells, and ran through with KLU. See EN timer
 and the esd bench for the other corners.
 
+CI of 4c2cb15 counted in hold runs: ``.ci/run`` on a clean clone with an
+empty HOME, nothing else running, took 1790 s wall on 8 cores and 10,704 s of
+CPU (user plus system, /usr/bin/time). Its own hold run at tt took 813.4 s of
+analysis (282,740 time points, 852,300 iterations), so the whole CI was
+13.2 units against 8; the five hold runs were 809 to 857 s each, 5.1 units
+together. The analysis figure of the same bench rose from 670 s alone to
+813 s with seven other runs beside it, which is why the unit is taken from
+CI's own run. The run failed on xo_bias (see Bias start-up in its own
+configuration). The miss stays open as ci_time in signoff/pending with
+13.2 units as its best figure; the record is in design_review.rst under CI
+time.
+
 Settle codes
 ------------
 
@@ -1063,4 +1075,27 @@ fingers) no longer stalls the start from noise: the model bench reaches READY
 in 1.75 ms at ss_hot and 1.59 ms at ss_cold with it, so model_startup cannot
 catch it. It takes the core's start-up negative resistance at ss_hot to
 235.8 ohm, and the fault now names negres_extracted.
+
+Bias start-up in its own configuration
+--------------------------------------
+
+The CI run of 4c2cb15 failed on signoff/xo_bias.toml: its one row runs the
+start-up bench, which since the set-voltage reference also instantiates
+xo_aac, and that configuration lists only xo_bias, so ngspice stopped on an
+unknown subcircuit at every corner. The bench was run only through
+signoff/cobtrel.toml while the reference was built. xo_bias.toml now includes
+the loop's schematic netlist, so the drawn bias starts with the loop's load
+on PBIAS and NBIAS, as in the product.
+
+The bench then stopped at ff_hot in the 1 ms ramp with "Timestep too small"
+in the reference's Q1 at 0.435 ms (VDD near 0.57 V): that configuration
+simulates the bias as Magic extracts it, with its fingers apart, and the
+1 us step that passed with the fingers joined did not. Hand runs of that
+case alone from the decks that signoff had generated, at the five corners of
+signoff/cobtrel.toml and the three of xo_bias.toml: reltol 1e-4 let ff_hot
+through but stopped tt of cobtrel.toml at 0.589 ms; a 200 ns maximum step
+ran through all eight, with every ratio at 1.0000, at 3 to 10 s more of CPU
+a case. The 1 ms ramp now steps at most 200 ns. ``signoff run
+signoff/xo_bias.toml`` passes, and ``signoff sim signoff/cobtrel.toml
+startup --corner tt`` gives bias_startup 1 and vset_startup 0.9999998.
 

@@ -404,10 +404,14 @@ clock buffer and kit cells from their schematics) unless a run is named.
 CI time
 -------
 
-DR12 asks for the wall time of the whole CI run on 8 cores, and the plan
-budgets 30 minutes and 120 CPU minutes. Each run below is ``.ci/run`` on a
-clean clone with an empty HOME, timed by ``/usr/bin/time`` (user plus system
-time of every process it started).
+DR12 asks for the wall time of the whole CI run on 8 cores. The plan first
+budgeted 30 minutes and 120 CPU minutes; since DR27 it budgets 30 minutes on
+8 cores and 8 units, a unit being the analysis CPU time of the same CI's own
+hold run at tt (analysis_cpu_s, which the hold bench prints from ngspice's
+`rusage`), so that runs on different machines compare. Each run below is
+``.ci/run`` on a clean clone with an empty HOME, timed by ``/usr/bin/time``
+(user plus system time of every process it started). The first four runs
+came before the hold bench printed its own CPU time, so they have no unit.
 
 .. list-table::
    :header-rows: 1
@@ -432,9 +436,26 @@ time of every process it started).
      - passed, SIGNOFF OPEN, with only the rows of signoff/pending open
      - 2311 s (38.5 minutes)
      - 267 minutes
+   * - clean clone of 4c2cb15 (set-voltage reference, clock stop, settled
+       rows; KLU and the early kick), nothing else running
+     - failed: cobtrel SIGNOFF PASS with its four faults caught, xo_clampleaf
+       and xo_core SIGNOFF PASS, xo_bias SIGNOFF FAIL (its start-up bench no
+       longer found the loop's subcircuit, design_notes.rst)
+     - 1790 s (29.8 minutes)
+     - 10,704 s (178 minutes); the hold run at tt took 813.4 s of analysis,
+       so 13.2 units
 
-The budget is missed, and it stays open in signoff/pending (ci_time) after
-these three attempts. In the last run the five hold runs took 163 minutes of
+The run of 4c2cb15 met 30 minutes on 8 cores and missed 8 units by 5.2. Its
+five hold runs took 4,130 s of analysis together (5.1 units, 809 to 857 s
+each), so hold alone leaves under 3 units for every other bench; by the runs
+of the benches alone at revision 8db7590 (design_notes.rst, CI time), one esd
+run costs about 0.6 units and there are ten. The two savings of DR27 (KLU and
+the early kick, 21% of a hold run) are in that figure; fewer devices in the
+loop's comparators was not tried. The miss stays open in signoff/pending
+(ci_time) with 13.2 units as its best figure.
+
+The budget in CPU minutes was missed too, and stayed open after three
+attempts. In the run of 936342c the five hold runs took 163 minutes of
 wall time summed over their runs and the ten esd runs 94, with eight runs side
 by side. hold needs its 50 ps step (DR11) over 300 cycles at five corners, and
 one hold run at tt costs about 20 CPU minutes, so the hold runs alone need
