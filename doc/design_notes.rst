@@ -655,7 +655,9 @@ analysis (282,740 time points, 852,300 iterations), so the whole CI was
 together. The analysis figure of the same bench rose from 670 s alone to
 813 s with seven other runs beside it, which is why the unit is taken from
 CI's own run. The run failed on xo_bias (see Bias start-up in its own
-configuration). The miss stays open as ci_time in signoff/pending with
+configuration). With that mended, the clean clone of 7df7f93 passed in
+2031 s wall and 12,192 s of CPU, with its hold run at tt at 919.7 s of
+analysis: 13.3 units. The miss stays open as ci_time in signoff/pending with
 13.2 units as its best figure; the record is in design_review.rst under CI
 time.
 

@@ -444,8 +444,18 @@ came before the hold bench printed its own CPU time, so they have no unit.
      - 1790 s (29.8 minutes)
      - 10,704 s (178 minutes); the hold run at tt took 813.4 s of analysis,
        so 13.2 units
+   * - clean clone of 7df7f93 (xo_bias mended), nothing else running
+     - passed: cobtrel, xo_bias, xo_clampleaf and xo_core SIGNOFF PASS, the
+       four faults of cobtrel caught, every row's figure as in the run of
+       4c2cb15
+     - 2031 s (33.9 minutes)
+     - 12,192 s (203 minutes); the hold run at tt took 919.7 s of analysis,
+       so 13.3 units
 
-The run of 4c2cb15 met 30 minutes on 8 cores and missed 8 units by 5.2. Its
+The run of 4c2cb15 met 30 minutes on 8 cores and missed 8 units by 5.2; the
+run of 7df7f93, on the same machine, took 13.3 units and 33.9 minutes, with
+its hold run at tt 13% slower than before, so the machine's speed moved the
+minutes while the ratio stayed. In the run of 4c2cb15 the
 five hold runs took 4,130 s of analysis together (5.1 units, 809 to 857 s
 each), so hold alone leaves under 3 units for every other bench; by the runs
 of the benches alone at revision 8db7590 (design_notes.rst, CI time), one esd

@@ -158,8 +158,9 @@ waits 1024 cycles or more.
 
 CI is counted in units of its own hold run at tt. Its record, against the
 budget of 8 units and 30 minutes on 8 cores, is in doc/design_review.rst (CI
-time). The clean clone of 4c2cb15 took 29.8 minutes on 8 cores and 13.2 units,
-so the budget is missed and stays open in signoff/pending (ci_time).
+time). Clean clones of 4c2cb15 and 7df7f93 took 13.2 and 13.3 units, and 29.8
+and 33.9 minutes on 8 cores, so the budget is missed and stays open in
+signoff/pending (ci_time).
 
 ## Use
 
