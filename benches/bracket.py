@@ -5,7 +5,7 @@ import math
 
 import numpy
 
-from measure import MeasureError, read_wrdata, run_command
+from measure import MeasureError, crossings, cycle_means, peak_to_peak, read_wrdata, run_command
 
 F0 = 25e6
 
@@ -21,6 +21,9 @@ PAD_DRIFT_LIMIT = 1e-3
 
 # A long run's envelope is fitted from this long after aac_rst falls
 FIT_FROM = 25e-6
+
+# Fewest samples in a cycle for its peak-to-peak to mean anything
+MIN_POINTS = 20
 
 COLUMNS = ("time", "v(xin)", "v(xdut.aac_rst)")
 
@@ -38,29 +41,21 @@ def release_time(time, aac_rst):
     high = float(aac_rst.max())
     if high < 0.5:
         raise MeasureError("aac_rst never rose")
-    level = 0.5 * high
-    above = aac_rst >= level
-    falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    falls = crossings(time, aac_rst, 0.5 * high, rising=False)
     if not len(falls):
         raise MeasureError("aac_rst never fell")
-    k = falls[0]
-    return float(time[k] + (level - aac_rst[k]) * (time[k + 1] - time[k]) / (aac_rst[k + 1] - aac_rst[k]))
+    return float(falls[0])
 
 
 def cycles(time, value, start):
     """Middle time, peak-to-peak and time average of value over each whole 25 MHz cycle from start."""
     count = int(math.floor((time[-1] - start) * F0 + 1e-9))
-    middles, swings, means = [], [], []
-    for k in range(count):
-        begin, end = start + k / F0, start + (k + 1) / F0
-        first, last = numpy.searchsorted(time, begin), numpy.searchsorted(time, end, side="right")
-        if last - first < 20:
-            raise MeasureError(f"only {last - first} points in the cycle from {begin:g} s")
-        t, v = time[first:last], value[first:last]
-        middles.append(0.5 * (begin + end))
-        swings.append(float(v.max() - v.min()))
-        means.append(float(numpy.trapezoid(v, t) / (t[-1] - t[0])))
-    return numpy.array(middles), numpy.array(swings), numpy.array(means)
+    bounds = start + numpy.arange(count + 1) / F0
+    points = numpy.diff(numpy.searchsorted(time, bounds))
+    if count < 1 or points.min() < MIN_POINTS:
+        raise MeasureError(f"too few points in a cycle after {start:g} s, {MIN_POINTS} wanted in each")
+    middles = 0.5 * (bounds[:-1] + bounds[1:])
+    return middles, peak_to_peak(time, value, bounds), cycle_means(time, value, bounds)
 
 
 def bracket_figures(columns):

@@ -64,7 +64,7 @@ def kick_time(time, current):
     return float(starts[0])
 
 
-def held_bounds(time, value, kick, count, nominal=25e6):
+def held_bounds(time, kick, count, nominal=25e6):
     """count cycles of one nominal period each, from one period after the kick.
 
     The window is fixed by time alone, so the kick's own cycle never counts
@@ -147,7 +147,7 @@ def hold_figures(columns, vdd, nominal=25e6, cycles=300, last=100):
 
     # Amplitude over the held cycles
     kick = kick_time(time, columns["kick"])
-    bounds = held_bounds(time, xin - xout, kick, cycles, nominal)
+    bounds = held_bounds(time, kick, cycles, nominal)
     figures.append(("held_after_kick_ns", 1e9 * (bounds[0] - kick)))
     swing = peak_to_peak(time, xin, bounds)
     figures += [("xin_vpp_min", swing.min()), ("xin_vpp_max", swing.max())]

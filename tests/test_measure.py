@@ -124,7 +124,7 @@ def test_held_window_leaves_out_the_kick_cycle():
     time, xin, xout, kick = held_case()
     start = measure.kick_time(time, kick)
     assert start == pytest.approx(99.5e-9, abs=0.1e-9)
-    bounds = measure.held_bounds(time, xin - xout, start, 18)
+    bounds = measure.held_bounds(time, start, 18)
     swing = measure.peak_to_peak(time, xin, bounds)
     assert bounds[0] == pytest.approx(start + 1 / F0, rel=1e-9)
     assert (swing.min(), swing.max()) == pytest.approx((0.840, 0.840), abs=0.002)
@@ -140,7 +140,7 @@ def test_held_window_does_not_move_with_the_crossing_level():
     readings = {}
     for name, difference in (("as run", xin - xout), ("drifted", xin - drifted)):
         from_kick = measure.peak_to_peak(time, xin, measure.cycle_bounds(time, difference, start, 18))
-        held = measure.peak_to_peak(time, xin, measure.held_bounds(time, difference, start, 18))
+        held = measure.peak_to_peak(time, xin, measure.held_bounds(time, start, 18))
         readings[name] = (from_kick.max(), held.max())
 
     # A window started at the kick reads 0.894 or 0.840 Vpp, the held window 0.840 both times
@@ -159,7 +159,7 @@ def test_held_cycles_last_one_period_when_a_crossing_goes_missing():
     value = value + 0.5 * ((time >= 5.25 * period) & (time < 6.75 * period))
     kick = 0.5 * period
     crossed = measure.cycle_bounds(time, value, kick + period, 10)
-    held = measure.held_bounds(time, value, kick, 10)
+    held = measure.held_bounds(time, kick, 10)
     assert numpy.diff(crossed).max() == pytest.approx(2 * period, rel=1e-3)
     assert numpy.diff(held) == pytest.approx(numpy.full(10, period), rel=1e-9)
     assert held[0] == pytest.approx(kick + period, rel=1e-9)
@@ -167,9 +167,8 @@ def test_held_cycles_last_one_period_when_a_crossing_goes_missing():
 
 def test_held_cycles_must_fit_in_the_run():
     time = numpy.arange(0, 1e-6, 25e-12)
-    value = numpy.sin(2 * numpy.pi * F0 * time)
     with pytest.raises(measure.MeasureError):
-        measure.held_bounds(time, value, 0.1e-6, 23)
+        measure.held_bounds(time, 0.1e-6, 23)
 
 
 def test_kick_must_be_found_once():
@@ -352,7 +351,7 @@ def test_held_window_opens_one_period_after_the_kick_during_a_dc_step():
     step = 1.0 * numpy.exp(-(time - kick) / 400e-9) * after
     value = 0.35 * numpy.sin(2 * numpy.pi * F0 * (time - kick)) * after + step
     crossed = measure.cycle_bounds(time, value, kick + period, 1)
-    held = measure.held_bounds(time, value, kick, 10)
+    held = measure.held_bounds(time, kick, 10)
     assert crossed[0] > kick + 5 * period
     assert held[0] == pytest.approx(kick + period, rel=1e-9)
     swing = measure.peak_to_peak(time, value, held)
@@ -363,4 +362,4 @@ def test_held_window_opens_one_period_after_the_kick_during_a_dc_step():
 def test_held_window_needs_the_kick_inside_the_run():
     time = numpy.arange(1e-6, 2e-6, 25e-12)
     with pytest.raises(measure.MeasureError):
-        measure.held_bounds(time, numpy.sin(2 * numpy.pi * F0 * time), 0.5e-6, 10)
+        measure.held_bounds(time, 0.5e-6, 10)
