@@ -5,7 +5,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := xo_core xo_bias xo_aac xo_clkbuf xo_clampleaf
+LEAVES := xo_core xo_bias xo_aac xo_clkbuf xo_clampleaf xo_entimer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/xo_*.tcl))

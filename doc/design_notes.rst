@@ -706,7 +706,7 @@ with that hold (a kit sg13g2_or2_1), so it falls with clk_raw high and the
 gate already closed. Before a release the hold is low and EN powers the
 analog down at once. If clk_raw stops while the clock is released, no edge
 can end the hold, so the hold is also gated by EN through an RC timer
-(spice/xo_entimer.spice). A finished stop resets the sequencer, so that a
+(xschem/xo_entimer.sch). A finished stop resets the sequencer, so that a
 short EN pulse, which stops the clock without powering down, starts it again
 only through a whole settle count. The amplitude loop takes the analog
 enable too, because its REF_OK holds the sequencer in reset: with EN on the
@@ -738,6 +738,26 @@ SETTLE = 16 can come 1.15 us after EN rises. The timer reaches the buffer's
 threshold 1.13 us after EN falls at tt, 1.66 us at ss_cold and 0.65 us at
 ff_hot (hand-run deck of the resistors, capacitor and buffer alone), over
 three times the 200 ns that a stop takes.
+
+The timer was first a hand-written SPICE leaf inside spice/cobtrel.spice,
+the one leaf of the macro outside xschem and outside the configurations'
+cell lists. It is now xschem/xo_entimer.sch, netlisted like the other
+leaves, with the same devices and a 10 fF estimate for the route from its
+buffer to the sequencer. The powerdown bench at tt then gave 0.03214 uA
+powered down, a shortest pulse and gap of 49.595% and 47.494% and READY
+744.66 ns after the flags, against 0.03218 uA, 49.594%, 47.503% and 744.67 ns
+before (`signoff sim signoff/cobtrel.toml powerdown --corner tt`, on the commit
+that added xschem/xo_entimer.sch). The esd bench at ss_cold with XIN
+pulsed at 1.32 V, the case that stalled in EN timer and the esd bench, ran
+through: recovery 0.6489 to 0.6550 Vpp, oxide 2.217 V and the clamp current
+after the pulse within 0.001 uA of zero, each as in the CI run of 7df7f93,
+but the pad peak read 2.582 V against 2.178 V there (`signoff sim
+signoff/cobtrel.toml esd --corner ss_cold --at vdd=1.32 --at zap_xout=0`).
+A 10 fF change on a node far from the pad moved the peak by 0.40 V, so the
+peak during the 1 ns edge depends on the steps taken there by that much
+(ESD bench time step at the pulse edge); the row's 3.6 V stays 0.78 V above
+the highest peak of the ten cases in that CI run (2.823 V, ss_cold, XOUT
+pulsed).
 
 EN timer and the esd bench
 --------------------------

@@ -2,7 +2,6 @@
 
 .include xo_clamp.spice
 .include xo_seq.spice
-.include xo_entimer.spice
 
 .subckt cobtrel VDD VSS XIN XOUT EN SETTLE1 SETTLE0 CLK_OUT READY
 

@@ -190,9 +190,9 @@ which `make test` prints.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: xo_core, xo_bias, xo_aac, xo_clkbuf, xo_clampleaf |
+| xschem/ | leaf schematics: xo_core, xo_bias, xo_aac, xo_clkbuf, xo_clampleaf, xo_entimer |
 | layout/ | Magic scripts of the drawn leaves, the resistor-layer fix, the finger merge and the layout plot |
-| spice/ | hand-written parents (the clamp, the sequencer's ngspice wrapper, the top level) and the EN timer |
+| spice/ | hand-written parents: the clamp, the sequencer's ngspice wrapper, the top level |
 | veriloga/ | the SCR model |
 | rtl/ | the wake-up sequencer |
 | model/ | the Python model of the oscillator and the amplitude loop (doc/model.rst) |
