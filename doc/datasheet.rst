@@ -167,7 +167,9 @@ Results
 The locked rows come first, then the project's own. Every figure comes from
 ``signoff sim signoff/cobtrel.toml BENCH --corner CORNER`` runs of each bench
 at every corner of its rows, at revision c677ff7 (the hold figures measured
-again from the same waveforms with this revision's held window), and each is
+again from the same waveforms with this revision's held window; the CI run
+of 7df7f93, with the start-up bench's finer step, printed the same worst
+figures; the EN timer's wire estimate came later, see README), and each is
 the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names
 fewer. In the source column, *extracted* means the drawn leaf that carries
 the figure is simulated from its extracted layout (capacitance only),

@@ -72,10 +72,14 @@ does so after about 1 us.
 
 doc/datasheet.rst is the user guide, with these results and the main curves.
 The figures below come from `signoff sim signoff/cobtrel.toml BENCH --corner
-CORNER` runs of every bench at every corner of its rows, at revision c677ff7,
-whose circuits and benches are those of this revision. Only the hold
-measure's window has changed since, and the hold figures are measured again
-from the same waveforms with this revision's window. The core, the bias and
+CORNER` runs of every bench at every corner of its rows, at revision c677ff7.
+Three things have changed since: the hold measure's window, with the hold
+figures measured again from the same waveforms; the start-up bench's 1 ms
+ramp, which steps at most 200 ns; and the EN timer, now a schematic with a
+10 fF wire estimate. The CI run of 7df7f93, which has the first two, printed
+every row's worst figure as below. With the third, the powerdown bench at tt
+and the esd bench at ss_cold with XIN pulsed were run again
+(doc/design_notes.rst, Supply current of the EN timer). The core, the bias and
 the clamp leaf are simulated from their extracted layouts (capacitance only,
 fingers joined by `make pex`), and the amplitude loop, the clock buffer, the
 EN timer and the kit's cells from their schematics. A figure marked extracted
