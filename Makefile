@@ -46,7 +46,7 @@ pex: $(DRAWN:%=build/pex/%.spice)
 build/pex/%.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.py signoff/%.toml
 	@mkdir -p $(@D)
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/netlist/$*.spice $@
 
 # Compile the SCR model
 osdi: build/scr.osdi

@@ -12,15 +12,15 @@ import merge_fingers  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def merged():
+def merged(schematic=()):
     lines = (CASES / "fingers.spice").read_text().splitlines()
-    result, dropped = merge_fingers.merge(lines)
+    result, dropped = merge_fingers.merge(lines, schematic)
     print(f"merged into {len(result)} lines, {dropped} dropped")
     return result, dropped
 
 
 def device(result, drain, source):
-    found = [line for line in result if line.startswith("XM") and {line.split()[1], line.split()[3]} == {drain, source}]
+    found = [line for line in result if line.startswith(("XM", "XE")) and {line.split()[1], line.split()[3]} == {drain, source}]
     assert len(found) == 1
     return found[0], dict(word.split("=") for word in found[0].split() if "=" in word)
 
@@ -45,7 +45,29 @@ def test_dummies_dropped_and_others_kept():
     result, dropped = merged()
     assert dropped == 2
     assert any(line.startswith("Cw0") for line in result)
-    assert sum(1 for line in result if line.startswith("XM")) == 2
+    assert sum(1 for line in result if line.startswith(("XM", "XE"))) == 2
+
+
+def test_joined_device_takes_the_schematic_name():
+    schematic = (CASES / "fingers_schematic.spice").read_text().splitlines()
+    result, _ = merged(schematic)
+    line, _ = device(result, "D", "S")
+    assert line.split()[0] == "XM7"
+
+
+def test_device_of_another_width_keeps_its_own_name():
+    schematic = (CASES / "fingers_schematic.spice").read_text().splitlines()
+    result, _ = merged(schematic)
+    line, _ = device(result, "G", "S")
+    assert line.split()[0].startswith("XE")
+
+
+def test_two_schematic_matches_name_neither():
+    schematic = (CASES / "fingers_schematic.spice").read_text().splitlines()
+    twin = [line.replace("XM7", "XM9") for line in schematic if line.startswith("XM7")]
+    result, _ = merged(schematic + twin)
+    line, _ = device(result, "D", "S")
+    assert line.split()[0].startswith("XE")
 
 
 def test_bipolar_gets_selft_off():
@@ -60,5 +82,6 @@ def test_garbled_value_fails():
 
 def test_missing_file_fails(tmp_path):
     done = subprocess.run([sys.executable, str(Path(merge_fingers.__file__)), str(tmp_path / "absent.spice"),
-                           str(tmp_path / "out.spice")], capture_output=True, text=True)
+                           str(CASES / "fingers_schematic.spice"), str(tmp_path / "out.spice")],
+                          capture_output=True, text=True)
     assert done.returncode != 0
