@@ -1121,3 +1121,16 @@ a case. The 1 ms ramp now steps at most 200 ns. ``signoff run
 signoff/xo_bias.toml`` passes, and ``signoff sim signoff/cobtrel.toml
 startup --corner tt`` gives bias_startup 1 and vset_startup 0.9999998.
 
+
+EN timer layout
+---------------
+
+The first drawing of the EN timer placed MP and MN (0.5 um wide) with the
+kit's own guard rings and via pads. At that width the PCell puts its gate pads
+0.1 um from the source and drain pads on Metal2, so KLayout's deck found 16
+M2.b spacing and 6 M2.d area errors (`signoff run signoff/xo_entimer.toml`).
+The two devices are now drawn without rings or pads, with the gate contacted
+below and the drain above, a tie of their own beside each, and Metal2 landings
+sized for the area rule. The configuration then passed with the EN_DELAYED
+hold from 660 ns (ff_hot) to 1686 ns over the five corners, extracted, against
+the 200 ns that a clock stop takes.

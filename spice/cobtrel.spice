@@ -34,9 +34,10 @@ Xicg clk_gated clk_raw clk_en VDD VSS sg13g2_lgcp_1
 Xclk_drv CLK_OUT clk_gated VDD VSS sg13g2_buf_4
 Xready_drv READY ready_int VDD VSS sg13g2_buf_2
 
-* Wiring estimates of the clock path
+* Wiring estimates of the routes between the leaves, which are not drawn
 Xw_clk_raw clk_raw VSS cparasitic C=20f
 Xw_clk_gated clk_gated VSS cparasitic C=10f
+Xw_en_delayed en_delayed VSS cparasitic C=10f
 
 * Decoupling, 44 pF at typical, damped by about 11 Ohm. A pad pulse returns
 * through the VSS bond wire, whose 1 nH rings with an undamped decoupling

@@ -43,7 +43,3 @@ C {sg13g2_stdcells/sg13g2_buf_1.sym} 1400 200 0 0 {name=xbuf VDD=VDD VSS=VSS pre
 C {devices/lab_pin.sym} 1360 200 0 0 {name=l15 lab=RC}
 C {devices/lab_pin.sym} 1440 200 0 0 {name=l16 lab=EN_DELAYED}
 T {Squares up the slow RC edge for the sequencer} 1460 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 370 0 0 {name=l17 lab=EN_DELAYED}
-C {devices/lab_pin.sym} 1400 430 0 0 {name=l18 lab=VSS}
-T {Route to the sequencer, estimate} 1460 350 0 0 0.2 0.2 {}
