@@ -451,6 +451,13 @@ came before the hold bench printed its own CPU time, so they have no unit.
      - 2031 s (33.9 minutes)
      - 12,192 s (203 minutes); the hold run at tt took 919.7 s of analysis,
        so 13.3 units
+   * - clean clone of b763f2a (clean clock stop, EN timer as a schematic
+       leaf), nothing else running
+     - passed: cobtrel, xo_bias, xo_clampleaf and xo_core SIGNOFF PASS, the
+       four faults of cobtrel caught
+     - 1845 s (30.7 minutes)
+     - 11,285 s (188 minutes); the hold run at tt took 885.2 s of analysis,
+       so 12.7 units
 
 The run of 4c2cb15 met 30 minutes on 8 cores and missed 8 units by 5.2; the
 run of 7df7f93, on the same machine, took 13.3 units and 33.9 minutes, with
@@ -461,8 +468,9 @@ each), so hold alone leaves under 3 units for every other bench; by the runs
 of the benches alone at revision 8db7590 (design_notes.rst, CI time), one esd
 run costs about 0.6 units and there are ten. The two savings of DR27 (KLU and
 the early kick, 21% of a hold run) are in that figure; fewer devices in the
-loop's comparators was not tried. The miss stays open in signoff/pending
-(ci_time) with 13.2 units as its best figure.
+loop's comparators was not tried. The run of b763f2a took 12.7 units and
+30.7 minutes, the best ratio so far. The miss stays open in signoff/pending
+(ci_time) with that figure.
 
 The budget in CPU minutes was missed too, and stayed open after three
 attempts. In the run of 936342c the five hold runs took 163 minutes of
