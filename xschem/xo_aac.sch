@@ -156,10 +156,6 @@ C {devices/lab_pin.sym} 500 1600 0 0 {name=l84 lab=REF_OK_B}
 C {devices/lab_pin.sym} 540 1570 0 0 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 540 1600 0 0 {name=l86 lab=VDD}
 T {so does REF_OK low: the loop steers nothing until V_SET is good} 560 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1600 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 840 1570 0 0 {name=l87 lab=ICORE}
-C {devices/lab_pin.sym} 840 1630 0 0 {name=l88 lab=VSS}
-T {wire to the core} 880 1640 0 0 0.2 0.2 {}
 T {Amplitude flags} 200 1840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2000 0 0 {name=M11 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1970 0 0 {name=l89 lab=TAILR}
@@ -245,9 +241,6 @@ C {devices/lab_pin.sym} 1180 2370 0 0 {name=l147 lab=QREG}
 C {devices/lab_pin.sym} 1140 2400 0 0 {name=l148 lab=REF_OK_B}
 C {devices/lab_pin.sym} 1180 2430 0 0 {name=l149 lab=VSS}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l150 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1480 2400 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1480 2370 0 0 {name=l151 lab=AMP_REG}
-C {devices/lab_pin.sym} 1480 2430 0 0 {name=l152 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=M25 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2370 0 0 {name=l153 lab=TAILK}
 C {devices/lab_pin.sym} 1780 2400 0 0 {name=l154 lab=NLOW}
@@ -323,9 +316,6 @@ C {devices/lab_pin.sym} 540 2970 0 0 {name=l207 lab=QOK}
 C {devices/lab_pin.sym} 500 3000 0 0 {name=l208 lab=REF_OK_B}
 C {devices/lab_pin.sym} 540 3030 0 0 {name=l209 lab=VSS}
 C {devices/lab_pin.sym} 540 3000 0 0 {name=l210 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 3000 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 840 2970 0 0 {name=l211 lab=AMP_OK}
-C {devices/lab_pin.sym} 840 3030 0 0 {name=l212 lab=VSS}
 T {Set-voltage reference} 200 3240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 3400 0 0 {name=M61 l=2u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 3430 0 0 {name=l213 lab=BGA}
