@@ -43,9 +43,13 @@ build/layout/%.gds: layout/%.tcl layout/fix_resistors.py
 # apart costs a whole-circuit transient about half again its CPU time
 pex: $(DRAWN:%=build/pex/%.spice)
 
+# A configuration that simulates the joined netlist names it through its
+# pex entry, which is set empty here so that Magic extracts the layout
+EXTRACT_VARS_xo_aac := -D pex=
+
 build/pex/%.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.py signoff/%.toml
 	@mkdir -p $(@D)
-	signoff extract signoff/$*.toml $*
+	signoff extract $(EXTRACT_VARS_$*) signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/netlist/$*.spice $@
 
 # Compile the SCR model
