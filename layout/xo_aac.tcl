@@ -210,7 +210,7 @@ proc pair {pattern a b dummy} {
 }
 
 # A stub's metal 4 runs from its start to its track. Lanes closer than
-# 0.52 um that share a stretch conflict unless they carry the same net.
+# 0.52 um that share a stretch conflict unless they are one lane of one net.
 proc span {net x y} {
     set ty [dict get $::track $net]
     return [list [expr {min($y, $ty) - 0.2}] [expr {max($y, $ty) + 0.2}]]
@@ -222,7 +222,8 @@ proc clashes {net x y} {
     foreach entry $::stubs {
         lassign $entry other_net other_x other_y
         lassign [span $other_net $other_x $other_y] other_low other_high
-        if {$other_net != $net && abs($other_x - $x) < 0.52 && $low < $other_high && $other_low < $high} {
+        set apart [expr {abs($other_x - $x)}]
+        if {($other_net != $net || $apart > 0.005) && $apart < 0.52 && $low < $other_high && $other_low < $high} {
             lappend found "$other_net at $other_x"
         }
     }
@@ -238,6 +239,9 @@ set follower [pair DABBAD {M1 10 0.5 {FDRN XAC HOLD}} {M4 10 0.5 {VDD XDC REPLIC
 set steering [pair DABBAABBAABBAABBAABBAD {M8 8 0.5 {ICORE AREF TAIL}} {M9 8 0.5 {STEER HOLD TAIL}} {D8 8 0.5 {VSS VSS VSS}}]
 set reference [pair DABBAD {M12 4 0.5 {CORE_COPY AREF TAILR}} {M13 4 0.5 {DEMAND HOLD TAILR}} {D12 4 0.5 {VSS VSS VSS}}]
 set row_a [concat \
+    [units M58 0.3 2 1 {PREF SENSE KICK} M59 0.3 2 1 {KICK EN VSS} M54 0.5 0.13 1 {REF_OK SENSE VSS} \
+        M56 0.5 0.13 1 {REF_OK_B REF_OK VSS} M25 2 2 2 {TAILK NLOW VSS}] \
+    [units M47 0.5 10 1 {AMPTAIL NBIAS VSS} M48 4 2 1 {AMPMIR BGB AMPTAIL} M49 4 2 1 {PREF BGA AMPTAIL}] \
     [units M11 2 2 2 {TAILR NLOW VSS}] \
     $reference \
     [units M7 2 2 10 {TAIL NLOW VSS}] \
@@ -261,9 +265,9 @@ set channel_bottom [expr {$row_a_edge + 10.0 + 2.2}]
 # get 0.9 um tracks, to enclose the TopVia1.
 # ---------------------------------------------------------------------
 set channel_nets {
-    VSS TAILR NLOW CORE_COPY DEMAND HOLD TAIL ICORE STEER EN_B XIN QREG QOK PREF AMPTAIL AMPMIR
+    VSS XAC TAILR NLOW CORE_COPY DEMAND HOLD TAIL ICORE STEER EN_B XIN QREG QOK PREF AMPTAIL AMPMIR
     KICK EN NBIAS TAILK LEVEL AMP_REG AMP_OK QREG_B QOK_B REF_OK REF_OK_B HYSR HYSK RST SW PBIAS
-    BIAS_OK TAP REPLICA AREF BGB BGA QE SENSE FDRN XDC VB XAC VSS_TOP VDD
+    BIAS_OK TAP REPLICA AREF BGB BGA QE SENSE FDRN XDC VB VSS_TOP VDD
 }
 set track_width {VSS 1.0 VSS_TOP 1.0 VDD 1.0 HOLD 0.9 XDC 0.9 FDRN 0.9 XIN 0.9 XAC 0.9 QREG 0.9 QOK 0.9 PREF 0.9 SENSE 0.9}
 set y $channel_bottom
@@ -280,14 +284,6 @@ set channel_top $y
 # PMOS in one well. M61 and M62 interleave between dummies.
 # ---------------------------------------------------------------------
 set row_b_nmos [units \
-    M47 0.5 10 1 {AMPTAIL NBIAS VSS} \
-    M48 4 2 1 {AMPMIR BGB AMPTAIL} \
-    M49 4 2 1 {PREF BGA AMPTAIL} \
-    M58 0.3 2 1 {PREF SENSE KICK} \
-    M59 0.3 2 1 {KICK EN VSS} \
-    M54 0.5 0.13 1 {REF_OK SENSE VSS} \
-    M56 0.5 0.13 1 {REF_OK_B REF_OK VSS} \
-    M25 2 2 2 {TAILK NLOW VSS} \
     M26 4 0.5 1 {VDD TAP TAILK} \
     M27 4 0.5 1 {LEVEL HOLD TAILK} \
     M18 0.15 2 1 {QREG NBIAS VSS} \
@@ -323,8 +319,8 @@ set row_b_pmos [concat \
         M36 1 0.13 1 {AMP_OK QOK_B VDD} \
         M37 0.5 0.13 1 {LEVEL REF_OK VDD} \
         M43 2 2 1 {VB PBIAS VDD} \
-        M6 3 2 2 {AREF PREF VDD} \
-        M39 3 2 2 {NLOW PREF VDD} \
+        M6 1 2 6 {AREF PREF VDD} \
+        M39 1 2 6 {NLOW PREF VDD} \
         M42 2.4 1 1 {CORE_COPY CORE_COPY VDD} \
         M10 4 0.13 1 {STEER RST SW} \
         M46 4 0.13 1 {SW REF_OK_B VDD}]]
@@ -347,6 +343,7 @@ stack 1 4 [expr {$well_left + 1.25}] [expr {$row_b_tie + 0.5}]
 stub VDD [expr {$well_left + 1.25}] [expr {$row_b_tie + 0.5}]
 
 set rows_end [expr {max($row_a_end, $row_b_end)}]
+puts "rows end at $row_a_end (A) and $row_b_end (B)"
 
 # ---------------------------------------------------------------------
 # Poly resistors in straight segments joined in metal at their heads
@@ -420,9 +417,9 @@ proc dummy_segment {field index kind l} {
 
 # Below the channel past the rows: R6 (2 x 32.5u) and R2 with R3
 # interleaved (2 x 15.9u each), then R7 and R8 as ten segments of 39.4u
-# each, interleaved between dummies. Every stub below the channel reaches a
-# lower track than any stub above it at the same place, so the fields above
-# and below may overlap.
+# each, interleaved between dummies. The resistors above the channel sit
+# half a pitch across from these. Over R7 and R8 the npn array's nets take
+# higher tracks than the resistors' nets, so their stubs never meet.
 set passive_x [expr {$rows_end + 3.0}]
 set small_field [dict create x $passive_x side 1 head [expr {$channel_bottom - 2.6}]]
 dummy_segment small_field 0 rppd 15.9
@@ -445,21 +442,22 @@ dummy_segment divider 21 rppd 39.4
 chain divider {1 3 5 7 9 11 13 15 17 19} m3 {BGA VSS}
 chain divider {2 4 6 8 10 12 14 16 18 20} m2 {BGB VSS}
 
-# Above the channel: R1 (4 x 18.5u) and R4 (10 x 17u) in rhigh, and R5
-# (2 x 5u) in rppd
-set rhigh_field [dict create x $passive_x side -1 head [expr {$channel_top + 2.6}]]
+# Above the channel: R4 (10 x 17u) and R1 (4 x 18.5u) in rhigh, and R5
+# (2 x 5u) in rppd. XAC takes the end nearest the follower, because every
+# femtofarad on it divides the swing that C8 couples from XIN.
+set rhigh_field [dict create x [expr {$passive_x + $segment_pitch / 2.0}] side -1 head [expr {$channel_top + 2.6}]]
 dummy_segment rhigh_field 0 rhigh 17
-for {set index 1} {$index <= 4} {incr index} {
-    segment rhigh_field $index rhigh 18.5
-}
-for {set index 5} {$index <= 14} {incr index} {
+for {set index 1} {$index <= 10} {incr index} {
     segment rhigh_field $index rhigh 17
+}
+for {set index 11} {$index <= 14} {incr index} {
+    segment rhigh_field $index rhigh 18.5
 }
 segment rhigh_field 15 rppd 5
 segment rhigh_field 16 rppd 5
 dummy_segment rhigh_field 17 rhigh 17
-chain rhigh_field {1 2 3 4} m2 {XDC VB}
-chain rhigh_field {5 6 7 8 9 10 11 12 13 14} m2 {VB XAC}
+chain rhigh_field {1 2 3 4 5 6 7 8 9 10} m2 {XAC VB}
+chain rhigh_field {11 12 13 14} m2 {VB XDC}
 chain rhigh_field {15 16} m2 {VDD FDRN}
 
 # ---------------------------------------------------------------------
@@ -547,17 +545,18 @@ proc capacitor {name w x top bottom} {
 }
 set cap_top [expr {$cap_top - 3.0}]
 
-set cap_x [expr {$row_a_end - 30.6}]
+set cap_x [expr {$row_a_end - 5.6}]
+capacitor C8 10 $cap_x XIN XAC
+set cap_x [expr {$cap_x - 5.6 - 3.0 - 30.6}]
 capacitor C1 60 $cap_x HOLD VSS
 set cap_x [expr {$cap_x - 30.6 - 3.0 - 9.6}]
 capacitor C2 18 $cap_x XDC VSS
 set cap_x [expr {$cap_x - 19.2 - 3.0}]
 capacitor C9 18 $cap_x FDRN VSS
 set cap_x [expr {$cap_x - 9.6 - 3.0 - 5.6}]
-capacitor C8 10 $cap_x XIN XAC
 foreach {name top bottom} {C10 PREF VDD C4 QREG VSS C5 QOK VSS C11 SENSE VSS} {
-    set cap_x [expr {$cap_x - 11.2 - 3.0}]
     capacitor $name 10 $cap_x $top $bottom
+    set cap_x [expr {$cap_x - 11.2 - 3.0}]
 }
 
 # ---------------------------------------------------------------------
