@@ -157,13 +157,13 @@ proc unit_row {type units x edge rail tie_y s {avoid 0}} {
     foreach unit $units {
         lassign $unit name w l nets
         set cy [expr {$edge + $s * $w / 2.0}]
-        set x [expr {$x + [reach $w $l] + 0.9}]
+        set x [expr {$x + [reach $w $l] + 0.5}]
         if {$avoid} {
             set x [free_unit $x $edge $w $l $nets $rail]
         }
         unit_device [unit_cell $type $w $l $gate] x${name}_$count $x $cy $w $l $nets $rail $tie_y $s
         dict lappend ::unit_x $name $x
-        set x [expr {$x + [reach $w $l] + 0.9}]
+        set x [expr {$x + [reach $w $l] + 0.5}]
         incr count
     }
     return $x
@@ -174,7 +174,7 @@ set unit_x {}
 # Move a unit right until none of its stubs would cross a stub already drawn
 proc free_unit {x y w l nets rail} {
     set reach [reach $w $l]
-    for {set step 0} {$step < 200} {incr step} {
+    for {set step 0} {$step < 400} {incr step} {
         set found {}
         foreach net $nets dx [list [expr {-$reach}] 0 $reach] {
             if {$net != $rail} {
@@ -239,8 +239,7 @@ set follower [pair DABBAD {M1 10 0.5 {FDRN XAC HOLD}} {M4 10 0.5 {VDD XDC REPLIC
 set steering [pair DABBAABBAABBAABBAABBAD {M8 8 0.5 {ICORE AREF TAIL}} {M9 8 0.5 {STEER HOLD TAIL}} {D8 8 0.5 {VSS VSS VSS}}]
 set reference [pair DABBAD {M12 4 0.5 {CORE_COPY AREF TAILR}} {M13 4 0.5 {DEMAND HOLD TAILR}} {D12 4 0.5 {VSS VSS VSS}}]
 set row_a [concat \
-    [units M58 0.3 2 1 {PREF SENSE KICK} M59 0.3 2 1 {KICK EN VSS} M54 0.5 0.13 1 {REF_OK SENSE VSS} \
-        M56 0.5 0.13 1 {REF_OK_B REF_OK VSS} M25 2 2 2 {TAILK NLOW VSS}] \
+    [units M25 2 2 2 {TAILK NLOW VSS}] \
     [units M47 0.5 10 1 {AMPTAIL NBIAS VSS} M48 4 2 1 {AMPMIR BGB AMPTAIL} M49 4 2 1 {PREF BGA AMPTAIL}] \
     [units M11 2 2 2 {TAILR NLOW VSS}] \
     $reference \
@@ -262,20 +261,22 @@ set channel_bottom [expr {$row_a_edge + 10.0 + 2.2}]
 
 # ---------------------------------------------------------------------
 # Channel: one metal 5 track per net. Nets that take a top metal 1 drop
-# get 0.9 um tracks, to enclose the TopVia1.
+# get 0.9 um tracks, to enclose the TopVia1. Nets of row A alone take the
+# low tracks and nets of row B alone the high ones, so that few stubs from
+# the two rows compete for a place.
 # ---------------------------------------------------------------------
 set channel_nets {
-    VSS XAC TAILR NLOW CORE_COPY DEMAND HOLD TAIL ICORE STEER EN_B XIN QREG QOK PREF AMPTAIL AMPMIR
-    KICK EN NBIAS TAILK LEVEL AMP_REG AMP_OK QREG_B QOK_B REF_OK REF_OK_B HYSR HYSK RST SW PBIAS
-    BIAS_OK TAP REPLICA AREF BGB BGA QE SENSE FDRN XDC VB VSS_TOP VDD
+    VSS XAC AMPTAIL TAILR TAIL ICORE EN_B REPLICA FDRN XDC
+    HOLD STEER NLOW CORE_COPY AREF DEMAND TAILK PREF AMPMIR BGB BGA QE SENSE EN NBIAS REF_OK REF_OK_B VB
+    KICK TAP LEVEL QREG QREG_B AMP_REG QOK QOK_B AMP_OK HYSR HYSK PBIAS BIAS_OK RST SW XIN VSS_TOP VDD
 }
 set track_width {VSS 1.0 VSS_TOP 1.0 VDD 1.0 HOLD 0.9 XDC 0.9 FDRN 0.9 XIN 0.9 XAC 0.9 QREG 0.9 QOK 0.9 PREF 0.9 SENSE 0.9}
 set y $channel_bottom
 foreach net $channel_nets {
-    set width [expr {[dict exists $track_width $net] ? [dict get $track_width $net] : 0.4}]
+    set width [expr {[dict exists $track_width $net] ? [dict get $track_width $net] : 0.3}]
     dict set track $net [snapped [expr {$y + $width / 2.0}]]
     dict set track_half $net [expr {$width / 2.0}]
-    set y [expr {$y + $width + 0.4}]
+    set y [expr {$y + $width + 0.3}]
 }
 set channel_top $y
 
@@ -284,6 +285,10 @@ set channel_top $y
 # PMOS in one well. M61 and M62 interleave between dummies.
 # ---------------------------------------------------------------------
 set row_b_nmos [units \
+    M58 0.3 2 1 {PREF SENSE KICK} \
+    M59 0.3 2 1 {KICK EN VSS} \
+    M54 0.5 0.13 1 {REF_OK SENSE VSS} \
+    M56 0.5 0.13 1 {REF_OK_B REF_OK VSS} \
     M26 4 0.5 1 {VDD TAP TAILK} \
     M27 4 0.5 1 {LEVEL HOLD TAILK} \
     M18 0.15 2 1 {QREG NBIAS VSS} \
