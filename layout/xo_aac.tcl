@@ -420,37 +420,12 @@ proc dummy_segment {field index kind l} {
     }
 }
 
-# Below the channel past the rows: R6 (2 x 32.5u) and R2 with R3
-# interleaved (2 x 15.9u each), then R7 and R8 as ten segments of 39.4u
-# each, interleaved between dummies. The resistors above the channel sit
-# half a pitch across from these. Over R7 and R8 the npn array's nets take
-# higher tracks than the resistors' nets, so their stubs never meet.
+# Every resistor and the npn array sit below the channel past the rows.
+# R4 and R1 in rhigh come first, so that XAC takes the end nearest the
+# follower: every femtofarad on it divides the swing that C8 couples from
+# XIN. R5 joins them in rppd.
 set passive_x [expr {$rows_end + 3.0}]
-set small_field [dict create x $passive_x side 1 head [expr {$channel_bottom - 2.6}]]
-dummy_segment small_field 0 rppd 15.9
-segment small_field 1 rppd 32.5
-segment small_field 2 rppd 32.5
-foreach index {3 4 5 6} {
-    segment small_field $index rppd 15.9
-}
-dummy_segment small_field 7 rppd 15.9
-chain small_field {1 2} m2 {BGB QE}
-chain small_field {3 5} m3 {TAP REPLICA}
-chain small_field {4 6} m2 {AREF TAP}
-
-set divider [dict create x [expr {$passive_x + 9 * $segment_pitch}] side 1 head [expr {$channel_bottom - 2.6}]]
-dummy_segment divider 0 rppd 39.4
-for {set index 1} {$index <= 20} {incr index} {
-    segment divider $index rppd 39.4
-}
-dummy_segment divider 21 rppd 39.4
-chain divider {1 3 5 7 9 11 13 15 17 19} m3 {BGA VSS}
-chain divider {2 4 6 8 10 12 14 16 18 20} m2 {BGB VSS}
-
-# Above the channel: R4 (10 x 17u) and R1 (4 x 18.5u) in rhigh, and R5
-# (2 x 5u) in rppd. XAC takes the end nearest the follower, because every
-# femtofarad on it divides the swing that C8 couples from XIN.
-set rhigh_field [dict create x [expr {$passive_x + $segment_pitch / 2.0}] side -1 head [expr {$channel_top + 2.6}]]
+set rhigh_field [dict create x $passive_x side 1 head [expr {$channel_bottom - 2.6}]]
 dummy_segment rhigh_field 0 rhigh 17
 for {set index 1} {$index <= 10} {incr index} {
     segment rhigh_field $index rhigh 17
@@ -465,30 +440,60 @@ chain rhigh_field {1 2 3 4 5 6 7 8 9 10} m2 {XAC VB}
 chain rhigh_field {11 12 13 14} m2 {VB XDC}
 chain rhigh_field {15 16} m2 {VDD FDRN}
 
+# R6 in four segments of 16.25u, then R2 and R3 interleaved, two segments
+# of 15.9u each
+set small_field [dict create x [expr {$passive_x + 19 * $segment_pitch}] side 1 head [expr {$channel_bottom - 2.6}]]
+dummy_segment small_field 0 rppd 16.25
+foreach index {1 2 3 4} {
+    segment small_field $index rppd 16.25
+}
+foreach index {5 6 7 8} {
+    segment small_field $index rppd 15.9
+}
+dummy_segment small_field 9 rppd 16.25
+chain small_field {1 2 3 4} m2 {BGB QE}
+chain small_field {5 7} m3 {TAP REPLICA}
+chain small_field {6 8} m2 {AREF TAP}
+
+# R7 and R8: twenty segments of 19.7u each, interleaved between dummies
+set divider [dict create x [expr {$passive_x + 30 * $segment_pitch}] side 1 head [expr {$channel_bottom - 2.6}]]
+dummy_segment divider 0 rppd 19.7
+for {set index 1} {$index <= 40} {incr index} {
+    segment divider $index rppd 19.7
+}
+dummy_segment divider 41 rppd 19.7
+set odd {}
+set even {}
+for {set index 1} {$index <= 40} {incr index 2} {
+    lappend odd $index
+    lappend even [expr {$index + 1}]
+}
+chain divider $odd m3 {BGA VSS}
+chain divider $even m2 {BGB VSS}
+
 # ---------------------------------------------------------------------
 # Reference npn13G2: Q1 at the centre of a 3 x 3 array, Q2's eight units
-# around it, Q3 beside the array. Lanes inside each cell: VSS at -0.6,
-# BGA at 0 and QE at 0.75 from the centre.
+# around it, Q3 beside the array. Stubs rise on lanes at -0.6 (VSS), 0
+# (BGA) and 0.75 (QE or SENSE) from each cell's centre.
 # ---------------------------------------------------------------------
 set npn_pitch 7.2
 set npn_row_pitch 7.6
-set npn_x [expr {$passive_x + 19 * $segment_pitch + 3.5}]
-set npn_y [expr {$channel_top + 5.0}]
+set npn_x [expr {$passive_x + 72 * $segment_pitch + 3.5}]
+set npn_y [expr {$channel_bottom - 6.4}]
 
 proc npn {x y} {
     box values 0 0 0 0
     getcell npn13G2 child 0 0 parent [snapped $x]um [snapped $y]um
 }
 
-# Emitter to VSS
-proc emitter_down {x y} {
+proc emitter_stub {x y} {
     via 2 [expr {$x - 0.6}] $y 0 0.4
     via 3 [expr {$x - 0.6}] $y 0 0.4
-    stub VSS_TOP [expr {$x - 0.6}] $y
+    stub VSS [expr {$x - 0.6}] $y
 }
 
 # Base to a stack under the cell at lane dx
-proc base_down {x y dx net} {
+proc base_stub {x y dx net} {
     rect m1 [expr {$x + $dx - 0.2}] [expr {$y - 1.95}] [expr {$x + $dx + 0.2}] [expr {$y - 1.01}]
     stack 1 4 [expr {$x + $dx}] [expr {$y - 1.75}]
     stub $net [expr {$x + $dx}] [expr {$y - 1.75}]
@@ -497,40 +502,42 @@ proc base_down {x y dx net} {
 for {set row 0} {$row < 3} {incr row} {
     for {set column 0} {$column < 3} {incr column} {
         set x [expr {$npn_x + $column * $npn_pitch}]
-        set y [expr {$npn_y + $row * $npn_row_pitch}]
+        set y [expr {$npn_y - $row * $npn_row_pitch}]
         npn $x $y
         identify xq_${row}_$column
         rect m1 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x - 0.6}] [expr {$y + 1.25}]
         if {$row == 1 && $column == 1} {
-            base_down $x $y 0 BGA
+            base_stub $x $y 0 BGA
         } else {
-            base_down $x $y 0.75 QE
+            base_stub $x $y 0.75 QE
         }
-        emitter_down $x $y
+        emitter_stub $x $y
     }
 }
 
-# Q3: collector up and round to a stack above, base as in the array
+# Q3: collector to a stack above the cell, base as in the array
 set q3_x [expr {$npn_x + 3 * $npn_pitch}]
 npn $q3_x $npn_y
 identify xq3
-base_down $q3_x $npn_y 0 BGA
+base_stub $q3_x $npn_y 0 BGA
 rect m1 [expr {$q3_x + 0.55}] [expr {$npn_y + 1.01}] [expr {$q3_x + 0.95}] [expr {$npn_y + 1.95}]
 stack 1 4 [expr {$q3_x + 0.75}] [expr {$npn_y + 1.75}]
 stub SENSE [expr {$q3_x + 0.75}] [expr {$npn_y + 1.75}]
-emitter_down $q3_x $npn_y
+emitter_stub $q3_x $npn_y
 
 # Substrate tie under the array
-set npn_tie [expr {$npn_y - 3.33 - 1.0}]
+set npn_tie [expr {$npn_y - 2 * $npn_row_pitch - 3.33 - 1.0}]
 tie p [expr {$npn_x - 3.35}] [expr {$npn_tie - 0.5}] [expr {$q3_x + 3.35}] $npn_tie
 stack 1 4 [expr {$q3_x + 2.8}] [expr {$npn_tie - 0.25}]
-stub VSS_TOP [expr {$q3_x + 2.8}] [expr {$npn_tie - 0.25}]
+stub VSS [expr {$q3_x + 2.8}] [expr {$npn_tie - 0.25}]
 
 # ---------------------------------------------------------------------
-# MIM capacitors under row A, both plates up to their tracks in top
-# metal 1. C1, C2 and C9 sit under the follower pair they load.
+# MIM capacitors over row A, both plates up to their tracks in top metal
+# 1. C1 is four 30 x 30 um plates in parallel, between C8 and C2 under the
+# follower pair that they load. Every bottom plate but C8's is a supply,
+# which screens the top plate from the row.
 # ---------------------------------------------------------------------
-set cap_top [expr {$row_a_tie - 0.5 - 3.0}]
+set cap_top [expr {$channel_bottom - 6.0}]
 
 # Place a w x w capacitor with its top edge at cap_top and its centre at x;
 # the top plate leaves from the right, the bottom plate from a tab on the left
@@ -548,13 +555,15 @@ proc capacitor {name w x top bottom} {
     rect m6 [expr {$tab_x - 1.0}] [expr {$via_y - 1.0}] [expr {$tab_x + 1.0}] [expr {$via_y + 1.0}]
     drop $bottom $tab_x $via_y
 }
-set cap_top [expr {$cap_top - 3.0}]
 
 set cap_x [expr {$row_a_end - 5.6}]
 capacitor C8 10 $cap_x XIN XAC
-set cap_x [expr {$cap_x - 5.6 - 3.0 - 30.6}]
-capacitor C1 60 $cap_x HOLD VSS
-set cap_x [expr {$cap_x - 30.6 - 3.0 - 9.6}]
+set cap_x [expr {$cap_x - 5.6 - 3.0 - 15.6}]
+foreach part {a b c d} {
+    capacitor C1$part 30 $cap_x HOLD VSS
+    set cap_x [expr {$cap_x - 31.2 - 3.0}]
+}
+set cap_x [expr {$cap_x + 15.6 - 9.6}]
 capacitor C2 18 $cap_x XDC VSS
 set cap_x [expr {$cap_x - 19.2 - 3.0}]
 capacitor C9 18 $cap_x FDRN VSS
