@@ -261,22 +261,25 @@ set channel_bottom [expr {$row_a_edge + 10.0 + 2.2}]
 
 # ---------------------------------------------------------------------
 # Channel: one metal 5 track per net. Nets that take a top metal 1 drop
-# get 0.9 um tracks, to enclose the TopVia1. Nets of row A alone take the
-# low tracks and nets of row B alone the high ones, so that few stubs from
-# the two rows compete for a place.
+# get 0.9 um tracks, to enclose the TopVia1. The passive nets take the
+# lowest tracks, then the nets of row A alone, the shared nets and the nets
+# of row B alone, so that few stubs from the two rows compete for a place.
 # ---------------------------------------------------------------------
 set channel_nets {
-    VSS XAC AMPTAIL TAILR TAIL ICORE EN_B REPLICA FDRN XDC
-    HOLD STEER NLOW CORE_COPY AREF DEMAND TAILK PREF AMPMIR BGB BGA QE SENSE EN NBIAS REF_OK REF_OK_B VB
-    KICK TAP LEVEL QREG QREG_B AMP_REG QOK QOK_B AMP_OK HYSR HYSK PBIAS BIAS_OK RST SW XIN VSS_TOP VDD
+    VSS XAC BGB TAP REPLICA AREF BGA QE SENSE VB XDC FDRN
+    AMPTAIL TAILR TAIL ICORE EN_B HOLD STEER NLOW CORE_COPY DEMAND TAILK PREF AMPMIR EN NBIAS REF_OK REF_OK_B
+    KICK LEVEL QREG QREG_B AMP_REG QOK QOK_B AMP_OK HYSR HYSK PBIAS BIAS_OK RST SW XIN VSS_TOP VDD
 }
 set track_width {VSS 1.0 VSS_TOP 1.0 VDD 1.0 HOLD 0.9 XDC 0.9 FDRN 0.9 XIN 0.9 XAC 0.9 QREG 0.9 QOK 0.9 PREF 0.9 SENSE 0.9}
+set track_gap {XAC 1.0}   ;# XAC sees only a little of its neighbours
 set y $channel_bottom
 foreach net $channel_nets {
     set width [expr {[dict exists $track_width $net] ? [dict get $track_width $net] : 0.3}]
+    set gap [expr {[dict exists $track_gap $net] ? [dict get $track_gap $net] : 0.3}]
+    set y [expr {$y + $gap - 0.3}]
     dict set track $net [snapped [expr {$y + $width / 2.0}]]
     dict set track_half $net [expr {$width / 2.0}]
-    set y [expr {$y + $width + 0.3}]
+    set y [expr {$y + $width + $gap}]
 }
 set channel_top $y
 
@@ -420,29 +423,14 @@ proc dummy_segment {field index kind l} {
     }
 }
 
-# Every resistor and the npn array sit below the channel past the rows.
-# R4 and R1 in rhigh come first, so that XAC takes the end nearest the
-# follower: every femtofarad on it divides the swing that C8 couples from
-# XIN. R5 joins them in rppd.
+# Past the rows the channel holds only the tracks of the passive nets, low
+# down, so the resistors and the npn array sit both below the channel and
+# above those tracks. Below: R6 in four segments of 16.25u, R2 and R3
+# interleaved (two segments of 15.9u each), then R7 and R8 as twenty
+# segments of 19.7u each, interleaved between dummies.
 set passive_x [expr {$rows_end + 3.0}]
-set rhigh_field [dict create x $passive_x side 1 head [expr {$channel_bottom - 2.6}]]
-dummy_segment rhigh_field 0 rhigh 17
-for {set index 1} {$index <= 10} {incr index} {
-    segment rhigh_field $index rhigh 17
-}
-for {set index 11} {$index <= 14} {incr index} {
-    segment rhigh_field $index rhigh 18.5
-}
-segment rhigh_field 15 rppd 5
-segment rhigh_field 16 rppd 5
-dummy_segment rhigh_field 17 rhigh 17
-chain rhigh_field {1 2 3 4 5 6 7 8 9 10} m2 {XAC VB}
-chain rhigh_field {11 12 13 14} m2 {VB XDC}
-chain rhigh_field {15 16} m2 {VDD FDRN}
-
-# R6 in four segments of 16.25u, then R2 and R3 interleaved, two segments
-# of 15.9u each
-set small_field [dict create x [expr {$passive_x + 19 * $segment_pitch}] side 1 head [expr {$channel_bottom - 2.6}]]
+set band_top [expr {[dict get $track FDRN] + 0.45}]
+set small_field [dict create x $passive_x side 1 head [expr {$channel_bottom - 2.6}]]
 dummy_segment small_field 0 rppd 16.25
 foreach index {1 2 3 4} {
     segment small_field $index rppd 16.25
@@ -455,8 +443,7 @@ chain small_field {1 2 3 4} m2 {BGB QE}
 chain small_field {5 7} m3 {TAP REPLICA}
 chain small_field {6 8} m2 {AREF TAP}
 
-# R7 and R8: twenty segments of 19.7u each, interleaved between dummies
-set divider [dict create x [expr {$passive_x + 30 * $segment_pitch}] side 1 head [expr {$channel_bottom - 2.6}]]
+set divider [dict create x [expr {$passive_x + 11 * $segment_pitch}] side 1 head [expr {$channel_bottom - 2.6}]]
 dummy_segment divider 0 rppd 19.7
 for {set index 1} {$index <= 40} {incr index} {
     segment divider $index rppd 19.7
@@ -471,15 +458,35 @@ for {set index 1} {$index <= 40} {incr index 2} {
 chain divider $odd m3 {BGA VSS}
 chain divider $even m2 {BGB VSS}
 
+# Above the tracks, half a pitch across from the fields below: R4 and R1 in
+# rhigh, then R5 in rppd. XAC takes the end nearest the follower, because
+# every femtofarad on it divides the swing that C8 couples from XIN.
+set rhigh_field [dict create x [expr {$passive_x + $segment_pitch / 2.0}] side -1 head [expr {$band_top + 2.6}]]
+dummy_segment rhigh_field 0 rhigh 17
+for {set index 1} {$index <= 10} {incr index} {
+    segment rhigh_field $index rhigh 17
+}
+for {set index 11} {$index <= 14} {incr index} {
+    segment rhigh_field $index rhigh 18.5
+}
+segment rhigh_field 15 rppd 5
+segment rhigh_field 16 rppd 5
+dummy_segment rhigh_field 17 rhigh 17
+chain rhigh_field {1 2 3 4 5 6 7 8 9 10} m2 {XAC VB}
+chain rhigh_field {11 12 13 14} m2 {VB XDC}
+chain rhigh_field {15 16} m2 {VDD FDRN}
+
 # ---------------------------------------------------------------------
-# Reference npn13G2: Q1 at the centre of a 3 x 3 array, Q2's eight units
-# around it, Q3 beside the array. Stubs rise on lanes at -0.6 (VSS), 0
-# (BGA) and 0.75 (QE or SENSE) from each cell's centre.
+# Reference npn13G2 above the tracks and over R7 and R8: Q1 at the centre
+# of a 3 x 3 array, Q2's eight units around it, Q3 beside the array. Stubs
+# leave on lanes at -0.6 (emitters, up to the upper ground track), 0 (BGA)
+# and 0.75 (QE or SENSE) from each cell's centre. The array's nets take
+# higher tracks than R7's and R8's, so their stubs never meet.
 # ---------------------------------------------------------------------
 set npn_pitch 7.2
 set npn_row_pitch 7.6
-set npn_x [expr {$passive_x + 72 * $segment_pitch + 3.5}]
-set npn_y [expr {$channel_bottom - 6.4}]
+set npn_x [expr {$passive_x + 21 * $segment_pitch}]
+set npn_y [expr {$band_top + 2.6 + 3.33}]
 
 proc npn {x y} {
     box values 0 0 0 0
@@ -489,7 +496,7 @@ proc npn {x y} {
 proc emitter_stub {x y} {
     via 2 [expr {$x - 0.6}] $y 0 0.4
     via 3 [expr {$x - 0.6}] $y 0 0.4
-    stub VSS [expr {$x - 0.6}] $y
+    stub VSS_TOP [expr {$x - 0.6}] $y
 }
 
 # Base to a stack under the cell at lane dx
@@ -502,7 +509,7 @@ proc base_stub {x y dx net} {
 for {set row 0} {$row < 3} {incr row} {
     for {set column 0} {$column < 3} {incr column} {
         set x [expr {$npn_x + $column * $npn_pitch}]
-        set y [expr {$npn_y - $row * $npn_row_pitch}]
+        set y [expr {$npn_y + $row * $npn_row_pitch}]
         npn $x $y
         identify xq_${row}_$column
         rect m1 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x - 0.6}] [expr {$y + 1.25}]
@@ -525,11 +532,11 @@ stack 1 4 [expr {$q3_x + 0.75}] [expr {$npn_y + 1.75}]
 stub SENSE [expr {$q3_x + 0.75}] [expr {$npn_y + 1.75}]
 emitter_stub $q3_x $npn_y
 
-# Substrate tie under the array
-set npn_tie [expr {$npn_y - 2 * $npn_row_pitch - 3.33 - 1.0}]
-tie p [expr {$npn_x - 3.35}] [expr {$npn_tie - 0.5}] [expr {$q3_x + 3.35}] $npn_tie
-stack 1 4 [expr {$q3_x + 2.8}] [expr {$npn_tie - 0.25}]
-stub VSS [expr {$q3_x + 2.8}] [expr {$npn_tie - 0.25}]
+# Substrate tie over the array
+set npn_tie [expr {$npn_y + 2 * $npn_row_pitch + 3.78 + 1.0}]
+tie p [expr {$npn_x - 3.35}] $npn_tie [expr {$q3_x + 3.35}] [expr {$npn_tie + 0.5}]
+stack 1 4 [expr {$q3_x + 2.8}] [expr {$npn_tie + 0.25}]
+stub VSS_TOP [expr {$q3_x + 2.8}] [expr {$npn_tie + 0.25}]
 
 # ---------------------------------------------------------------------
 # MIM capacitors over row A, both plates up to their tracks in top metal
