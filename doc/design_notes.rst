@@ -1121,3 +1121,111 @@ a case. The 1 ms ramp now steps at most 200 ns. ``signoff run
 signoff/xo_bias.toml`` passes, and ``signoff sim signoff/cobtrel.toml
 startup --corner tt`` gives bias_startup 1 and vset_startup 0.9999998.
 
+
+Amplitude loop layout
+---------------------
+
+layout/xo_aac.tcl draws the loop as two rows of single-finger units on
+either side of one metal 5 channel, in the bias's stub and channel scheme.
+Row A (NMOS, below the channel) holds the steering pair M8/M9 (ABBA five
+times, 8 um fingers), the reference pair M12/M13 (ABBA, 4 um fingers) and
+the follower M4 with its replica M1 (ABBA, 10 um fingers), each between
+dummies and with every drain on the same side. Row B (above) holds the
+comparator NMOS and, in one well, the PMOS, with M61/M62 interleaved between
+dummies. The MIM capacitors sit over row A with a supply on every bottom
+plate except C8's. C8, C9 and C2 lie over the follower pair that they load,
+then C1 as four 30 x 30 um plates in parallel. Past the rows, R7 and R8
+(twenty 19.7 um rppd segments each, interleaved, dummies at both ends), R6,
+R2 and R3 sit below the passive tracks, and R4, R1 (rhigh) and R5 with the
+npn13G2 array above them. The array is the kit's fixed cell in a 3 x 3
+pattern with Q1 at the centre and Q2's eight units around it, Q3 beside it.
+netgen matches Q2 Nx=8 against the eight drawn units, so the schematic keeps
+Q2 as one device and V_SET did not move for LVS.
+
+Some devices are drawn with fewer, wider fingers than the schematic gives,
+with every total width kept: M8 and M9 as 10 x 8 um (schematic ng=20), M7
+as 19 x 2 um (ng=38), and the other NLOW mirrors (M2, M5, M11, M25, M40)
+in 2 um fingers. Every finger of the NLOW family has the same width, so
+the mirror ratios stand. ``make pex`` joins all 62 MOS under their
+schematic names (build/pex/xo_aac.spice), so XM7 and XM9 can be probed.
+
+The wire-load estimates C3, C6 and C7 were taken out of the schematic, so
+LVS sees no ideal element. Whole-circuit benches that still simulate the
+loop's schematic no longer carry those 10 fF loads on ICORE, AMP_OK and
+AMP_REG.
+
+Faults met while drawing, each from ``signoff run signoff/xo_aac.toml
+--only drc,lvs`` unless named otherwise:
+
+- LVS refused the schematic for its ideal elements C3, C6 and C7. They
+  were removed as above.
+- pSD.b between npn13G2 rows at a 7.2 um pitch. The fixed cell's implant is
+  7.11 um tall, so the rows now sit 7.6 um apart.
+- M1.d, M2.d and V2.c1 on every resistor head. The rppd and rhigh cells
+  that Magic generates in this script carry no Via1 or Metal2 on their
+  heads, although the same cells from a short script that reads no GDS
+  did. Every head now gets its own Metal1 pad, Via1 and Metal2 pad.
+- M1.b between the gate pad and the source of the row B NMOS. The MOS
+  cells generated in this script have their active area centred on the
+  cell's origin, while the bias's routing, copied here, assumes an offset
+  of 0.095 um. The offset was dropped.
+- TM1.b between a capacitor's top plate and the TopMetal1 pad on its
+  bottom-plate tab. The generated top plate reaches to within 5 nm of the
+  plate's edge, so the tab was lengthened to 4 um, which leaves 2.2 um.
+- M4.b between two stubs of one net 0.49 um apart, one from each row. The
+  stub check now refuses any two lanes closer than 0.52 um unless they are
+  one lane.
+- The set-point bench stopped with "no such vector as share" because it
+  probes XM9 and XM7, which Magic's own extraction names X0 onwards.
+  signoff/xo_aac.toml now simulates the joined netlist of ``make pex``
+  through its pex entry, and the Makefile extracts this cell with that
+  entry set empty.
+
+Two figures moved between the schematic and the first extraction, both
+from ``signoff sim signoff/xo_aac.toml setpoint --corner tt`` on the
+extracted layout:
+
+- The set point rose from 0.699 Vpp (schematic) to 0.868 Vpp, with 80 fF
+  of wiring on XAC. C8 (10 x 10 um) couples XIN onto XAC, so every
+  femtofarad there divides the swing that the follower sees. The same
+  bench on the schematic with 60 fF added from XAC to VSS gives 0.918 Vpp
+  at tt. XAC now runs on the second
+  track, 1 um from its neighbours, from C8 at the end of row A to R4's end
+  just past it, which leaves 21 fF and 0.738 Vpp.
+- The tail current fell from 58.8 uA (schematic) to 52.7 uA with M6 and
+  M39 drawn in 3 um fingers. The PREF mirrors (M61/M62) keep 1 um fingers,
+  so the narrow-width shift of M39 against M61 moved NLOW. M6 and M39 are
+  now 1 um fingers as in the schematic, and the tail reads 58.4 uA.
+
+Results of ``signoff run signoff/xo_aac.toml -j 2`` at revision a2a881d
+(SIGNOFF PASS: DRC 0, LVS match, pex), set point extracted against the
+same bench on the loop's schematic (a scratch configuration of the same
+corners with the bias's schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Set point, extracted (Vpp)
+     - Set point, schematic (Vpp)
+   * - tt
+     - 0.738
+     - 0.699
+   * - ss_hot
+     - 0.718
+     - 0.688
+   * - ss_cold
+     - 0.728
+     - 0.698
+   * - ff_hot
+     - 0.758
+     - 0.718
+   * - ff_cold
+     - 0.758
+     - 0.718
+
+The bench ramps the amplitude by 10 mVpp a cycle, so the set point is
+read to that step. The extracted loop sits 30 to 40 mVpp higher at every
+corner, from the 21 fF left on XAC. The cell measures 330 x 82 um
+(xo_aac.area_um2 27,137) and carries 1,742 fF of wiring
+(xo_aac.wiring_fF).

@@ -540,9 +540,9 @@ stub VSS_TOP [expr {$q3_x + 2.8}] [expr {$npn_tie + 0.25}]
 
 # ---------------------------------------------------------------------
 # MIM capacitors over row A, both plates up to their tracks in top metal
-# 1. C1 is four 30 x 30 um plates in parallel, between C8 and C2 under the
-# follower pair that they load. Every bottom plate but C8's is a supply,
-# which screens the top plate from the row.
+# 1. C8, C9 and C2 sit over the follower pair that they load, then C1 as
+# four 30 x 30 um plates in parallel. Every bottom plate but C8's is a
+# supply, which screens the top plate from the row.
 # ---------------------------------------------------------------------
 set cap_top [expr {$channel_bottom - 6.0}]
 
@@ -565,16 +565,16 @@ proc capacitor {name w x top bottom} {
 
 set cap_x [expr {$row_a_end - 5.6}]
 capacitor C8 10 $cap_x XIN XAC
-set cap_x [expr {$cap_x - 5.6 - 3.0 - 15.6}]
+set cap_x [expr {$cap_x - 5.6 - 3.0 - 9.6}]
+capacitor C9 18 $cap_x FDRN VSS
+set cap_x [expr {$cap_x - 19.2 - 3.0}]
+capacitor C2 18 $cap_x XDC VSS
+set cap_x [expr {$cap_x - 9.6 - 3.0 - 15.6}]
 foreach part {a b c d} {
     capacitor C1$part 30 $cap_x HOLD VSS
     set cap_x [expr {$cap_x - 31.2 - 3.0}]
 }
-set cap_x [expr {$cap_x + 15.6 - 9.6}]
-capacitor C2 18 $cap_x XDC VSS
-set cap_x [expr {$cap_x - 19.2 - 3.0}]
-capacitor C9 18 $cap_x FDRN VSS
-set cap_x [expr {$cap_x - 9.6 - 3.0 - 5.6}]
+set cap_x [expr {$cap_x + 15.6 - 5.6}]
 foreach {name top bottom} {C10 PREF VDD C4 QREG VSS C5 QOK VSS C11 SENSE VSS} {
     capacitor $name 10 $cap_x $top $bottom
     set cap_x [expr {$cap_x - 11.2 - 3.0}]
