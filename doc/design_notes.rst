@@ -1197,7 +1197,7 @@ extracted layout:
   so the narrow-width shift of M39 against M61 moved NLOW. M6 and M39 are
   now 1 um fingers as in the schematic, and the tail reads 58.4 uA.
 
-Results of ``signoff run signoff/xo_aac.toml -j 2`` at revision a2a881d
+Results of ``signoff run signoff/xo_aac.toml -j 2`` at revision 7dfeda6
 (SIGNOFF PASS: DRC 0, LVS match, pex), set point extracted against the
 same bench on the loop's schematic (a scratch configuration of the same
 corners with the bias's schematic):
@@ -1227,5 +1227,5 @@ corners with the bias's schematic):
 The bench ramps the amplitude by 10 mVpp a cycle, so the set point is
 read to that step. The extracted loop sits 30 to 40 mVpp higher at every
 corner, from the 21 fF left on XAC. The cell measures 330 x 82 um
-(xo_aac.area_um2 27,137) and carries 1,742 fF of wiring
+(xo_aac.area_um2 27,137) and carries 1,693 fF of wiring
 (xo_aac.wiring_fF).
