@@ -101,8 +101,8 @@ proc reach {w l} {
     return [expr {max([contact_offset $w $l] + 0.3, 0.8)}]
 }
 
-# Route one unit with its active centred on cx cy. Terminals on the rail go to the
-# tie in metal 1, the others to their own stub. With s = 1 the gate contact
+# Route one unit with its active area centred on cx cy. Terminals on the
+# rail go to the tie in metal 1, the others to their own stub. With s = 1 the gate contact
 # is on top and stubs rise to the channel, with s = -1 the reverse.
 proc unit_device {cell name cx cy w l nets rail tie_y s} {
     place $cell $name $cx $cy
@@ -581,8 +581,8 @@ foreach {name top bottom} {C10 PREF VDD C4 QREG VSS C5 QOK VSS C11 SENSE VSS} {
 }
 
 # ---------------------------------------------------------------------
-# Stubs, drops and tracks. Two stubs of different nets must not share a
-# stretch of metal 4, so any such pair stops the script.
+# Stubs, drops and tracks. Two stubs that would share a stretch of metal 4
+# stop the script.
 # ---------------------------------------------------------------------
 foreach entry $stubs {
     lassign $entry net x y
