@@ -38,6 +38,9 @@ Xready_drv READY ready_int VDD VSS sg13g2_buf_2
 Xw_clk_raw clk_raw VSS cparasitic C=20f
 Xw_clk_gated clk_gated VSS cparasitic C=10f
 Xw_en_delayed en_delayed VSS cparasitic C=10f
+Xw_icore icore VSS cparasitic C=10f
+Xw_amp_ok amp_ok VSS cparasitic C=10f
+Xw_amp_reg amp_reg VSS cparasitic C=10f
 
 * Decoupling, 44 pF at typical, damped by about 11 Ohm. A pad pulse returns
 * through the VSS bond wire, whose 1 nH rings with an undamped decoupling
