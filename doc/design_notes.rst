@@ -1163,9 +1163,9 @@ the mirror ratios stand. ``make pex`` joins all 62 MOS under their
 schematic names (build/pex/xo_aac.spice), so XM7 and XM9 can be probed.
 
 The wire-load estimates C3, C6 and C7 were taken out of the schematic, so
-LVS sees no ideal element. Whole-circuit benches that still simulate the
-loop's schematic no longer carry those 10 fF loads on ICORE, AMP_OK and
-AMP_REG.
+LVS sees no ideal element. They stood for the routes from the loop to the
+core and the sequencer, which the top level holds, so their 10 fF on ICORE,
+AMP_OK and AMP_REG are now wiring estimates in spice/cobtrel.spice.
 
 Faults met while drawing, each from ``signoff run signoff/xo_aac.toml
 --only drc,lvs`` unless named otherwise:
