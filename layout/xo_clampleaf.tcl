@@ -3,15 +3,73 @@
 # Read the kit's fixed cells with their own layers
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-# Start from an empty cell, not from the last run's .mag
-file delete -force xo_clampleaf.mag
-load xo_clampleaf -force
 snap internal
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
+
+# Diffusion stripe with its contacts and Metal1, y mirrored when side is -1.
+# A tap takes its contacts in a 0.44 um band at its high or low edge only,
+# which keeps its Metal1 away from the pad's stripe.
+proc stripe {diffusion contact x1 y1 x2 y2 side {band all}} {
+    set low $y1
+    set high $y2
+    if {$band == "high"} {
+        set low [expr {$y2 - 0.44}]
+    } elseif {$band == "low"} {
+        set high [expr {$y1 + 0.44}]
+    }
+    if {$side < 0} {
+        foreach name {y1 y2 low high} {
+            set $name [expr {-[set $name]}]
+        }
+        lassign [list $y2 $y1 $high $low] y1 y2 low high
+    }
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.07}] [expr {$low + 0.07}] [expr {$x2 - 0.07}] [expr {$high - 0.07}]
+    rect metal1 $x1 $low $x2 $high
+}
+
+# SCR as a cell of its own, origin at the N-well edge that faces the
+# cathode, N-well above the edge (side 1) or below it (side -1). The anode
+# and cathode stripes are w long and la and lk wide, and the N-well is lnw
+# across. SG13G2 Layout Rules, section 5.1: NW.c 0.31 encloses the anode,
+# NW.d 0.31 keeps the cathode out, NW.e 0.24 encloses the N-well tap.
+# Section 5.5, Act.b 0.21, with room for the anode's pSD, sets the 0.36 gaps.
+proc scr {name w la lk lnw side} {
+    set edge 0.31
+    set tie 0.24
+    set gap 0.36
+    set tap [expr {$lnw - $edge - $la - $gap - $tie}]
+    if {$tap < 0.44} {
+        error "$name: an N-well of $lnw um leaves no room for its tap"
+    }
+    file delete -force $name.mag
+    load $name -force
+
+    # Anode and N-well tap inside the N-well
+    set nwell [expr {$side * $lnw}]
+    rect nwell -$edge [expr {min(0, $nwell)}] [expr {$w + $edge}] [expr {max(0, $nwell)}]
+    stripe pdiff pdc 0 $edge $w [expr {$edge + $la}] $side
+    stripe nsd nsc 0 [expr {$edge + $la + $gap}] $w [expr {$edge + $la + $gap + $tap}] $side high
+
+    # Cathode and substrate tap outside it
+    set cathode [expr {-$edge - $lk}]
+    stripe ndiff ndc 0 $cathode $w -$edge $side
+    stripe psd psc 0 [expr {$cathode - $gap - 0.62}] $w [expr {$cathode - $gap}] $side low
+}
+
+# Draw both SCRs at the sizes of the leaf's schematic
+set forward 50.0
+set reverse 30.0
+scr scr_forward $forward 1.2 1.2 3.0 1
+scr scr_reverse $reverse 1.2 1.2 3.0 -1
+
+# Start from an empty cell, not from the last run's .mag
+file delete -force xo_clampleaf.mag
+load xo_clampleaf -force
 
 # Metal from one level to another over a rectangle. Each cut area is
 # shrunk by the enclosure that Magic's cut border leaves out (V1.c1 to
@@ -55,10 +113,9 @@ proc stage {x y next} {
 }
 
 set chain 24.0
-set forward 50.0
 set fwd_end [expr {4.0 + $forward}]
 set rev_start [expr {$fwd_end + 4.0}]
-set rev_end [expr {$rev_start + 30.0}]
+set rev_end [expr {$rev_start + $reverse}]
 set right [expr {$rev_end + 2.0}]
 
 # Forward trigger chain, VDD to VSS
@@ -94,31 +151,34 @@ rect metal2 3.0 14.0 [expr {$resistor + 4.0}] 15.0
 rect metal2 44.0 14.0 46.0 40.0
 tower 44.0 36.0 46.0 40.0 2 6
 
-# VDD from the chain top to the forward SCR's N-well tap
+# Place the SCRs with their N-well edges on one line, so the forward
+# anode and the reversed cathode share the pad row from 54.4 um to 55.6 um
+set edge 54.09
+foreach {cell x} [list scr_forward 4.0 scr_reverse $rev_start] {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${edge}um
+}
+
+# VDD from the chain top to the forward N-well tap
 rect metal2 0.5 30.0 8.4 30.8
-rect metal2 0.5 30.0 1.5 59.6
+rect metal2 0.5 30.0 1.5 56.85
+rect metal1 0.5 56.41 4.0 56.85
+rect via1 0.56 56.47 1.44 56.79
 
-# WELL from the reverse chain and resistor to the reverse SCR's N-well tap
+# Forward cathode and substrate tap joined on Metal1
+rect metal1 4.0 51.6 $fwd_end 53.78
+
+# WELL from the reverse chain and resistor to the reversed N-well tap
 rect metal2 $right 30.0 [expr {$resistor + 0.5}] 30.8
-rect metal2 $right 30.0 [expr {$right + 1.0}] 45.6
+rect metal2 $right 30.0 [expr {$right + 1.0}] 52.22
+rect metal1 $rev_end 51.33 [expr {$right + 1.0}] 52.22
+rect via1 [expr {$right + 0.06}] 51.39 [expr {$right + 0.94}] 52.16
 
-# Forward SCR: N-well tap, anode and cathode metal, P-substrate tap
-tower 0.5 58.4 $fwd_end 59.6 1 2
-rect metal1 4.0 54.4 $fwd_end 55.6
-rect metal1 4.0 48.4 $fwd_end 49.6
-rect psd 4.0 45.8 $fwd_end 46.8
-rect psc 4.07 45.87 [expr {$fwd_end - 0.07}] 46.73
-rect metal1 4.0 45.8 $fwd_end 46.8
-rect metal1 4.0 45.8 5.0 49.6
-
-# Reverse SCR, 30 um: cathode and anode metal, N-well tap, P-substrate tap
-rect metal1 $rev_start 54.4 $rev_end 55.6
-rect metal1 $rev_start 48.4 [expr {$right + 1.0}] 49.6
-tower $rev_start 44.4 [expr {$right + 1.0}] 45.6 1 2
-rect psd $rev_start 58.4 $rev_end 59.4
-rect psc [expr {$rev_start + 0.07}] 58.47 [expr {$rev_end - 0.07}] 59.33
-rect metal1 $rev_start 58.4 [expr {$right + 1.0}] 59.4
-rect metal1 $right 48.4 [expr {$right + 1.0}] 59.4
+# Reversed anode and substrate tap joined on Metal1 past the cathode's end
+set join [expr {$rev_end + 0.4}]
+rect metal1 $rev_end 52.58 [expr {$join + 1.0}] 53.78
+rect metal1 $rev_end 56.14 [expr {$join + 1.0}] 56.58
+rect metal1 $join 52.58 [expr {$join + 1.0}] 56.58
 
 # Pad from the reverse chain's last emitter, on Metal3 round the plates
 set riser [expr {$q5 + 3.8}]
@@ -126,17 +186,33 @@ emitter $q5 $chain
 tower $riser [expr {$chain - 0.4}] [expr {$q5 + 4.6}] [expr {$chain + 0.4}] 2 3
 rect metal3 $riser $chain [expr {$q5 + 4.6}] 55.2
 rect metal3 [expr {$rev_end - 2.0}] 54.4 [expr {$q5 + 4.6}] 55.2
-tower [expr {$rev_end - 2.0}] 54.0 $rev_end 56.0 1 3
+tower [expr {$rev_end - 2.0}] 54.4 $rev_end 55.6 1 3
 
-# Anode and cathode towers every 10 um, so no stripe carries its current
-# more than 5 um along its length
+# Pad tower on the pad row, widened from Metal5 over the N-well tap or
+# substrate tap, because TopVia1 needs 1.32 um and TopVia2 1.9 um
+proc pad_tower {x} {
+    tower [expr {$x - 1.0}] 54.4 [expr {$x + 1.0}] 55.6 1 5
+    tower [expr {$x - 1.0}] 54.4 [expr {$x + 1.0}] 56.4 5 7
+}
+
+# VSS tower from the stripe below the pad row to the VSS plate, widened
+# downwards from Metal2, because TopVia1 needs 1.32 um inside the plate
+proc vss_tower {x bottom} {
+    tower [expr {$x - 1.0}] $bottom [expr {$x + 1.0}] 53.78 1 2
+    tower [expr {$x - 1.0}] 50.4 [expr {$x + 1.0}] 53.78 2 5
+    tower [expr {$x - 1.0}] 50.4 [expr {$x + 1.0}] $::vss_top 5 6
+}
+
+# Pad and VSS towers every 10 um, staggered, so no stripe carries its
+# current more than 5 um along its length
+set vss_top 52.76
 for {set x 7.0} {$x < $fwd_end} {set x [expr {$x + 10.0}]} {
-    tower [expr {$x - 1.0}] 54.0 [expr {$x + 1.0}] 56.0 1 7
-    tower [expr {$x - 1.0}] 48.0 [expr {$x + 1.0}] 50.0 1 6
+    pad_tower $x
+    vss_tower [expr {$x + 5.0}] 51.6
 }
 for {set x [expr {$rev_start + 3.0}]} {$x < $rev_end - 4.0} {set x [expr {$x + 10.0}]} {
-    tower [expr {$x - 1.0}] 54.0 [expr {$x + 1.0}] 56.0 1 7
-    tower [expr {$x - 1.0}] 48.0 [expr {$x + 1.0}] 50.0 1 6
+    pad_tower $x
+    vss_tower [expr {$x + 5.0}] 52.58
 }
 
 # Pad and VSS plates for 1 A for 100 ns. SG13G2 Process Specification,
@@ -145,9 +221,11 @@ for {set x [expr {$rev_start + 3.0}]} {$x < $rev_end - 4.0} {set x [expr {$x + 1
 # leaves along the plates' long edges. These are limits for 11 years at
 # 105 C, so a 100 ns pulse sits well inside them. The towers carry 200 to
 # 330 mA each during the pulse, above the DC limits of section 2.15 for
-# their vias, which a 100 ns pulse tolerates.
+# their vias, which a 100 ns pulse tolerates. The VSS plate stops 1.64 um
+# short of the pad towers' TopMetal1 (SG13G2 Layout Rules, section 5.22,
+# TM1.b).
 rect metal7 4.0 53.0 $rev_end 57.0
-rect metal6 0.0 36.0 $right 50.3
+rect metal6 0.0 36.0 $right $vss_top
 
 # Label the ports
 foreach {name layer x y} [list PAD metal7 50.0 55.0 VDD metal2 1.0 40.0 VSS metal6 50.0 42.0 WELL metal2 [expr {$right + 0.5}] 38.0] {
