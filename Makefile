@@ -41,12 +41,19 @@ build/layout/%.gds: layout/%.tcl layout/fix_resistors.py
 # Extract each drawn leaf against its own configuration, then join its
 # fingers into the devices of the schematic, since every finger simulated
 # apart costs a whole-circuit transient about half again its CPU time
-pex: $(DRAWN:%=build/pex/%.spice)
+pex: $(DRAWN:%=build/pex/%.spice) build/pex/xo_clampleaf_scr.spice
 
 build/pex/%.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.py signoff/%.toml
 	@mkdir -p $(@D)
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/netlist/$*.spice $@
+
+# The clamp leaf's SCRs are no kit device, so neither Magic nor signoff's
+# netlist holds them: write the schematic's SCRs at the sizes measured in
+# the GDS, for spice/xo_clamp.spice to place beside the extracted leaf
+build/pex/xo_clampleaf_scr.spice: build/layout/xo_clampleaf.gds build/netlist/xo_clampleaf.spice layout/scr_sizes.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/scr_sizes.py build/layout/xo_clampleaf.gds build/netlist/xo_clampleaf.spice $@ Nscr=scr_forward Nrev=scr_reverse
 
 # Compile the SCR model
 osdi: build/scr.osdi
