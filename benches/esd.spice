@@ -48,8 +48,8 @@ Vselect select_ref 0 {zap_xout}
 + v(xdut.xgate) v(xdut.xclkbuf.ga) v(xdut.xclkbuf.gb) v(xdut.xclkbuf.tail) v(xdut.xclkbuf.mir)
 + v(xdut.xclkbuf.out) v(xdut.xaac.xac) v(xdut.xaac.hold) v(xdut.xaac.fdrn)
 + v(xdut.xaac.aref) v(xdut.xaac.replica) v(xdut.ref_ok)
-+ @n.xdut.xclamp_xin.nscr[iclamp] @n.xdut.xclamp_xout.nscr[iclamp]
-+ @n.xdut.xclamp_xin.nrev[iclamp] @n.xdut.xclamp_xout.nrev[iclamp]
++ @n.xdut.xclamp_xin.xscr.nscr[iclamp] @n.xdut.xclamp_xout.xscr.nscr[iclamp]
++ @n.xdut.xclamp_xin.xscr.nrev[iclamp] @n.xdut.xclamp_xout.xscr.nrev[iclamp]
 
 .control
 set num_threads=1
@@ -75,7 +75,7 @@ end
 let vpad = (1 - select) * v(xin) + select * v(xout)
 let vpad_vss = vpad - v(vss_macro)
 let izap = (v(zap_src) - v(zap_r)) / 50
-let iclamp = @n.xdut.xclamp_xin.nscr[iclamp] + @n.xdut.xclamp_xout.nscr[iclamp] + @n.xdut.xclamp_xin.nrev[iclamp] + @n.xdut.xclamp_xout.nrev[iclamp]
+let iclamp = @n.xdut.xclamp_xin.xscr.nscr[iclamp] + @n.xdut.xclamp_xout.xscr.nscr[iclamp] + @n.xdut.xclamp_xin.xscr.nrev[iclamp] + @n.xdut.xclamp_xout.xscr.nrev[iclamp]
 let pulse_from = tzap - 2e-9
 let pulse_to = tzap + 150e-9
 meas tran vpad_max_v max vpad_vss from=$&pulse_from to=$&pulse_to

@@ -2,17 +2,19 @@
 
 .model scr_pad scr
 
+* The leaf's two SCRs at their drawn sizes (make pex)
+.include ../build/pex/xo_clampleaf_scr.spice
+
 .subckt xo_clamp PAD VDD VSS
 
-* Forward SCR, anode at the pad, N-well on VDD
-* 50 um holds +1 A near 2.1 V at DC and adds 44 fF at a 0.6 V pad bias
-Nscr PAD VDD VSS VSS scr_pad w=50u la=1.2u lk=1.2u lnw=3u
-
-* Reversed SCR, anode on VSS, cathode at the pad, N-well on the leaf's trigger
-* 30 um holds -1 A near -2.7 V at DC and adds 29 fF at a 0.6 V pad bias
-Nrev VSS WELL VSS PAD scr_pad w=30u la=1.2u lk=1.2u lnw=3u
-
-* Drawn leaf: both trigger chains, the well resistor and the pad, anode and cathode metal
+* Drawn leaf: the trigger chains, the well resistor, the diffusion of both
+* SCRs and the pad, anode and cathode metal over them
 Xleaf PAD VDD VSS WELL xo_clampleaf
+
+* The SCRs of the leaf's schematic, placed beside its extracted netlist,
+* which holds only kit devices. The forward SCR (50 um) holds +1 A near
+* 2.1 V at DC and adds 44 fF at a 0.6 V pad bias, the reversed one (30 um)
+* holds -1 A near -2.7 V and adds 29 fF.
+Xscr PAD VDD VSS WELL xo_clampleaf_scr
 
 .ends xo_clamp

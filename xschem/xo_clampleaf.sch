@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 80 400 0 0 {name=l31 lab=MID2}
 C {devices/lab_pin.sym} 120 430 0 0 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 120 400 0 0 {name=l33 lab=VSS}
 T {Reverse path} 700 -80 0 0 0.3 0.3 {}
-T {Trigger of the reversed SCR. The SCR itself, with its cathode junction at the pad, is the model instance in xo_clamp, joined at PAD, VSS and WELL.} 700 -50 0 0 0.2 0.2 {}
+T {Trigger of the reversed SCR, whose cathode junction sits at the pad} 700 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 300 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {devices/lab_pin.sym} 720 270 0 0 {name=l50 lab=WELL}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l51 lab=WELL}
@@ -45,3 +45,17 @@ C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=PAD}
 C {devices/iopin.sym} 0 20 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} 0 40 0 0 {name=p3 lab=VSS}
 C {devices/iopin.sym} 0 60 0 0 {name=p4 lab=WELL}
+T {SCRs} 350 -80 0 0 0.3 0.3 {}
+T {Drawn cells scr_forward and scr_reverse. Sizes as drawn, checked against the GDS by layout/scr_sizes.py} 350 -50 0 0 0.2 0.2 {}
+C {xschem/scr.sym} 400 100 0 0 {name=Nscr model=scr_pad w=50u la=1.2u lk=1.2u lnw=3u}
+C {devices/lab_pin.sym} 400 70 0 0 {name=l80 lab=PAD}
+C {devices/lab_pin.sym} 420 100 0 1 {name=l81 lab=VDD}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 400 130 0 0 {name=l83 lab=VSS}
+T {forward, 50 um, anode at the pad, N-well on VDD} 430 60 0 0 0.2 0.2 {}
+C {xschem/scr.sym} 400 300 0 0 {name=Nrev model=scr_pad w=30u la=1.2u lk=1.2u lnw=3u}
+C {devices/lab_pin.sym} 400 270 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l91 lab=WELL}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 400 330 0 0 {name=l93 lab=PAD}
+T {reversed, 30 um, cathode at the pad, N-well on WELL} 430 260 0 0 0.2 0.2 {}
