@@ -1121,3 +1121,74 @@ a case. The 1 ms ramp now steps at most 200 ns. ``signoff run
 signoff/xo_bias.toml`` passes, and ``signoff sim signoff/cobtrel.toml
 startup --corner tt`` gives bias_startup 1 and vset_startup 0.9999998.
 
+
+Drawn SCRs in the clamp leaf
+----------------------------
+
+The two SCRs are drawn in the clamp leaf as cells scr_forward and
+scr_reverse at the model's sizes (doc/scr_model.rst, Layout). The figures
+below compare each step with the same bench on a clean copy of fff0d94, the
+leaf with the SCR model beside it and no drawn diffusion, which gave
+clamp_capacitance 106.53 fF at tt (``signoff sim signoff/xo_clampleaf.toml
+clampcap``, extracted leaf, 34.15 fF of it from the leaf alone).
+
+With the SCR instances in the leaf's schematic, ``signoff run
+signoff/xo_clampleaf.toml -j 2`` failed lvs with "the schematic holds ideal
+elements, which can't be drawn: Nscr, Nrev", while netgen, handed the
+schematic without them, matched the rest uniquely. pex passed on Magic's
+netlist, which holds no SCR, and the row then read 40.36 fF at ss_cold, a
+pass that left out both SCR junctions. A netlist of the project's own with
+the two instances added (``extracted`` in the configuration) was refused by
+pex with "Nscr is no kit device, resistor or capacitor", and every clampcap
+run gave no value, in this configuration and in ``signoff sim
+signoff/cobtrel.toml clampcap --corner tt``, so every whole-circuit bench
+would have stopped. The leaf's extraction therefore stays as Magic gives it,
+and spice/xo_clamp.spice places the schematic's SCRs, at the sizes that
+layout/scr_sizes.py reads from the GDS, beside it. The lvs row is pending
+with its reason (signoff/pending), and the size check stands in for it.
+
+The first drawing ran the N-well tap's Metal1 over its whole 0.89 um stripe,
+0.36 um from the pad's anode stripe for 50 um, and widened the pad towers
+over it from Metal2. The leaf alone rose to 40.15 fF and the row to
+112.53 fF at tt (same bench), with the pad's coupling to VDD at 7.38 fF in
+the extraction against 1.19 fF before. Each tap now has its contacts and
+Metal1 in a 0.44 um band at its outer edge, and the pad towers widen only
+from Metal5: 107.17 fF at tt, 4.08 fF to VDD.
+
+Those towers were 2 um along the stripe on a 1.2 um stripe, with 15 cuts in
+each of Via1 to Via4 against 25 in the 2 um squares before, for 200 to
+330 mA a tower during the pulse. They now run 3.4 um along the stripe up to
+Metal5 (24 cuts a level), and the VSS towers keep their Metal3 to Metal5
+1.6 um clear of the pad row. That costs 3.0 fF: 0.8 fF of it came from the
+wider TopMetal part of the pad towers, which went back to 2 um (2.0 fF from
+the lower part, 0.5 fF from the VSS towers, from extractions of each
+variant).
+
+On the drawn leaf of c07632a, ``signoff run signoff/xo_clampleaf.toml -j 2``
+gives DRC 0, lvs open as pending, and clamp_capacitance, extracted leaf with
+the SCRs at their drawn sizes, as below.
+
+========= ========= ========= ========
+Corner    fff0d94   c07632a   Change
+========= ========= ========= ========
+tt        106.53 fF 110.19 fF +3.66 fF
+ss_cold   107.84 fF 111.50 fF +3.66 fF
+ff_hot    105.46 fF 109.12 fF +3.66 fF
+========= ========= ========= ========
+
+The SCR junctions are unchanged (43.70 fF and 28.68 fF at tt), because the
+drawn sizes equal the model's. In the extraction, the pad's coupling to VDD
+rose from 1.19 fF to 4.36 fF, because the forward N-well tap runs beside the
+anode inside the 3 um N-well, and to WELL from 0.23 fF to 0.70 fF; its
+coupling to VSS stayed at 30.7 fF. ``signoff sim signoff/cobtrel.toml
+clampcap`` gives 110.19 fF at tt and 112.12 fF at ss_hot, where CI of the
+earlier leaf read 108.45 fF.
+
+The first esd run with the SCRs drawn (``signoff sim signoff/cobtrel.toml esd
+--corner tt``, tower change not yet made) stopped with "Timestep too small" at
+9.41 us in the XOUT case, 8.3 us after the pulse, with no device named. The
+same case passed on a clean copy of fff0d94 (2.69 V at the pad). On c07632a
+both cases ran through: 2.18 V (XIN) and 2.70 V (XOUT) at the pad, 2.55 V at
+most across an oxide, clamp current 0.0084 uA and 0.0049 uA after the pulse,
+read through the probes at their new path. The cause of the stop was not
+found, and it did not recur.

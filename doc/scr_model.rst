@@ -23,7 +23,8 @@ Every value below was fixed from its source before any bench ran. No value is
 tuned to pass a row, and the model has no corner dependence, so it gives the
 same device at every corner except for temperature.
 
-Each pad carries two instances of the model in spice/xo_clamp.spice. The
+Each pad carries two SCRs, drawn in the clamp leaf and placed in its
+schematic (xschem/xo_clampleaf.sch) as instances of the model. The
 forward SCR (50 um) takes positive pulses. The reversed SCR (30 um) takes
 negative ones: its cathode N+ sits at the pad in the P-substrate and its
 anode P+ on VSS, in an N-well (``g2`` on the leaf's ``WELL`` pin) that a
@@ -40,8 +41,10 @@ the N-well tied straight to VDD, the reversed SCR fires only near -70 V, and a
 
 Capacitance at the pad is counted once. Each SCR's junction at the pad comes
 from its model instance (the forward anode junction and the reversed cathode
-junction), and the drawn clamp leaf adds only its metal and the trigger
-chains' junctions. The leaf has no drawn anode or cathode diffusion.
+junction). The kit's Magic extraction rules give area and perimeter
+capacitance to poly and metal only, so the drawn anode and cathode diffusion
+adds no junction of its own, and the extracted leaf adds the metal over the
+drawn SCRs, the trigger chains' junctions and the rest of its wiring.
 
 Terminals
 ---------
@@ -120,6 +123,55 @@ Parameter    Default   Meaning
 ``lk``       1.2 um    cathode stripe width
 ``lnw``      3.0 um    N-well extent across the stripes (anode, tap, enclosures)
 ============ ========= ========================================================
+
+Layout
+------
+
+layout/xo_clampleaf.tcl draws each SCR as a cell of its own, scr_forward
+(w = 50 um) and scr_reverse (w = 30 um), under the pad's TopMetal2 plate.
+The forward anode and the reversed cathode share the pad row, and the two
+cells are mirror images across it. Every stripe is w long. Across the
+stripes, from the N-well's outer edge to the substrate tap, they are drawn
+as follows.
+
+================== ============ ========== ========== ==============================
+Stripe or space    Width        Forward    Reversed   Rule (SG13G2 Layout Rules)
+================== ============ ========== ========== ==============================
+N-well edge to tap 0.24 um                            5.1, NW.e 0.24 um
+N-well tap (N+)    0.89 um      VDD        WELL
+tap to anode       0.36 um                            5.5, Act.b 0.21 um, and pSD
+anode (P+)         la = 1.2 um  PAD        VSS
+anode to N-well    0.31 um                            5.1, NW.c 0.31 um
+N-well to cathode  0.31 um                            5.1, NW.d 0.31 um
+cathode (N+)       lk = 1.2 um  VSS        PAD
+cathode to tap     0.36 um                            5.5, Act.b 0.21 um, and pSD
+substrate tap (P+) 0.62 um      VSS        VSS
+================== ============ ========== ========== ==============================
+
+The N-well is lnw = 3.0 um across, so the tap takes what the rules leave of
+it. The smallest N-well that holds a 1.2 um anode and a tap with one row of
+contacts is 2.55 um, and the script stops with an error below that. The
+N-well also runs 0.31 um past the stripes' ends (NW.c), so it is drawn
+w + 0.62 um long, 1.2% more than the model's area at 50 um. Anode and
+cathode lie 0.62 um apart, a distance the model does not take.
+
+Magic fills each 1.2 um stripe with three rows of contacts at 0.34 um pitch,
+one row more than ``crows``, so the model's contact resistance is an upper
+bound. The pad and VSS stripes carry Metal1 over their full width and reach
+the pad and VSS plates through towers every 10 um, staggered by 5 um. Each
+tap has Metal1 only in a 0.44 um band at its outer edge, which keeps VDD
+0.81 um and VSS 0.54 um from the pad's Metal1.
+
+The kit has no SCR device, so signoff's LVS refuses the two instances in
+the schematic and its Magic netlist of the leaf holds none (signoff/pending,
+xo_clampleaf:lvs:xo_clampleaf). ``make pex`` runs layout/scr_sizes.py, which
+reads w, la, lk and lnw of each cell from the GDS, fails if any differs from
+the schematic by more than 1%, and writes the schematic's instances at the
+drawn sizes to build/pex/xo_clampleaf_scr.spice. spice/xo_clamp.spice places
+that subcircuit (``Xscr``) beside the extracted leaf (``Xleaf``). Note that
+the leaf's schematic netlist already holds the SCRs, so a bench that
+simulated it in place of the extraction would count them twice. Every
+configuration simulates the leaf from its layout.
 
 Parameters
 ----------
@@ -218,7 +270,7 @@ Outputs
 -------
 
 Two operating-point values can be saved in a transient, for example
-``.save @n.xdut.xclamp_xin.nscr[iclamp]``, so a testbench can read the clamp
+``.save @n.xdut.xclamp_xin.xscr.nscr[iclamp]``, so a testbench can read the clamp
 current without an ammeter inside the macro.
 
 ============ ==================================================
