@@ -189,11 +189,11 @@ rect metal3 [expr {$rev_end - 2.0}] 54.4 [expr {$q5 + 4.6}] 55.2
 tower [expr {$rev_end - 2.0}] 54.4 $rev_end 55.6 1 3
 
 # Pad tower on the pad row, widened from Metal5 over the N-well tap or
-# substrate tap, because TopVia1 needs 1.32 um and TopVia2 1.9 um. Up to
-# Metal5 it runs 3.4 um along the stripe, so its Via1 to Via4 arrays keep
-# the 24 cuts of a 2 um square.
+# substrate tap, because TopVia1 needs 1.32 um and TopVia2 1.9 um. On the
+# 1.2 um stripe its Via1 to Via4 arrays hold 15 cuts, one fewer than a 2 um
+# square.
 proc pad_tower {x} {
-    tower [expr {$x - 1.7}] 54.4 [expr {$x + 1.7}] 55.6 1 5
+    tower [expr {$x - 1.0}] 54.4 [expr {$x + 1.0}] 55.6 1 5
     tower [expr {$x - 1.0}] 54.4 [expr {$x + 1.0}] 56.4 5 7
 }
 
@@ -201,9 +201,9 @@ proc pad_tower {x} {
 # down on Metal2, because TopVia1 needs 1.32 um inside the plate, and its
 # Metal3 to Metal5 stay 1.6 um clear of the pad row.
 proc vss_tower {x bottom} {
-    tower [expr {$x - 1.7}] $bottom [expr {$x + 1.7}] 53.78 1 2
-    tower [expr {$x - 1.7}] 50.4 [expr {$x + 1.7}] 52.8 2 5
-    tower [expr {$x - 1.7}] 50.4 [expr {$x + 1.7}] $::vss_top 5 6
+    tower [expr {$x - 1.0}] $bottom [expr {$x + 1.0}] 53.78 1 2
+    tower [expr {$x - 1.0}] 50.4 [expr {$x + 1.0}] 52.8 2 5
+    tower [expr {$x - 1.0}] 50.4 [expr {$x + 1.0}] $::vss_top 5 6
 }
 
 # Pad and VSS towers every 10 um, staggered, so no stripe carries its
