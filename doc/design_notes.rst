@@ -1155,40 +1155,40 @@ the extraction against 1.19 fF before. Each tap now has its contacts and
 Metal1 in a 0.44 um band at its outer edge, and the pad towers widen only
 from Metal5: 107.17 fF at tt, 4.08 fF to VDD.
 
-Those towers were 2 um along the stripe on a 1.2 um stripe, with 15 cuts in
-each of Via1 to Via4 against 25 in the 2 um squares before, for 200 to
-330 mA a tower during the pulse. They now run 3.4 um along the stripe up to
-Metal5 (24 cuts a level), and the VSS towers keep their Metal3 to Metal5
-1.6 um clear of the pad row. That costs 3.0 fF: 0.8 fF of it came from the
-wider TopMetal part of the pad towers, which went back to 2 um (2.0 fF from
-the lower part, 0.5 fF from the VSS towers, from extractions of each
-variant).
+On the 1.2 um stripe those towers hold 15 cuts in each of Via1 to Via4,
+against 16 in the 2 um squares before, for 200 to 330 mA a tower during the
+pulse. Towers 3.4 um along the stripe (24 cuts a level) were tried and cost
+3.3 fF at tt (110.19 fF, c07632a), so they were not kept. The VSS towers
+keep their Metal3 to Metal5 1.6 um clear of the pad row, which took 0.4 fF
+off in that trial.
 
-On the drawn leaf of c07632a, ``signoff run signoff/xo_clampleaf.toml -j 2``
-gives DRC 0, lvs open as pending, and clamp_capacitance, extracted leaf with
-the SCRs at their drawn sizes, as below.
+On ee02d5f, ``signoff run signoff/xo_clampleaf.toml -j 2`` gives DRC 0, lvs
+open as pending, and clamp_capacitance, extracted leaf with the SCRs at
+their drawn sizes, as below.
 
 ========= ========= ========= ========
-Corner    fff0d94   c07632a   Change
+Corner    fff0d94   ee02d5f   Change
 ========= ========= ========= ========
-tt        106.53 fF 110.19 fF +3.66 fF
-ss_cold   107.84 fF 111.50 fF +3.66 fF
-ff_hot    105.46 fF 109.12 fF +3.66 fF
+tt        106.53 fF 106.85 fF +0.32 fF
+ss_cold   107.84 fF 108.16 fF +0.32 fF
+ff_hot    105.46 fF 105.78 fF +0.32 fF
 ========= ========= ========= ========
 
 The SCR junctions are unchanged (43.70 fF and 28.68 fF at tt), because the
 drawn sizes equal the model's. In the extraction, the pad's coupling to VDD
-rose from 1.19 fF to 4.36 fF, because the forward N-well tap runs beside the
-anode inside the 3 um N-well, and to WELL from 0.23 fF to 0.70 fF; its
-coupling to VSS stayed at 30.7 fF. ``signoff sim signoff/cobtrel.toml
-clampcap`` gives 110.19 fF at tt and 112.12 fF at ss_hot, where CI of the
-earlier leaf read 108.45 fF.
+rose from 1.19 fF to 4.08 fF, because the forward N-well tap runs beside
+the anode inside the 3 um N-well, and to WELL from 0.23 fF to 0.60 fF,
+while its coupling to VSS fell from 30.72 fF to 27.78 fF, with pad towers
+1.2 um wide up to Metal5 in place of 2 um squares and the VSS metal laid
+out anew round the stripes. That fall was not split further. ``signoff sim
+signoff/cobtrel.toml clampcap`` gives 106.85 fF at tt and 108.78 fF at
+ss_hot, where CI of the earlier leaf read 108.45 fF.
 
 The first esd run with the SCRs drawn (``signoff sim signoff/cobtrel.toml esd
---corner tt``, tower change not yet made) stopped with "Timestep too small" at
+--corner tt``, before the tower changes) stopped with "Timestep too small" at
 9.41 us in the XOUT case, 8.3 us after the pulse, with no device named. The
 same case passed on a clean copy of fff0d94 (2.69 V at the pad). On c07632a
-both cases ran through: 2.18 V (XIN) and 2.70 V (XOUT) at the pad, 2.55 V at
-most across an oxide, clamp current 0.0084 uA and 0.0049 uA after the pulse,
-read through the probes at their new path. The cause of the stop was not
-found, and it did not recur.
+and on ee02d5f both cases ran through. On ee02d5f the pad reaches 2.18 V
+(XIN) and 2.70 V (XOUT), an oxide sees 2.56 V at most, and the clamp draws
+0.0024 uA and 0.0099 uA after the pulse, read through the probes at their
+new path. The cause of the stop was not found, and it did not recur.
