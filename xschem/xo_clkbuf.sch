@@ -31,13 +31,6 @@ C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R2 w=0.5e-6 l=169e-6 model=rhigh spicepr
 C {devices/lab_pin.sym} 0 570 0 0 {name=l7 lab=GB}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l8 lab=REF}
 T {Equal to R1 so both gates rest at REF} 60 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l9 lab=GA}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l10 lab=VSS}
-T {Top plate and gate wiring, estimate} 60 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l11 lab=GB}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l12 lab=VSS}
 T {Gate reference} 700 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l13 lab=REF}
@@ -56,13 +49,13 @@ C {devices/lab_pin.sym} 1420 -30 0 0 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l21 lab=PBIAS}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l22 lab=VDD}
 T {Three bias units, 30 uA tail} 1460 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M3 l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M3 l=0.25u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l23 lab=MIR}
 C {devices/lab_pin.sym} 1420 170 0 0 {name=l24 lab=TAIL}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l25 lab=GA}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l26 lab=TAIL}
 T {Small gate area so the gate load stays equal on both sides whatever the pair state. Bulk on TAIL for headroom} 1460 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=M4 l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=M4 l=0.25u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 430 0 0 {name=l27 lab=OUT}
 C {devices/lab_pin.sym} 1420 370 0 0 {name=l28 lab=TAIL}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l29 lab=GB}
@@ -96,10 +89,6 @@ C {devices/lab_pin.sym} 1420 1030 0 0 {name=l48 lab=VSS}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l49 lab=EN_B}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l50 lab=VSS}
 T {Holds OUT low while the tail is off, so the inverter draws no crowbar current} 1460 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1200 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1170 0 0 {name=l51 lab=OUT}
-C {devices/lab_pin.sym} 1400 1230 0 0 {name=l52 lab=VSS}
-T {Wiring} 1460 1150 0 0 0.2 0.2 {}
 T {Output stage} 2100 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M8 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l53 lab=OUTB}
@@ -112,13 +101,13 @@ C {devices/lab_pin.sym} 2120 170 0 0 {name=l57 lab=OUTB}
 C {devices/lab_pin.sym} 2120 230 0 0 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l59 lab=OUT}
 C {devices/lab_pin.sym} 2120 200 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=M10 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=M10 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 430 0 0 {name=l61 lab=NOR1}
 C {devices/lab_pin.sym} 2120 370 0 0 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 2080 400 0 0 {name=l63 lab=EN_B}
 C {devices/lab_pin.sym} 2120 400 0 0 {name=l64 lab=VDD}
 T {NOR with EN_B forces CLK_RAW low when EN is low. Wide series PMOS matches the rise to the fall} 2160 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=M11 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=M11 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 630 0 0 {name=l65 lab=CLK_RAW}
 C {devices/lab_pin.sym} 2120 570 0 0 {name=l66 lab=NOR1}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l67 lab=OUTB}
@@ -133,10 +122,6 @@ C {devices/lab_pin.sym} 2120 970 0 0 {name=l73 lab=CLK_RAW}
 C {devices/lab_pin.sym} 2120 1030 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 2080 1000 0 0 {name=l75 lab=EN_B}
 C {devices/lab_pin.sym} 2120 1000 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1170 0 0 {name=l77 lab=CLK_RAW}
-C {devices/lab_pin.sym} 2100 1230 0 0 {name=l78 lab=VSS}
-T {Wiring to the sequencer and clock gate} 2160 1150 0 0 0.2 0.2 {}
 T {Gate clamps} 0 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1270 0 0 {name=lM160 lab=GA}
