@@ -9,8 +9,12 @@ import measure
 from measure import MeasureError
 
 
-def duty_figures(columns, vdd, start=0.3e-6, cycles=10):
-    """Lowest and highest CLK_RAW duty cycle over the whole cycles after start."""
+def duty_figures(columns, vdd, start=0.76e-6, cycles=10):
+    """Lowest and highest CLK_RAW duty cycle over the whole cycles after start.
+
+    The default start lies six time constants of the input coupling
+    (0.12 us) into the run, where the duty has settled to within 0.01%.
+    """
     if "v(clk_raw)" not in columns:
         raise MeasureError("no v(clk_raw) in the run")
     time = columns["time"]

@@ -40,7 +40,7 @@ Xs2 drive_xout xout cap_cmim w=101.6u l=101.6u
 
 .control
 set num_threads=1
-tran 20p 0.76u 0 20p
+tran 20p 1.18u 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

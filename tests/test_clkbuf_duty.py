@@ -25,7 +25,7 @@ def clock(time, duty, vdd=1.2, edge=30e-12):
     return vdd * numpy.where(phase < duty * PERIOD, rise, fall)
 
 
-def run(duty=0.5, stop=0.76e-6, column="v(clk_raw)", shape=None):
+def run(duty=0.5, stop=1.18e-6, column="v(clk_raw)", shape=None):
     time = numpy.arange(0, stop, 10e-12)
     columns = {"time": time, column: clock(time, duty) if shape is None else shape(time)}
     found = {}
@@ -41,14 +41,14 @@ def test_high_time_over_period():
 
 
 def test_whole_cycles_after_start_only():
-    found = run(shape=lambda time: numpy.where(time < 0.3e-6, clock(time, 0.2), clock(time, 0.55)))
+    found = run(shape=lambda time: numpy.where(time < 0.76e-6, clock(time, 0.2), clock(time, 0.55)))
     assert found["duty_cycles"] == [10]
     assert min(found["duty_pct"]) == pytest.approx(55, abs=0.1)
 
 
 def test_extremes_of_a_drifting_duty():
     def drifting(time):
-        return numpy.where(time < 0.48e-6, clock(time, 0.47), clock(time, 0.53))
+        return numpy.where(time < 0.96e-6, clock(time, 0.47), clock(time, 0.53))
     found = run(shape=drifting)
     assert found["duty_pct"][0] == pytest.approx(47, abs=0.1)
     assert found["duty_pct"][1] == pytest.approx(53, abs=0.1)
@@ -56,7 +56,7 @@ def test_extremes_of_a_drifting_duty():
 
 def test_short_run_fails():
     with pytest.raises(MeasureError, match="cycles"):
-        run(stop=0.5e-6)
+        run(stop=1.0e-6)
 
 
 def test_missing_clock_fails():
@@ -65,7 +65,7 @@ def test_missing_clock_fails():
 
 
 def test_command_prints_figures(tmp_path):
-    time = numpy.arange(0, 0.76e-6, 10e-12)
+    time = numpy.arange(0, 1.18e-6, 10e-12)
     table = numpy.column_stack([time, 0 * time, 0 * time, clock(time, 0.46)])
     path = tmp_path / "clkbuf_duty.dat"
     numpy.savetxt(path, table, header="time v(xin) v(xout) v(clk_raw)", comments="")
