@@ -197,18 +197,21 @@ proc resistor_end {net x y lane} {
 set axis 60.0
 set bar_pitch 0.98
 
-# NMOS row, from the axis outwards, and its substrate tie
+# NMOS row, from the axis outwards, and its substrate tie. The devices on
+# OUT and OUTB sit close together on the right, with M8 and M11 above them,
+# because wiring on OUT pulls the duty cycle down and wiring on OUTB pushes
+# it up, by up to 0.4% for 10 fF.
 set nmos_left {
     M5 1 0.3 {MIR MIR VSS}
     M14 1 2 {MIR NBIAS VSS}
     M7 0.5 0.13 {OUT EN_B VSS}
-    M12 0.74 0.13 {CLK_RAW OUTB VSS}
+    M13 0.74 0.13 {CLK_RAW EN_B VSS}
 }
 set nmos_right {
     M6 1 0.3 {VSS MIR OUT}
-    M15 1 2 {VSS NBIAS OUT}
     M9 2 0.13 {VSS OUT OUTB}
-    M13 0.74 0.13 {VSS EN_B CLK_RAW}
+    M15 1 2 {VSS NBIAS OUT}
+    M12 0.74 0.13 {CLK_RAW OUTB VSS}
 }
 set small_y 13.6
 set small_tie [expr {$small_y - 2.1}]
@@ -275,9 +278,8 @@ foreach {name side gate} {R1 -1 GA R2 1 GB} {
 # ---------------------------------------------------------------------
 # Channel: one metal 5 track per net, reached by metal 4 stubs. GA and GB
 # lie side by side at the foot of the channel between VSS and VDD, which run
-# over the same length, so each sees the same neighbours. No stub of a
-# signal from the PMOS row crosses them, and the NMOS stubs that do are
-# mirrored, with MIR over GA where OUT is over GB.
+# over the same length, so each sees the same neighbours and no signal stub
+# from the PMOS row crosses them.
 # ---------------------------------------------------------------------
 set channel_nets {VSS GA GB VDD REF NBIAS MIR OUT OUTB CLK_RAW EN_B NOR1 TAIL PBIAS}
 set track_width {VSS 1.0 VDD 1.0 GA 0.9 GB 0.9}   ;# GA and GB land a TopVia1 from the capacitors
@@ -351,15 +353,15 @@ set pmos_left {
     M2 2 2 {TAIL PBIAS VDD}
     M2 2 2 {TAIL PBIAS VDD}
     M1 2 2 {REF PBIAS VDD}
-    M8 0.4 0.13 {OUTB OUT VDD}
 }
 set pmos_right {
+    M8 0.4 0.13 {VDD OUT OUTB}
+    M11 2 0.13 {CLK_RAW OUTB NOR1}
+    M11 2 0.13 {CLK_RAW OUTB NOR1}
+    M11 2 0.13 {CLK_RAW OUTB NOR1}
     M10 2 0.13 {NOR1 EN_B VDD}
     M10 2 0.13 {NOR1 EN_B VDD}
     M10 2 0.13 {NOR1 EN_B VDD}
-    M11 2 0.13 {NOR1 OUTB CLK_RAW}
-    M11 2 0.13 {NOR1 OUTB CLK_RAW}
-    M11 2 0.13 {NOR1 OUTB CLK_RAW}
 }
 set well_gap 2.0   ;# NW.b1 asks 1.8 um between wells on different nets
 set inner [expr {$pair_half + 0.5 + $well_gap + 0.5}]
