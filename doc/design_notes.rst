@@ -1121,3 +1121,103 @@ a case. The 1 ms ramp now steps at most 200 ns. ``signoff run
 signoff/xo_bias.toml`` passes, and ``signoff sim signoff/cobtrel.toml
 startup --corner tt`` gives bias_startup 1 and vset_startup 0.9999998.
 
+
+Clock buffer layout
+-------------------
+
+The clock buffer is drawn by layout/xo_clkbuf.tcl. The input pair sits in an
+N-well of its own on TAIL as dummy, M3, M4, M4, M3, dummy, each unit 2/0.25 um
+and all in one orientation. C1, R1 and the GA clamps M16 and M17 lie to the
+left of the pair's axis, and C2, R2 and the GB clamps M18 and M19 at the
+mirrored places to the right. R1 and R2 are fourteen rhigh bars of 12.07 um
+each (168.98 um) with both ends at the head, and R3 is seven rppd bars of
+5.5 um. The other devices form one NMOS row below a channel of Metal5 tracks
+and one PMOS row above it, and C1 and C2 come down to their gate tracks in
+TopMetal1. The schematic's wire estimates C3 to C6 are gone, and M3, M4, M10
+and M11 carry the finger counts that are drawn (2, 2, 3 and 3). The block is
+signed off alone by signoff/xo_clkbuf.toml, whose bench
+(benches/clkbuf_duty.spice) biases it from the bias block's schematic and
+loads CLK_RAW with the clock gate's input and 20 fF of wire, as in the macro.
+
+The first runs of the script stopped on its own check, where a Metal4 stub
+from the NMOS row would have run beside a stub of another net from the PMOS
+row (CLK_RAW beside EN_B, GB beside EN_B, VSS and REF beside PBIAS). The
+track order was changed, the NMOS clamps moved up beside the PMOS clamps at
+the ends of the PMOS row, and the row tie and the resistor ends now take the
+nearest free lanes, the resistor ends in mirrored pairs.
+
+The first `signoff run signoff/xo_clkbuf.toml --only drc,lvs` failed M2.d at
+the five resistor ends that no link joins, because the generator's Metal2 pad
+on a head (0.36 by 0.37 um) is below the 0.144 um2 minimum. Those ends now get
+a 0.4 um pad. The same run failed LU.a and NW.b1 at every PMOS outside the
+input pair, because the VDD wells and their ties had dropped out of the
+script, which left each device in the generator's own untied well. LVS
+refused the schematic while it still held the cparasitic estimates.
+
+The first extraction that passed LVS had GA and GB either side of REF in the
+middle of the channel. GA carried 28.45 fF and GB 25.47 fF, and CLK_RAW
+coupled 1.73 fF into GB and almost nothing into GA, because the stubs of M11
+crossed GB on their way down to CLK_RAW (`make pex`, coupling capacitors of
+build/pex/xo_clkbuf.spice summed by net). GA and GB now lie side by side at
+the foot of the channel, between VSS and VDD tracks of the same length, so no
+signal stub from the PMOS row crosses them. The loads of the final layout
+(1503262, `make pex`) are:
+
+=========  ==============  ==================================
+Net        Wiring (fF)     Coupling from CLK_RAW (fF)
+=========  ==============  ==================================
+XIN        3.96            0
+XOUT       3.96            0
+GA         26.75           0.17
+GB         25.97           0.16
+=========  ==============  ==================================
+
+XIN and XOUT see the bottom plates alone and are equal to the last digit. GA
+and GB differ by 0.78 fF, 0.3% of the gate node with C1, mostly in their
+capacitance to VSS and VDD.
+
+The duty cycle was first read over the ten cycles after 0.3 us, where it was
+still moving towards its settled value by 0.01 to 0.05% a cycle (extracted,
+first sign-off run, at 12ca2f5, 49.67 to 49.82% at tt). It settles with about
+0.18 us, so the bench now runs to 1.18 us and reads the ten cycles after
+0.76 us.
+
+Wiring moved the duty cycle away from the schematic's, most at the extreme
+corners. Hand-run copies of the sign-off decks with 10 fF added to one node of
+the schematic gave these shifts:
+
+=========  ================  ================
+Node       ff_cold (%)       ss_hot (%)
+=========  ================  ================
+OUT        -0.36             -0.19
+OUTB       +0.10             +0.39
+MIR        -0.06             -0.05
+CLK_RAW    +0.01             +0.05
+NOR1       0.00              0.00
+=========  ================  ================
+
+With OUT at 20.9 fF and OUTB at 23.7 fF (sign-off run at deb31ee) the
+extracted duty spread from 48.95% at ff_cold to 51.01% at ss_hot, against
+49.41 to 50.52% on the schematic. Grouping the devices on OUT and OUTB on the
+right of the axis, with M8 and M11 above them, brought OUT to 17.4 fF and OUTB
+to 14.2 fF, and the duty to 48.93 to 50.80%. What shift remains follows the
+table, from OUT at ff_cold and from OUTB at ss_hot. A local OUT route in place
+of its channel track would take most of it out.
+
+=========  ========================  ========================
+Corner     Extracted, 1503262 (%)    Schematic (%)
+=========  ========================  ========================
+tt         49.76 to 49.77            49.94 to 49.95
+ss_hot     50.79 to 50.80            50.51 to 50.52
+ss_cold    50.45 to 50.48            50.48 to 50.50
+ff_hot     49.38                     49.52
+ff_cold    48.93                     49.41
+=========  ========================  ========================
+
+The extracted column is from `signoff run signoff/xo_clkbuf.toml` (SIGNOFF
+PASS, DRC 0, LVS match, 5660 um2, 198.2 fF of wiring). The schematic column
+is from `signoff sim signoff/xo_clkbuf.toml clkbuf_duty --schematic` at the
+five corners, now without any wire estimate. The row asks 45 to 55%. Note
+that the whole-circuit benches of signoff/cobtrel.toml still simulate the
+buffer's schematic, which has lost its estimates, until that configuration
+lists the drawn buffer with its extracted netlist.
