@@ -198,9 +198,9 @@ set axis 60.0
 set bar_pitch 0.98
 
 # NMOS row, from the axis outwards, and its substrate tie. The devices on
-# OUT and OUTB sit close together on the right, with M8 and M11 above them,
-# because wiring on OUT pulls the duty cycle down and wiring on OUTB pushes
-# it up, by up to 0.4% for 10 fF.
+# OUTB and all but M7 on OUT sit right of the axis, below M8 and M11, to keep
+# those nets short: wiring on OUT pulls the duty cycle down and wiring on
+# OUTB pushes it up, by up to 0.4% for 10 fF.
 set nmos_left {
     M5 1 0.3 {MIR MIR VSS}
     M14 1 2 {MIR NBIAS VSS}
