@@ -1221,6 +1221,7 @@ five corners, now without any wire estimate. The row asks 45 to 55%. Note
 that the whole-circuit benches of signoff/cobtrel.toml still simulate the
 buffer's schematic, which has lost its estimates, until that configuration
 lists the drawn buffer with its extracted netlist.
+
 With the estimates gone, duty_mismatch of that configuration reads 48.17% in
 its worst sample (sample 20 of 30 at ff_cold, schematic buffer, `signoff sim
 signoff/cobtrel.toml dutymm --corner ff_cold --samples 30` at 4ffe1d0),
