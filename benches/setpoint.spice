@@ -28,7 +28,6 @@ Bxin xin_src 0 v={xin_dc + 0.5*v(envelope)*sin(2*pi*25meg*time)}
 Xgate xin_src xg vss rppd w=4e-6 l=4.6e-6
 
 .options method=trap
-.options klu
 .save v(vdd) v(envelope) v(xin_src) v(xg) @n.xaac.xm9.nsg13_lv_nmos[ids] @n.xaac.xm7.nsg13_lv_nmos[ids] v(amp_ok) v(amp_reg)
 
 .control

@@ -1418,3 +1418,24 @@ With the estimates gone, duty_mismatch of that configuration reads 48.17% in
 its worst sample (sample 20 of 30 at ff_cold, schematic buffer, `signoff sim
 signoff/cobtrel.toml dutymm --corner ff_cold --samples 30` at 4ffe1d0),
 against 47.6% with them.
+
+Whole circuit on extracted leaves
+---------------------------------
+
+With the loop, the buffer and the EN timer drawn, every leaf of the
+whole-circuit benches is simulated from its extracted netlist, and the kit's
+standard cells of the top level (the OR gate, the clock gate, the output
+buffers and the sequencer's level buffers) from the kit's own layout,
+extracted by signoff against the kit's CDL. The routes between the leaves
+are not drawn, so their wiring estimates stay in spice/cobtrel.spice (10 fF
+each on ICORE, AMP_OK, AMP_REG and EN_DELAYED, 20 fF on clk_raw and 10 fF
+on clk_gated).
+
+The setpoint bench with 30 mismatch samples at ss_hot (``signoff sim
+signoff/cobtrel.toml setpoint --corner ss_hot``, extracted loop) failed in 15
+samples with "Transient op failed, timestep too small", the operating point
+stuck in the reference's npn13G2 Q1. The same deck of sample 2, run by hand
+without ``.options klu``, found the operating point and gave a set point of
+0.678 Vpp, while with KLU, with gear and reltol 1e-4, or with more gmin and
+source steps it failed again. KLU took little time off this short bench, so
+the bench now uses Sparse.
