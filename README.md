@@ -28,9 +28,12 @@ sources (doc/scr_model.rst). The core's gate takes XIN through 300 ohm with a
 clamp to VSS, and the buffer's coupled gates are clamped to both rails, so no
 gate oxide on a pad's branches sees more than 3.6 V in either polarity.
 
-The core amplifier, the bias and the clamp leaf (both trigger chains, the
-well resistor and the pad metal) are drawn by Magic scripts in layout/, and
-the whole-circuit benches simulate their extracted netlists.
+Every leaf is drawn by a Magic script in layout/: the core amplifier, the
+bias, the amplitude loop, the clock buffer, the EN timer and the clamp leaf
+(both trigger chains, the well resistor, the two SCRs as cells of their own
+and the pad metal over them). The whole-circuit benches simulate their
+extracted netlists, and the kit's standard cells of the top level from the
+kit's own layout, extracted.
 
 ```
           VDD ──────────────┬───────────────────────────────┐
@@ -71,22 +74,18 @@ does so after about 1 us.
 ## Results
 
 doc/datasheet.rst is the user guide, with these results and the main curves.
-The figures below come from `signoff sim signoff/cobtrel.toml BENCH --corner
-CORNER` runs of every bench at every corner of its rows, at revision c677ff7.
-Three things have changed since: the hold measure's window, with the hold
-figures measured again from the same waveforms; the start-up bench's 1 ms
-ramp, which steps at most 200 ns; and the EN timer, now a schematic with a
-10 fF wire estimate. The CI run of 7df7f93, which has the first two, printed
-every row's worst figure as below. With the third, the powerdown bench at tt
-and the esd bench at ss_cold with XIN pulsed were run again
-(doc/design_notes.rst, Supply current of the EN timer). The core, the bias and
-the clamp leaf are simulated from their extracted layouts (capacitance only,
-fingers joined by `make pex`), and the amplitude loop, the clock buffer, the
-EN timer and the kit's cells from their schematics. A figure marked extracted
-is carried by a drawn leaf, *whole circuit* means the whole macro so built,
-and *model* means the Python model with its parameters from block runs of the
-same corner. Each is the worst over the five corners (tt, ss_hot, ss_cold,
-ff_hot, ff_cold) unless the row names fewer.
+The tables below come from `signoff sim signoff/cobtrel.toml BENCH --corner
+CORNER` runs of every bench at every corner of its rows at revision c677ff7,
+and from the CI run of b763f2a, which printed every row's worst figure as
+below. In those runs the core, the bias and the clamp leaf were simulated
+from their extracted layouts (capacitance only, fingers joined by `make
+pex`), and the amplitude loop, the clock buffer, the EN timer and the kit's
+cells from their schematics. A figure marked extracted is carried by a drawn
+leaf, *whole circuit* means the whole macro so built, and *model* means the
+Python model with its parameters from block runs of the same corner. Each is
+the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless
+the row names fewer. The figures with every leaf drawn follow in the next
+section.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -137,11 +136,58 @@ The project's own rows, from the same runs:
 | loop_in_control, steered current in regulation | at least 2 uA | 18.9 uA (whole circuit) | ss_cold |
 | reenable_ready_after_flags, EN raised again while the crystal rings | at least 0 ns | 745 ns (whole circuit) | tt |
 
-Each drawn leaf also passes its own configuration (signoff/xo_core.toml,
-xo_bias.toml and xo_clampleaf.toml) with zero DRC errors, an LVS match and one
-row on the block alone, simulated from signoff's own extraction: the core's
-port negative resistance with a bench ICORE current, the bias ratio after the
-three supply cases, and the clamp capacitance of the leaf.
+### With every leaf drawn
+
+Once the loop, the buffer, the EN timer and the SCRs were drawn, the benches
+that the drawing moves most were run again with every leaf from its extracted
+layout (`signoff sim signoff/cobtrel.toml BENCH --corner CORNER`, revisions
+180643f to cd37dfc, doc/design_notes.rst). The kit's standard cells in these
+runs come from the kit's own layout, extracted, except the sequencer's
+level buffers in the two hold runs, which were added to the configuration
+later and came from the kit's CDL.
+
+| Row | Limit | Figure, every leaf extracted | Corner | Before (CI of b763f2a) |
+|---|---|---|---|---|
+| negres_extracted | at least 250 ohm | 359.7 ohm | ss_hot | 360.3 ohm |
+| negres_mismatch, 100 samples | at least 250 ohm | 340.1 ohm, sample 30 | ss_hot | 343.6 ohm |
+| xin_amplitude_low and high | 0.5 to 1.0 Vpp | 0.698 to 0.754 Vpp | tt | 0.642 to 0.826 Vpp over the corners |
+| xin_amplitude_low and high | 0.5 to 1.0 Vpp | 0.642 to 0.691 Vpp | ss_hot | |
+| duty_cycle | 45 to 55% | 49.6 to 52.6% | tt | 49.6 to 53.3% over the corners |
+| duty_cycle | 45 to 55% | 50.4 to 53.4% | ss_hot | |
+| clock_typical | within 100 ppm | -29.5 ppm | tt | -32.0 ppm |
+| clock_corners | within 100 ppm | -53.2 ppm | ss_hot | -57.4 ppm at ss_cold |
+| supply_running | at most 1000 uA | 455.7 uA | tt | 423.0 uA |
+| hold_kick_offset | within 20 mV | 0.42 mV | ss_hot | 1.68 mV at ff_hot |
+| loop_in_control | at least 2 uA | 20.6 uA | ss_hot | 18.9 uA at ss_cold |
+| duty_mismatch, 30 samples | 45 to 55% | 47.8%, sample 22 | ff_cold | 47.6% |
+| setpoint_mismatch, 30 samples | 0.5 to 1.0 Vpp | 0.668 Vpp, sample 30 | ss_hot | 0.658 Vpp |
+
+The drawn loop sets XIN 30 to 40 mVpp higher than its schematic, from the
+21 fF of wiring left on its detector's coupled node (doc/design_notes.rst,
+Amplitude loop layout), and the core then draws more current at tt. Every
+other row is run at every corner by CI.
+
+Each leaf passes its own configuration with zero DRC errors and one row on
+the block alone, simulated from its extracted layout. The clamp leaf's LVS
+stays open: signoff refuses the SCR model in the schematic and in a netlist of
+the project's own, so the SCRs are placed beside the extracted leaf at the
+sizes measured in its GDS, and that measurement stands in for LVS
+(signoff/pending).
+
+| Leaf | Row on the block alone | Worst figure, extracted | Area (um2) |
+|---|---|---|---|
+| xo_core, core amplifier | port negative resistance with a bench ICORE, at least 250 ohm | see CI | 1,968.6 |
+| xo_bias, bias | bias ratio after 1 us and 1 ms ramps and a dip, 0.9 to 1.1 | 1.000 (CI of b763f2a) | 7,278.2 |
+| xo_aac, amplitude loop | set point, XIN where the steering pair balances, 0.5 to 1.0 Vpp | 0.718 to 0.758 Vpp | 27,137 |
+| xo_clkbuf, clock buffer | CLK_RAW duty from antiphase 0.7 Vpp sines, 45 to 55% | 48.9 to 50.8% | 5,660.1 |
+| xo_clampleaf, clamp leaf with two SCRs (one for each pad) | clamp capacitance at 0.6 V, at most 120 fF | 108.2 fF (108.8 fF at ss_hot in the whole-circuit clampcap bench) | 5,089.5 |
+| xo_entimer, EN timer | EN_DELAYED hold after EN falls, at least 200 ns | 660 ns | 1,924.4 |
+
+The leaves cover 54,147 um2 in all, with the clamp leaf counted for both
+pads. The top level (pads, decoupling, clock gate and sequencer) is not
+drawn. The areas are CELL.area_um2 of `signoff run signoff/NAME.toml` at
+f76ce7e (core, buffer, clamp leaf), cd37dfc (loop), edd1077 (EN timer) and
+b763f2a (bias).
 
 The settled amplitude is the amplitude the product runs at for hours, while
 row 3's 300 held cycles end 12 us after the kick, inside the loop's settling
@@ -162,9 +208,9 @@ waits 1024 cycles or more.
 
 CI is counted in units of its own hold run at tt. Its record, against the
 budget of 8 units and 30 minutes on 8 cores, is in doc/design_review.rst (CI
-time). Clean clones of 4c2cb15 and 7df7f93 took 13.2 and 13.3 units, and 29.8
-and 33.9 minutes on 8 cores, so the budget is missed and stays open in
-signoff/pending (ci_time).
+time). Clean clones of 4c2cb15, 7df7f93 and b763f2a took 13.2, 13.3 and
+12.7 units, and 29.8, 33.9 and 30.7 minutes on 8 cores, so the budget is
+missed and stays open in signoff/pending (ci_time).
 
 ## Use
 
@@ -179,8 +225,8 @@ matplotlib and the klayout module, and
 |---|---|
 | `make sim` | builds everything and runs the hold bench at tt |
 | `make test` | builds everything, runs the tests of the project's own measurement and netlist code, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
-| `make layout` | draws the core, the bias and the clamp leaf into build/layout |
-| `make pex` | extracts each drawn leaf with `signoff extract` and joins its fingers into build/pex, the netlists that signoff/cobtrel.toml simulates |
+| `make layout` | draws every leaf into build/layout |
+| `make pex` | extracts each drawn leaf with `signoff extract`, joins its fingers into build/pex, the netlists that signoff/cobtrel.toml simulates, and writes the clamp leaf's SCRs at the sizes measured in its GDS |
 | `make plots` | redraws the layout views in doc/layout (generated files) |
 | `make seqbench` | runs the sequencer's self-checking testbench and reset test in Icarus |
 | `make flow` | runs the sequencer through the kit's stock OpenROAD flow into build/flow and prints its routing and slack figures |
