@@ -401,6 +401,65 @@ clock buffer and kit cells from their schematics) unless a run is named.
        shown at tt to leave every figure within its last digit.
      - CI time, below. The budget is missed (signoff/pending, ci_time).
 
+Review of the drawn leaves
+--------------------------
+
+The loop, the buffer, the EN timer and the SCRs were drawn, and the figures
+that the drawing moves were read against the same benches on the schematics.
+Figures come from ``signoff run`` of each leaf's configuration and from
+``signoff sim signoff/cobtrel.toml BENCH --corner CORNER`` runs at revisions
+180643f to cd37dfc (design_notes.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and whether it exists
+   * - RV10
+     - The first drawn loop set XIN at 0.868 Vpp against 0.699 Vpp on its
+       schematic at tt, because 80 fF of wiring on XAC divides the swing
+       that C8 couples from XIN.
+     - serious
+     - XAC on a short track 1 um from its neighbours, 21 fF.
+     - set point row of signoff/xo_aac.toml, every corner: 0.718 to
+       0.758 Vpp extracted, 30 to 40 mVpp above the schematic.
+       setpoint_mismatch: 0.668 Vpp at ss_hot (exists).
+   * - RV11
+     - The extracted buffer's duty moved with the wiring on OUT and OUTB,
+       and GA and GB first differed by 3 fF, 1.73 fF of it coupled from
+       CLK_RAW into GB alone.
+     - minor
+     - GA and GB at the foot of the channel between the supply tracks, the
+       OUT and OUTB devices grouped.
+     - duty row of signoff/xo_clkbuf.toml: 48.9 to 50.8%. duty_mismatch:
+       47.8% at ff_cold (exists).
+   * - RV12
+     - signoff refuses the SCR model in the clamp leaf's schematic (lvs) and
+       in a netlist of the project's own (pex); with the SCRs left out, the
+       leaf's row passed at 40 fF with no SCR junction.
+     - serious
+     - The SCRs stand beside the extracted leaf at the sizes that
+       layout/scr_sizes.py measures in the GDS.
+     - tests/test_scr_sizes.py and make pex fail unless the drawn sizes
+       equal the schematic's; the lvs row is pending with a 'tool:' reason.
+   * - RV13
+     - With the loop extracted, half the setpoint mismatch samples at ss_hot
+       found no operating point under KLU.
+     - serious
+     - The setpoint bench uses Sparse.
+     - setpoint_mismatch, 30 of 30 samples run (exists).
+   * - RV14
+     - The whole-circuit rows printed "met on the schematic" while any kit
+       standard cell came from its CDL.
+     - minor
+     - signoff/cobtrel.toml gives the kit cells of the top level the kit's
+       GDS, which signoff extracts.
+     - Every whole-circuit row in CI (exists).
+
 CI time
 -------
 
