@@ -1439,3 +1439,13 @@ without ``.options klu``, found the operating point and gave a set point of
 0.678 Vpp, while with KLU, with gear and reltol 1e-4, or with more gmin and
 source steps it failed again. KLU took little time off this short bench, so
 the bench now uses Sparse.
+
+The planted faults of the loop (its steering tail in 1 um units in place of
+2 um, its set string's upper resistor twice as long) and of the clamp leaf
+(one trigger stage short) patched only the schematic or no longer applied to
+the drawn leaf. Each now patches the layout script with the schematic, and
+its build is ``make all``, so the whole circuit simulates the faulty drawn
+leaf. Applied to a copy, each failed its row at one corner: negres_extracted
+223.9 ohm at ss_hot, settled_amplitude 0.975 Vpp at tt, clamp_leakage
+25,042 nA at ff_hot. A first tail fault that removed ten of the nineteen
+units stopped the layout script, which found no place for the next unit.
