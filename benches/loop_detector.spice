@@ -26,7 +26,7 @@ Benvelope envelope 0 v={vpp_from + (vpp_to - vpp_from)*min(max(time - tfrom, 0),
 Bxin xin_src 0 v={xin_dc + 0.5*v(envelope)*sin(2*pi*25meg*time)}
 Xgate xin_src xg vss rppd w=4e-6 l=4.6e-6
 
-.options method=trap klu
+.options method=trap
 .save v(envelope) v(xaac.hold) v(xaac.aref) i(vmeter) v(amp_ok) v(amp_reg) v(vdd)
 .tran {tstep} {tstop} 0 {tstep}
 

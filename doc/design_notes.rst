@@ -1449,3 +1449,9 @@ leaf. Applied to a copy, each failed its row at one corner: negres_extracted
 223.9 ohm at ss_hot, settled_amplitude 0.975 Vpp at tt, clamp_leakage
 25,042 nA at ff_hot. A first tail fault that removed ten of the nineteen
 units stopped the layout script, which found no place for the next unit.
+
+The CI run of a717449 failed the same way in benches/loop_detector.spice,
+which the model and loop benches run on the extracted loop: at ss_hot and one
+other corner the operating point stalled in Q1 under KLU, so the model's rows
+gave no value and the set-string fault could catch nothing. That deck now
+uses Sparse as well.
