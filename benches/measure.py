@@ -224,10 +224,12 @@ def settle_figures(columns, vdd, final_cycles=100, tolerance_ppm=100.0):
     return figures
 
 
-def duty_figures(columns, vdd, start=0.3e-6, cycles=10):
-    """Duty cycle extremes of CLK_OUT over the cycles that follow start."""
+def duty_figures(columns, vdd, start=0.3e-6, cycles=10, node="v(clk_out)"):
+    """Duty cycle extremes of a clock node over the cycles that follow start."""
+    if node not in columns:
+        raise MeasureError(f"no {node} in the run")
     time = columns["time"]
-    rises, falls = clock_edges(time, columns["v(clk_out)"], vdd / 2)
+    rises, falls = clock_edges(time, columns[node], vdd / 2)
     rises = rises[rises >= start]
     if len(rises) < cycles + 1:
         raise MeasureError(f"{max(len(rises) - 1, 0)} clock cycles after {start:g} s, {cycles} wanted")
@@ -323,7 +325,14 @@ def rusage_figures(path):
     return [(figure, found[figure]) for figure in RUSAGE.values()]
 
 
-BENCHES = {"hold": hold_figures, "settle": settle_figures, "duty": duty_figures, "powerdown": clock_stop_figures}
+def clkbuf_duty_figures(columns, vdd):
+    """Duty cycle extremes of CLK_RAW once the buffer's input coupling has
+    settled, six of its 0.12 us time constants into the run."""
+    return duty_figures(columns, vdd, start=0.76e-6, node="v(clk_raw)")
+
+
+BENCHES = {"hold": hold_figures, "settle": settle_figures, "duty": duty_figures, "clkbuf_duty": clkbuf_duty_figures,
+           "powerdown": clock_stop_figures}
 
 # Files of ngspice's rusage that a bench writes beside its waveforms
 RUSAGE_FILES = {"hold": "hold_rusage.txt"}
