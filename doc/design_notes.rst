@@ -1451,7 +1451,11 @@ leaf. Applied to a copy, each failed its row at one corner: negres_extracted
 units stopped the layout script, which found no place for the next unit.
 
 The CI run of a717449 failed the same way in benches/loop_detector.spice,
-which the model and loop benches run on the extracted loop: at ss_hot and one
-other corner the operating point stalled in Q1 under KLU, so the model's rows
-gave no value and the set-string fault could catch nothing. That deck now
-uses Sparse as well.
+which the model and loop benches run on the extracted loop: at ss_hot and
+ss_cold, and in 19 of the 30 mismatch samples of loop_settled, the operating
+point stalled in Q1 under KLU, so the model's rows gave no value and the
+set-string fault could catch nothing. That deck now uses Sparse as well. On
+001657d, ``signoff sim signoff/cobtrel.toml loop --corner ss_hot`` gave a
+settled amplitude of 0.699 Vpp (0.678 Vpp on the schematic loop) and a share
+margin of 19.4 points, and ``loop_settled --corner ss_hot`` ran all 30
+samples, the lowest at 0.649 Vpp.

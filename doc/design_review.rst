@@ -517,6 +517,17 @@ came before the hold bench printed its own CPU time, so they have no unit.
      - 1845 s (30.7 minutes)
      - 11,285 s (188 minutes); the hold run at tt took 885.2 s of analysis,
        so 12.7 units
+   * - clean clone of a717449 (every leaf drawn and extracted), nothing
+       else running
+     - failed: cobtrel SIGNOFF FAIL, the loop detector deck of the model and
+       loop benches found no operating point at ss_hot and ss_cold under KLU,
+       so those rows gave no value and the set-string fault could not be
+       judged (design_notes.rst, Whole circuit on extracted leaves); xo_aac,
+       xo_bias, xo_clkbuf, xo_core and xo_entimer SIGNOFF PASS, xo_clampleaf
+       SIGNOFF OPEN on its pending lvs row
+     - 2901 s (48.4 minutes)
+     - 18,958 s (316 minutes); the hold run at tt took 1063.3 s of analysis,
+       so 17.8 units
 
 The run of 4c2cb15 met 30 minutes on 8 cores and missed 8 units by 5.2; the
 run of 7df7f93, on the same machine, took 13.3 units and 33.9 minutes, with
@@ -528,8 +539,11 @@ of the benches alone at revision 8db7590 (design_notes.rst, CI time), one esd
 run costs about 0.6 units and there are ten. The two savings of DR27 (KLU and
 the early kick, 21% of a hold run) are in that figure; fewer devices in the
 loop's comparators was not tried. The run of b763f2a took 12.7 units and
-30.7 minutes, the best ratio so far. The miss stays open in signoff/pending
-(ci_time) with that figure.
+30.7 minutes, the best ratio so far. With every leaf drawn, the hold run at
+tt itself took 20% longer (1063.3 s against 885.2 s), and the whole run of
+a717449 took 17.8 units, so the extracted loop and buffer cost the other
+benches more than they cost hold. The miss stays open in signoff/pending
+(ci_time) with the best figure.
 
 The budget in CPU minutes was missed too, and stayed open after three
 attempts. In the run of 936342c the five hold runs took 163 minutes of

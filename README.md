@@ -209,8 +209,10 @@ waits 1024 cycles or more.
 CI is counted in units of its own hold run at tt. Its record, against the
 budget of 8 units and 30 minutes on 8 cores, is in doc/design_review.rst (CI
 time). Clean clones of 4c2cb15, 7df7f93 and b763f2a took 13.2, 13.3 and
-12.7 units, and 29.8, 33.9 and 30.7 minutes on 8 cores, so the budget is
-missed and stays open in signoff/pending (ci_time).
+12.7 units, and 29.8, 33.9 and 30.7 minutes on 8 cores. With every leaf
+drawn, the clean clone of a717449 took 17.8 units and 48.4 minutes, and
+failed on the model bench that its next commit mends. The budget is missed
+and stays open in signoff/pending (ci_time).
 
 ## Use
 
