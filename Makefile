@@ -31,7 +31,7 @@ build/netlist/%.spice: xschem/%.sch
 # Draw the leaves in Magic, then add the resistor layers that Magic leaves out
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/fix_resistors.py
+build/layout/%.gds: layout/%.tcl layout/procs.tcl layout/fix_resistors.py
 	@mkdir -p $(@D)
 	@rm -f $(@D)/$*.raw.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.magic.log 2>&1

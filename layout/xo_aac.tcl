@@ -11,37 +11,8 @@ file delete -force xo_aac.mag
 load xo_aac -silent
 tech unlock *
 
-# Geometry procedures, all in microns
-proc snapped {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [snapped [expr {min($x1, $x2)}]]
-    set right [snapped [expr {max($x1, $x2)}]]
-    set bottom [snapped [expr {min($y1, $y2)}]]
-    set top [snapped [expr {max($y1, $y2)}]]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-# Draw a via between metal n and n + 1, with square pads of the given sizes
-proc via {n x y {lower 0.4} {upper 0.4}} {
-    set metals {- m1 m2 m3 m4 m5}
-    if {$lower > 0} {
-        rect [lindex $metals $n] [expr {$x - $lower / 2}] [expr {$y - $lower / 2}] [expr {$x + $lower / 2}] [expr {$y + $lower / 2}]
-    }
-    if {$upper > 0} {
-        rect [lindex $metals [expr {$n + 1}]] [expr {$x - $upper / 2}] [expr {$y - $upper / 2}] [expr {$x + $upper / 2}] [expr {$y + $upper / 2}]
-    }
-    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc stack {low high x y} {
-    for {set n $low} {$n < $high} {incr n} {
-        via $n $x $y
-    }
-}
+# Shared geometry and routing procedures
+source [file join [file dirname [info script]] procs.tcl]
 
 # TopVia1 from a metal 5 pad into top metal 1
 proc top_via {x y} {
@@ -49,29 +20,8 @@ proc top_via {x y} {
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
-proc place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [snapped $x]um [snapped $y]um
-    identify $name
-}
-
-# Substrate and well ties: contact strip inside its implant, metal 1 on top
-proc tie {kind x1 y1 x2 y2} {
-    if {$kind == "p"} {
-        rect psd $x1 $y1 $x2 $y2
-        rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    } else {
-        rect nsd $x1 $y1 $x2 $y2
-        rect nsc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    }
-    rect m1 $x1 $y1 $x2 $y2
-}
-
 # Vertical metal 4 stubs to the channel tracks, drawn once the channel is placed
 set stubs {}
-proc stub {net x y} {
-    lappend ::stubs [list $net [snapped $x] [snapped $y]]
-}
 
 # Top metal 1 drops from the capacitors onto their tracks
 set drops {}
@@ -91,14 +41,6 @@ proc unit_cell {type w l gate} {
     set polycov [expr {$l > 4 ? 50 : 100}]
     return [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf 1 m 1 guard 0 \
         {*}$contacts viasrc 0 viadrn 0 viagate 0 polycov $polycov]
-}
-
-proc contact_offset {w l} {
-    return [expr {$l / 2.0 + 0.19 + ($w < 0.3 ? 0.03 : 0)}]
-}
-
-proc reach {w l} {
-    return [expr {max([contact_offset $w $l] + 0.3, 0.8)}]
 }
 
 # Route one unit with its active area centred on cx cy. Terminals on the
@@ -207,13 +149,6 @@ proc pair {pattern a b dummy} {
         lappend result [dict get [list A $a B $b D $dummy] $letter]
     }
     return $result
-}
-
-# A stub's metal 4 runs from its start to its track. Lanes closer than
-# 0.52 um that share a stretch conflict unless they are one lane of one net.
-proc span {net x y} {
-    set ty [dict get $::track $net]
-    return [list [expr {min($y, $ty) - 0.2}] [expr {max($y, $ty) + 0.2}]]
 }
 
 proc clashes {net x y} {

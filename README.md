@@ -243,7 +243,7 @@ which `make test` prints.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: xo_core, xo_bias, xo_aac, xo_clkbuf, xo_clampleaf, xo_entimer |
-| layout/ | Magic scripts of the drawn leaves, the resistor-layer fix, the finger merge and the layout plot |
+| layout/ | Magic scripts of the drawn leaves and their shared procedures, the resistor-layer fix, the finger merge, the SCR size measure and the layout plot |
 | spice/ | hand-written parents: the clamp, the sequencer's ngspice wrapper, the top level |
 | veriloga/ | the SCR model |
 | rtl/ | the wake-up sequencer |
