@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """SCR sizes read from the drawn clamp leaf"""
 
-import re
 import sys
 
 import klayout.db as db
+
+import merge_fingers
 
 # SG13G2 GDS layers
 ACTIV = (1, 0)
@@ -15,8 +16,6 @@ NWELL = (31, 0)
 TOLERANCE = 0.01
 
 SIZES = ("w", "la", "lk", "lnw")
-NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class SizeError(Exception):
@@ -25,10 +24,10 @@ class SizeError(Exception):
 
 def value(text):
     """A SPICE number with an optional scale suffix."""
-    found = NUMBER.match(text)
-    if not found or found.group(2).lower() not in SCALE:
-        raise SizeError(f"unreadable value {text}")
-    return float(found.group(1)) * SCALE[found.group(2).lower()]
+    try:
+        return merge_fingers.value(text)
+    except merge_fingers.NetlistError as error:
+        raise SizeError(str(error)) from None
 
 
 def one_box(region, what, cell):
