@@ -1459,3 +1459,17 @@ set-string fault could catch nothing. That deck now uses Sparse as well. On
 settled amplitude of 0.699 Vpp (0.678 Vpp on the schematic loop) and a share
 margin of 19.4 points, and ``loop_settled --corner ss_hot`` ran all 30
 samples, the lowest at 0.649 Vpp.
+
+The CI run of a333fde then failed only on the set-string fault, which gave
+no settled amplitude at two of the five corners: "the steering never takes
+half of the tail". The loop model finds the set point on a ramp of the XIN
+amplitude in benches/loop_detector.spice, and that ramp ended at 1.1 Vpp,
+1.077 Vpp once the detector's lag of 24 mVpp is taken off. With the fault in
+the drawn loop the set point lies at 1.096 Vpp at ff_hot (``signoff sim
+signoff/cobtrel.toml loop --corner ff_hot`` on a copy with the patch), past
+the ramp's end; on the schematic loop it had been 1.033 Vpp, inside it. The
+ramp now runs to 1.3 Vpp over 3 us, at the same 13 mV a cycle, so the model
+measures a set point up to 0.4 Vpp above the window's top. With it the
+fault's copy gives 1.007 Vpp at ff_hot, outside the 0.605 to 0.895 Vpp row,
+and the fault-free loop at tt settles at 0.763 Vpp with a share margin of
+25.2 points.

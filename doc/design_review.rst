@@ -528,6 +528,15 @@ came before the hold bench printed its own CPU time, so they have no unit.
      - 2901 s (48.4 minutes)
      - 18,958 s (316 minutes); the hold run at tt took 1063.3 s of analysis,
        so 17.8 units
+   * - clean clone of a333fde (loop detector deck on Sparse)
+     - failed: cobtrel SIGNOFF FAIL on its faults only, the set-string
+       fault's set point lying past the end of the model's detector ramp at
+       two corners (design_notes.rst, Whole circuit on extracted leaves); every
+       row of cobtrel met; xo_aac, xo_bias, xo_clkbuf, xo_core and xo_entimer
+       SIGNOFF PASS, xo_clampleaf SIGNOFF OPEN on its pending lvs row
+     - 3979 s (66.3 minutes), as the run printed it
+     - not read: of this run only its last lines were kept, without its CPU
+       time or the hold run's analysis time
 
 The run of 4c2cb15 met 30 minutes on 8 cores and missed 8 units by 5.2; the
 run of 7df7f93, on the same machine, took 13.3 units and 33.9 minutes, with

@@ -179,7 +179,7 @@ Around the held amplitude A0 the loop is a product of block gains:
    * - Parameter
      - Block simulation
    * - steering curve ICORE(A), full current, k_det (HOLD per Vpp at XIN), g_steer (ICORE current per HOLD volt), AMP_REG's share
-     - loop_detector: amplitude loop and bias with the core's ICORE diode, XIN held at 0.3 Vpp, ramped to 1.1 Vpp at 13 mV a cycle, then held for 15 cycles
+     - loop_detector: amplitude loop and bias with the core's ICORE diode, XIN held at 0.3 Vpp, ramped to 1.3 Vpp at 13 mV a cycle, then held for 15 cycles
    * - the held point A0, I0, dR/dA and dR/dI
      - loop_describing: core with pads, clamps, load capacitors and C0 at a bench ICORE current, driven at 25 MHz, with the pads' DC settled
    * - p_hold

@@ -16,7 +16,7 @@ from .spice import Environment, SimulationError, read_table
 
 # Detector run: the envelope held, ramped at 13 mV a cycle, then held again
 # for 15 cycles, where HOLD settles within 10
-DETECTOR = {"vpp_from": 0.3, "vpp_to": 1.1, "tfrom": 0.4e-6, "tramp": 2.4e-6, "tstop": 3.4e-6}
+DETECTOR = {"vpp_from": 0.3, "vpp_to": 1.3, "tfrom": 0.4e-6, "tramp": 3.0e-6, "tstop": 4.0e-6}
 PLATEAU_SETTLED = 0.4e-6
 
 # Describing-function runs around a guessed operating point, as factors of
