@@ -11,8 +11,9 @@ sequencer holds CLK_OUT low until the amplitude is steady.
 
 The loop's set voltage comes from its own reference, a Banba-type sum of a
 PTAT and a CTAT current from npn13G2 diodes in rppd resistors, so it moves
-little with process and temperature. The loop model puts the settled XIN
-amplitude at 0.735 Vpp at tt and 0.68 to 0.78 Vpp over the five corners.
+little with process and temperature. The loop model, on the extracted leaves,
+puts the settled XIN amplitude at 0.763 Vpp at tt and 0.70 to 0.82 Vpp over
+the five corners (CI of 8dcf822).
 
 Each pad carries a local diode-triggered SCR clamp whose N-well is tied to
 VDD, so its anode junction is reverse-biased and adds little capacitance. A
@@ -164,28 +165,19 @@ reset until REF_OK rises.
 Results
 -------
 
-The locked rows come first, then the project's own. Every figure comes from
-``signoff sim signoff/cobtrel.toml BENCH --corner CORNER`` runs of each bench
-at every corner of its rows, at revision c677ff7 (the hold figures measured
-again from the same waveforms with this revision's held window; the CI run
-of 7df7f93, with the start-up bench's finer step, printed the same worst
-figures; the EN timer's wire estimate came later, see README), and each is
-the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names
-fewer. In the source column, *extracted* means the drawn leaf that carries
-the figure is simulated from its extracted layout (capacitance only),
-*schematic* means the block is simulated from its schematic, and *whole
-circuit* means the whole macro with its extracted core, bias and clamp leaf
-and the amplitude loop, clock buffer, EN timer and kit cells from their
-schematics. *Model* means the Python model with its parameters from block
-simulations of the same corner (extracted core, bias and clamp leaf,
-schematic loop and buffer).
-
-These runs came before the amplitude loop, the clock buffer, the EN timer
-and the SCRs were drawn. The rows that the drawing moves most were run again
-with every leaf from its extracted layout, and README.md lists them (With
-every leaf drawn). The drawn loop sets XIN 30 to 40 mVpp higher than its
-schematic, so the held amplitude at tt reads 0.698 to 0.754 Vpp and the
-running supply 455.7 uA, while negres_extracted stays at 359.7 ohm at ss_hot.
+The locked rows come first, then the project's own. Every figure is the
+worst that the CI run of 8dcf822 (``signoff run signoff/cobtrel.toml`` on a
+clean clone) printed for the row, over the five corners (tt, ss_hot, ss_cold,
+ff_hot, ff_cold) unless the row names fewer. In that run every leaf (core,
+bias, amplitude loop, clock buffer, clamp leaf, EN timer) was simulated from
+its extracted layout (capacitance only), the kit's standard cells of the top
+level from the kit's own layout, extracted, and the SCRs from the project's
+Verilog-A model at the sizes measured in the clamp leaf's GDS. In the source
+column, *extracted* names the drawn leaf that carries the figure, *whole
+circuit* means the whole macro so built, and *model* means the Python model
+with its parameters from block simulations of the same corner on the same
+extracted leaves. README.md lists how drawing the loop, the buffer, the EN
+timer and the SCRs moved each row.
 
 .. list-table::
    :header-rows: 1
@@ -198,14 +190,14 @@ running supply 455.7 uA, while negres_extracted stays at 359.7 ohm at ss_hot.
      - Source
    * - negres_extracted, negative resistance
      - at least 250 ohm
-     - 360.3 ohm
+     - 359.7 ohm
      - ss_hot
-     - extracted core
+     - whole circuit
    * - negres_mismatch, 100 samples
      - at least 250 ohm
-     - 343.6 ohm
-     - ss_hot, sample 45
-     - extracted core
+     - 340.1 ohm
+     - ss_hot, sample 30
+     - whole circuit
    * - xin_amplitude_low
      - at least 0.5 Vpp
      - 0.642 Vpp
@@ -213,27 +205,27 @@ running supply 455.7 uA, while negres_extracted stays at 359.7 ohm at ss_hot.
      - whole circuit
    * - xin_amplitude_high
      - at most 1.0 Vpp
-     - 0.826 Vpp
+     - 0.825 Vpp
      - ff_cold
      - whole circuit
    * - duty_cycle
      - 45 to 55%
-     - 49.6 to 53.3%
-     - ff_cold, ss_cold
+     - 49.3 to 53.5%
+     - ss_cold
      - whole circuit
    * - clock_typical
      - within 100 ppm
-     - -32.1 ppm
+     - -29.3 ppm
      - tt
      - whole circuit
    * - clock_corners
      - within 100 ppm
-     - -57.2 ppm
+     - -57.8 ppm
      - ss_cold
      - whole circuit
    * - clamp_capacitance
      - at most 120 fF
-     - 108.5 fF
+     - 108.8 fF
      - ss_hot
      - extracted clamp leaf with the SCR model
    * - clamp_leakage
@@ -243,13 +235,13 @@ running supply 455.7 uA, while negres_extracted stays at 359.7 ohm at ss_hot.
      - extracted clamp leaf with the SCR model
    * - esd_clamp_voltage, 1 A pulse
      - at most 3.6 V
-     - 2.82 V
-     - ss_cold, XOUT
+     - 2.81 V
+     - ff_cold, XOUT
      - whole circuit
    * - esd_no_latch
      - at most 10 uA
-     - 0.016 uA
-     - tt, XOUT
+     - 0.019 uA
+     - ff_cold, XIN
      - whole circuit
    * - esd_recovery_low
      - at least 0.5 Vpp
@@ -258,17 +250,17 @@ running supply 455.7 uA, while negres_extracted stays at 359.7 ohm at ss_hot.
      - whole circuit
    * - esd_recovery_high
      - at most 1.0 Vpp
-     - 0.771 Vpp
+     - 0.776 Vpp
      - ff_cold, XIN
      - whole circuit
    * - supply_running
      - at most 1000 uA
-     - 423 uA
+     - 455.7 uA
      - tt
      - whole circuit
    * - supply_powerdown
      - at most 2 uA
-     - 0.032 uA
+     - 0.034 uA
      - tt
      - whole circuit
    * - bias_startup, 1 us and 1 ms ramps and a dip to 0.5 V
@@ -278,22 +270,22 @@ running supply 455.7 uA, while negres_extracted stays at 359.7 ohm at ss_hot.
      - extracted bias
    * - loop_stability
      - at least 45 deg
-     - 115.7 deg
+     - 115.1 deg
      - ff_cold
      - model
    * - model_startup, EN to READY from noise, SETTLE = 4096
      - at most 3 ms
-     - 1.01 ms
+     - 1.04 ms
      - ss_hot
      - model
    * - model_agreement
      - at most 10%
-     - 0.34%
+     - 0.32%
      - ss_hot
-     - model against extracted core
+     - model against the negres bench
    * - phase_noise, stretch
      - at most -140 dBc/Hz
-     - -143.7 dBc/Hz
+     - -143.8 dBc/Hz
      - ff_hot
      - model, estimate from .noise
    * - sequencer_bench
@@ -323,54 +315,54 @@ running supply 455.7 uA, while negres_extracted stays at 359.7 ohm at ss_hot.
      - stock OpenROAD flow
    * - settled_amplitude
      - 0.605 to 0.895 Vpp
-     - 0.678 to 0.781 Vpp
+     - 0.699 to 0.815 Vpp
      - ss_hot, ff_cold
      - model
    * - settled_amplitude_mismatch, 30 samples
      - 0.505 to 0.995 Vpp
-     - 0.646 Vpp
-     - ss_hot, sample 25
+     - 0.649 Vpp
+     - ss_hot, sample 30
      - model
    * - loop_share_margin
      - at least 10 points
-     - 23.4 points
+     - 14.7 points
      - ss_cold
      - model
    * - settled_bracket_high, fall from 0.9 Vpp beyond ripple
      - at least 0 mV
-     - 3.95 mV
+     - 2.70 mV
      - ff_cold
      - whole circuit
    * - settled_bracket_low, rise from 0.6 Vpp beyond ripple
      - at least 0 mV
-     - 1.72 mV
+     - 2.09 mV
      - ss_hot
      - whole circuit
    * - clock_stop, shortest CLK_OUT pulse and gap, EN at eight phases
      - at least 45%
-     - 47.5% (a gap in the first release)
+     - 47.4%
      - tt
      - whole circuit
    * - vset_startup, 1 us and 1 ms ramps and a dip to 0.5 V
      - 0.9 to 1.1
      - 1.000
      - every corner
-     - schematic loop, extracted bias
+     - extracted loop and bias
    * - flags_at_rest, crystal at rest for 8 us after EN
      - at most 10% of VDD
-     - 0.012%
-     - ss_cold
+     - 0.039%
+     - ff_hot
      - whole circuit
    * - duty_mismatch, buffer alone, 30 samples
      - 45 to 55%
-     - 47.6%
-     - ff_cold, sample 21
-     - schematic
+     - 47.8%
+     - ff_cold, sample 22
+     - extracted buffer
    * - setpoint_mismatch, 30 samples
      - 0.5 to 1.0 Vpp
-     - 0.658 Vpp
-     - ss_hot, sample 25
-     - schematic loop, extracted bias
+     - 0.668 Vpp
+     - ss_hot, sample 30
+     - extracted loop and bias
    * - esd_negative_clamp_voltage, -1 A pulse
      - at least -3.6 V
      - -3.02 V
@@ -378,27 +370,27 @@ running supply 455.7 uA, while negres_extracted stays at 359.7 ohm at ss_hot.
      - whole circuit
    * - esd_oxide_voltage, 1 A pulse
      - at most 3.6 V
-     - 2.57 V
-     - ss_cold, XOUT
+     - 2.71 V
+     - ff_cold, XOUT
      - whole circuit
    * - esd_negative_oxide_voltage, -1 A pulse
      - at most 3.6 V
-     - 3.36 V
+     - 3.37 V
      - ss_cold, XOUT
      - whole circuit
    * - hold_kick_offset
      - within 20 mV
-     - 1.68 mV
+     - 0.67 mV
      - ff_hot
      - whole circuit
    * - loop_in_control, steered current
      - at least 2 uA
-     - 18.9 uA
+     - 15.4 uA
      - ss_cold
      - whole circuit
    * - reenable_ready_after_flags
      - at least 0 ns
-     - 745 ns
+     - 730 ns
      - tt
      - whole circuit
 

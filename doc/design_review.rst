@@ -537,6 +537,15 @@ came before the hold bench printed its own CPU time, so they have no unit.
      - 3979 s (66.3 minutes), as the run printed it
      - not read: of this run only its last lines were kept, without its CPU
        time or the hold run's analysis time
+   * - clean clone of 8dcf822 (the model's detector ramp to 1.3 Vpp),
+       nothing else running
+     - passed: cobtrel SIGNOFF PASS with its four faults caught, xo_aac,
+       xo_bias, xo_clkbuf, xo_core and xo_entimer SIGNOFF PASS, xo_clampleaf
+       SIGNOFF OPEN on its pending lvs row; cobtrel's spec check took 3260 s
+       and its faults 752 s
+     - 4281 s (71.4 minutes)
+     - 25,213 s (420 minutes); the hold run at tt took 1242.1 s of analysis,
+       so 20.3 units
 
 The run of 4c2cb15 met 30 minutes on 8 cores and missed 8 units by 5.2; the
 run of 7df7f93, on the same machine, took 13.3 units and 33.9 minutes, with
@@ -551,8 +560,12 @@ loop's comparators was not tried. The run of b763f2a took 12.7 units and
 30.7 minutes, the best ratio so far. With every leaf drawn, the hold run at
 tt itself took 20% longer (1063.3 s against 885.2 s), and the whole run of
 a717449 took 17.8 units, so the extracted loop and buffer cost the other
-benches more than they cost hold. The miss stays open in signoff/pending
-(ci_time) with the best figure.
+benches more than they cost hold. The passing run of 8dcf822 took 20.3 units
+and 71.4 minutes; its hold run at tt took 1242.1 s of analysis against
+1063.3 s in the run of a717449 on the same deck, 17% longer, which points
+to the machine's speed rather than the design, and the set-string fault, whose five loop runs now ramp
+further, alone took 742 s of wall time. The miss stays open in
+signoff/pending (ci_time) with the best figure.
 
 The budget in CPU minutes was missed too, and stayed open after three
 attempts. In the run of 936342c the five hold runs took 163 minutes of

@@ -74,98 +74,105 @@ does so after about 1 us.
 ## Results
 
 doc/datasheet.rst is the user guide, with these results and the main curves.
-The tables below come from `signoff sim signoff/cobtrel.toml BENCH --corner
-CORNER` runs of every bench at every corner of its rows at revision c677ff7,
-and from the CI run of b763f2a, which printed every row's worst figure as
-below. In those runs the core, the bias and the clamp leaf were simulated
-from their extracted layouts (capacitance only, fingers joined by `make
-pex`), and the amplitude loop, the clock buffer, the EN timer and the kit's
-cells from their schematics. A figure marked extracted is carried by a drawn
-leaf, *whole circuit* means the whole macro so built, and *model* means the
-Python model with its parameters from block runs of the same corner. Each is
-the worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless
-the row names fewer. The figures with every leaf drawn follow in the next
-section.
+The tables below are the worst figures that the CI run of 8dcf822 (a clean
+clone, `.ci/run`, `signoff run signoff/cobtrel.toml`) printed for every row.
+In that run every leaf of the macro (core, bias, amplitude loop, clock
+buffer, clamp leaf, EN timer) was simulated from its extracted layout
+(capacitance only, fingers joined by `make pex`), the kit's standard cells of
+the top level from the kit's own layout, extracted, and the SCRs from the
+project's Verilog-A model at the sizes measured in the clamp leaf's GDS.
+*Extracted* names the drawn leaf that carries a figure, *whole circuit* means
+the whole macro so built, and *model* means the Python model with its
+parameters from block runs of the same corner on the same extracted leaves.
+Each figure is the worst over the five corners (tt, ss_hot, ss_cold, ff_hot,
+ff_cold) unless the row names fewer.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| negres_extracted, negative resistance | at least 250 ohm | 360.3 ohm (extracted core) | ss_hot |
-| negres_mismatch, 100 samples | at least 250 ohm | 343.6 ohm (extracted core) | ss_hot, sample 45 |
+| negres_extracted, negative resistance | at least 250 ohm | 359.7 ohm (whole circuit) | ss_hot |
+| negres_mismatch, 100 samples | at least 250 ohm | 340.1 ohm (whole circuit) | ss_hot, sample 30 |
 | xin_amplitude_low | at least 0.5 Vpp | 0.642 Vpp (whole circuit) | ss_hot |
-| xin_amplitude_high | at most 1.0 Vpp | 0.826 Vpp (whole circuit) | ff_cold |
-| duty_cycle | 45 to 55% | 49.6 to 53.3% (whole circuit) | ff_cold, ss_cold |
-| clock_typical | within 100 ppm | -32.1 ppm (whole circuit) | tt |
-| clock_corners | within 100 ppm | -57.2 ppm (whole circuit) | ss_cold |
-| clamp_capacitance | at most 120 fF | 108.5 fF (extracted leaf with the SCR model) | ss_hot |
+| xin_amplitude_high | at most 1.0 Vpp | 0.825 Vpp (whole circuit) | ff_cold |
+| duty_cycle | 45 to 55% | 49.3 to 53.5% (whole circuit) | ss_cold |
+| clock_typical | within 100 ppm | -29.3 ppm (whole circuit) | tt |
+| clock_corners | within 100 ppm | -57.8 ppm (whole circuit) | ss_cold |
+| clamp_capacitance | at most 120 fF | 108.8 fF (extracted leaf with the SCR model) | ss_hot |
 | clamp_leakage | at most 100 nA | 34.8 nA (extracted leaf with the SCR model) | ff_hot |
-| esd_clamp_voltage | at most 3.6 V | 2.82 V (whole circuit) | ss_cold, XOUT |
-| esd_no_latch | at most 10 uA | 0.016 uA (whole circuit) | tt, XOUT |
+| esd_clamp_voltage | at most 3.6 V | 2.81 V (whole circuit) | ff_cold, XOUT |
+| esd_no_latch | at most 10 uA | 0.019 uA (whole circuit) | ff_cold, XIN |
 | esd_recovery_low | at least 0.5 Vpp | 0.643 Vpp (whole circuit) | ss_hot, XOUT |
-| esd_recovery_high | at most 1.0 Vpp | 0.771 Vpp (whole circuit) | ff_cold, XIN |
-| supply_running | at most 1000 uA | 423 uA (whole circuit) | tt |
-| supply_powerdown | at most 2 uA | 0.032 uA (whole circuit) | tt |
+| esd_recovery_high | at most 1.0 Vpp | 0.776 Vpp (whole circuit) | ff_cold, XIN |
+| supply_running | at most 1000 uA | 455.7 uA (whole circuit) | tt |
+| supply_powerdown | at most 2 uA | 0.034 uA (whole circuit) | tt |
 | bias_startup, worst of 1 us and 1 ms ramps and a dip to 0.5 V | 0.9 to 1.1 | 1.000 (extracted bias) | every corner |
-| loop_stability, phase margin of the amplitude loop | at least 45 deg | 115.7 deg (model) | ff_cold |
-| model_startup, EN to READY from noise, SETTLE = 4096 | at most 3 ms | 1.01 ms (model) | ss_hot |
-| model_agreement, model against transistors on negative resistance | at most 10% | 0.34% (model against extracted core) | ss_hot |
-| phase_noise at 10 kHz, stretch, estimate from .noise | at most -140 dBc/Hz | -143.7 dBc/Hz (model) | ff_hot |
+| loop_stability, phase margin of the amplitude loop | at least 45 deg | 115.1 deg (model) | ff_cold |
+| model_startup, EN to READY from noise, SETTLE = 4096 | at most 3 ms | 1.04 ms (model) | ss_hot |
+| model_agreement, model against transistors on negative resistance | at most 10% | 0.32% (model against the negres bench) | ss_hot |
+| phase_noise at 10 kHz, stretch, estimate from .noise | at most -140 dBc/Hz | -143.8 dBc/Hz (model) | ff_hot |
 | sequencer_bench, failed checks | 0 | 0 (Icarus) | no corner |
 | sequencer_reset, unknown outputs after reset | 0 | 0 (Icarus) | no corner |
 | flow_routing, violations after detailed routing | 0 | 0 (stock OpenROAD flow) | no corner |
 | flow_setup_slack, 5% derate | at least 0 ns | 23.00 ns | slow |
 | flow_hold_slack, 5% derate | at least 0 ns | 0.166 ns | fast |
 
-The project's own rows, from the same runs:
+The project's own rows, from the same run:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| settled_amplitude, XIN where the loop model settles | 0.605 to 0.895 Vpp (0.6 to 0.9 less the model's tolerance) | 0.678 to 0.781 Vpp (model) | ss_hot, ff_cold |
-| settled_amplitude_mismatch, 30 samples | 0.505 to 0.995 Vpp | 0.646 Vpp (model) | ss_hot, sample 25 |
-| loop_share_margin, AMP_REG's threshold over the settled share of the tail | at least 10 points | 23.4 points (model) | ss_cold |
-| settled_bracket_high, fall beyond ripple from 0.9 Vpp | at least 0 mV | 3.95 mV (whole circuit) | ff_cold |
-| settled_bracket_low, rise beyond ripple from 0.6 Vpp | at least 0 mV | 1.72 mV (whole circuit) | ss_hot |
-| clock_stop, shortest CLK_OUT pulse or gap, EN falling at eight phases | at least 45% of a period | 47.5% (whole circuit) | tt |
-| vset_startup, V_SET after 1 us and 1 ms ramps and a dip to 0.5 V | 0.9 to 1.1 | 1.000 (schematic loop, extracted bias) | every corner |
-| flags_at_rest, flags with the crystal at rest for 8 us after EN | at most 10% of VDD | 0.012% (whole circuit) | ss_cold |
-| duty_mismatch, buffer alone, 30 samples | 45 to 55% | 47.6% (schematic) | ff_cold, sample 21 |
-| setpoint_mismatch, amplitude where the steering balances, 30 samples | 0.5 to 1.0 Vpp | 0.658 Vpp (schematic loop) | ss_hot, sample 25 |
+| settled_amplitude, XIN where the loop model settles | 0.605 to 0.895 Vpp (0.6 to 0.9 less the model's tolerance) | 0.699 to 0.815 Vpp (model) | ss_hot, ff_cold |
+| settled_amplitude_mismatch, 30 samples | 0.505 to 0.995 Vpp | 0.649 Vpp (model) | ss_hot, sample 30 |
+| loop_share_margin, AMP_REG's threshold over the settled share of the tail | at least 10 points | 14.7 points (model) | ss_cold |
+| settled_bracket_high, fall beyond ripple from 0.9 Vpp | at least 0 mV | 2.70 mV (whole circuit) | ff_cold |
+| settled_bracket_low, rise beyond ripple from 0.6 Vpp | at least 0 mV | 2.09 mV (whole circuit) | ss_hot |
+| clock_stop, shortest CLK_OUT pulse or gap, EN falling at eight phases | at least 45% of a period | 47.4% (whole circuit) | tt |
+| vset_startup, V_SET after 1 us and 1 ms ramps and a dip to 0.5 V | 0.9 to 1.1 | 1.000 (extracted loop and bias) | every corner |
+| flags_at_rest, flags with the crystal at rest for 8 us after EN | at most 10% of VDD | 0.039% (whole circuit) | ff_hot |
+| duty_mismatch, buffer alone, 30 samples | 45 to 55% | 47.8% (extracted buffer) | ff_cold, sample 22 |
+| setpoint_mismatch, amplitude where the steering balances, 30 samples | 0.5 to 1.0 Vpp | 0.668 Vpp (extracted loop and bias) | ss_hot, sample 30 |
 | esd_negative_clamp_voltage, -1 A pulse | at least -3.6 V | -3.02 V (whole circuit) | ss_cold, XIN |
-| esd_oxide_voltage, 1 A pulse | at most 3.6 V | 2.57 V (whole circuit) | ss_cold, XOUT |
-| esd_negative_oxide_voltage, -1 A pulse | at most 3.6 V | 3.36 V (whole circuit) | ss_cold, XOUT |
-| hold_kick_offset, XIN at the kick against its operating point | within 20 mV | 1.68 mV (whole circuit) | ff_hot |
-| loop_in_control, steered current in regulation | at least 2 uA | 18.9 uA (whole circuit) | ss_cold |
-| reenable_ready_after_flags, EN raised again while the crystal rings | at least 0 ns | 745 ns (whole circuit) | tt |
+| esd_oxide_voltage, 1 A pulse | at most 3.6 V | 2.71 V (whole circuit) | ff_cold, XOUT |
+| esd_negative_oxide_voltage, -1 A pulse | at most 3.6 V | 3.37 V (whole circuit) | ss_cold, XOUT |
+| hold_kick_offset, XIN at the kick against its operating point | within 20 mV | 0.67 mV (whole circuit) | ff_hot |
+| loop_in_control, steered current in regulation | at least 2 uA | 15.4 uA (whole circuit) | ss_cold |
+| reenable_ready_after_flags, EN raised again while the crystal rings | at least 0 ns | 730 ns (whole circuit) | tt |
 
-### With every leaf drawn
+The run's four planted faults each failed their row on a copy: the loop's
+tail at half width gave 223.9 ohm at ss_hot, the loop's set string twice as
+long a settled amplitude of 1.051 Vpp at ff_cold, the clamp leaf's trigger
+chain a stage short 25,042 nA of leakage at ff_hot, and the sequencer's
+settle count one cycle long 77 failed checks.
 
-Once the loop, the buffer, the EN timer and the SCRs were drawn, the benches
-that the drawing moves most were run again with every leaf from its extracted
-layout (`signoff sim signoff/cobtrel.toml BENCH --corner CORNER`, revisions
-180643f to cd37dfc, doc/design_notes.rst). The kit's standard cells in these
-runs come from the kit's own layout, extracted, except the sequencer's
-level buffers in the two hold runs, which were added to the configuration
-later and came from the kit's CDL.
+### What drawing the loop, buffer, EN timer and SCRs changed
 
-| Row | Limit | Figure, every leaf extracted | Corner | Before (CI of b763f2a) |
-|---|---|---|---|---|
-| negres_extracted | at least 250 ohm | 359.7 ohm | ss_hot | 360.3 ohm |
-| negres_mismatch, 100 samples | at least 250 ohm | 340.1 ohm, sample 30 | ss_hot | 343.6 ohm |
-| xin_amplitude_low and high | 0.5 to 1.0 Vpp | 0.698 to 0.754 Vpp | tt | 0.642 to 0.826 Vpp over the corners |
-| xin_amplitude_low and high | 0.5 to 1.0 Vpp | 0.642 to 0.691 Vpp | ss_hot | |
-| duty_cycle | 45 to 55% | 49.6 to 52.6% | tt | 49.6 to 53.3% over the corners |
-| duty_cycle | 45 to 55% | 50.4 to 53.4% | ss_hot | |
-| clock_typical | within 100 ppm | -29.5 ppm | tt | -32.0 ppm |
-| clock_corners | within 100 ppm | -53.2 ppm | ss_hot | -57.4 ppm at ss_cold |
-| supply_running | at most 1000 uA | 455.7 uA | tt | 423.0 uA |
-| hold_kick_offset | within 20 mV | 0.42 mV | ss_hot | 1.68 mV at ff_hot |
-| loop_in_control | at least 2 uA | 20.6 uA | ss_hot | 18.9 uA at ss_cold |
-| duty_mismatch, 30 samples | 45 to 55% | 47.8%, sample 22 | ff_cold | 47.6% |
-| setpoint_mismatch, 30 samples | 0.5 to 1.0 Vpp | 0.668 Vpp, sample 30 | ss_hot | 0.658 Vpp |
+Before them, the CI run of b763f2a simulated the core, the bias and the clamp
+leaf from their extracted layouts and the amplitude loop, the clock buffer,
+the EN timer and the kit's cells from their schematics. The rows that moved
+most, CI against CI:
 
-The drawn loop sets XIN 30 to 40 mVpp higher than its schematic, from the
-21 fF of wiring left on its detector's coupled node (doc/design_notes.rst,
-Amplitude loop layout), and the core then draws more current at tt. Every
-other row is run at every corner by CI.
+| Row | CI of b763f2a | CI of 8dcf822, every leaf extracted |
+|---|---|---|
+| negres_extracted | 360.3 ohm, ss_hot | 359.7 ohm, ss_hot |
+| negres_mismatch | 343.6 ohm, ss_hot sample 45 | 340.1 ohm, ss_hot sample 30 |
+| xin_amplitude_low and high | 0.642 to 0.826 Vpp | 0.642 to 0.825 Vpp |
+| duty_cycle | 49.6 to 53.3% | 49.3 to 53.5% |
+| clock_typical | -32.1 ppm | -29.3 ppm |
+| supply_running | 423 uA | 455.7 uA |
+| settled_amplitude | 0.678 to 0.781 Vpp | 0.699 to 0.815 Vpp |
+| loop_share_margin | 23.4 points, ss_cold | 14.7 points, ss_cold |
+| settled_bracket_high and low | 3.95 and 1.72 mV | 2.70 and 2.09 mV |
+| esd_oxide_voltage | 2.57 V, ss_cold | 2.71 V, ff_cold |
+| hold_kick_offset | 1.68 mV | 0.67 mV |
+| loop_in_control | 18.9 uA | 15.4 uA |
+| duty_mismatch | 47.6%, sample 21 (schematic) | 47.8%, sample 22 |
+| setpoint_mismatch | 0.658 Vpp, sample 25 (schematic loop) | 0.668 Vpp, sample 30 |
+
+The drawn loop's set point lies 30 to 40 mVpp above its schematic's, from
+the 21 fF of wiring left on its detector's coupled node (doc/design_notes.rst,
+Amplitude loop layout), the settled amplitude 20 to 35 mVpp above, and the
+core then draws more current at tt. At ss_cold the model puts the core's
+settled share of the steering tail at 52.2% and AMP_REG's rise at 66.9%, so
+loop_share_margin reads 14.7 points against its 10 (loop bench, CI of
+8dcf822).
 
 Each leaf passes its own configuration with zero DRC errors and one row on
 the block alone, simulated from its extracted layout. The clamp leaf's LVS
@@ -176,18 +183,17 @@ sizes measured in its GDS, and that measurement stands in for LVS
 
 | Leaf | Row on the block alone | Worst figure, extracted | Area (um2) |
 |---|---|---|---|
-| xo_core, core amplifier | port negative resistance with a bench ICORE, at least 250 ohm | see CI | 1,968.6 |
-| xo_bias, bias | bias ratio after 1 us and 1 ms ramps and a dip, 0.9 to 1.1 | 1.000 (CI of b763f2a) | 7,278.2 |
-| xo_aac, amplitude loop | set point, XIN where the steering pair balances, 0.5 to 1.0 Vpp | 0.718 to 0.758 Vpp | 27,137 |
-| xo_clkbuf, clock buffer | CLK_RAW duty from antiphase 0.7 Vpp sines, 45 to 55% | 48.9 to 50.8% | 5,660.1 |
-| xo_clampleaf, clamp leaf with two SCRs (one for each pad) | clamp capacitance at 0.6 V, at most 120 fF | 108.2 fF (108.8 fF at ss_hot in the whole-circuit clampcap bench) | 5,089.5 |
-| xo_entimer, EN timer | EN_DELAYED hold after EN falls, at least 200 ns | 660 ns | 1,924.4 |
+| xo_core, core amplifier | port negative resistance with a bench ICORE of 50 uA, at least 250 ohm | 351.8 ohm, ss_hot | 1,968.6 |
+| xo_bias, bias | bias ratio after 1 us and 1 ms ramps and a dip, 0.9 to 1.1 | 1.000 | 7,278.2 |
+| xo_aac, amplitude loop | set point, XIN where the steering pair balances, 0.5 to 1.0 Vpp | 0.718 to 0.758 Vpp, ss_hot to ff_hot | 27,137 |
+| xo_clkbuf, clock buffer | CLK_RAW duty from antiphase 0.7 Vpp sines, 45 to 55% | 48.9 to 50.8%, ff_cold the farthest | 5,660.1 |
+| xo_clampleaf, clamp leaf with two SCRs (one for each pad) | clamp capacitance at 0.6 V, at most 120 fF | 108.2 fF, ss_cold (108.8 fF at ss_hot in the whole-circuit clampcap bench) | 5,089.5 |
+| xo_entimer, EN timer | EN_DELAYED hold after EN falls, at least 200 ns | 660 ns, ff_hot | 1,924.4 |
 
 The leaves cover 54,147 um2 in all, with the clamp leaf counted for both
 pads. The top level (pads, decoupling, clock gate and sequencer) is not
-drawn. The areas are CELL.area_um2 of `signoff run signoff/NAME.toml` at
-f76ce7e (core, buffer, clamp leaf), cd37dfc (loop), edd1077 (EN timer) and
-b763f2a (bias).
+drawn. The figures and areas (CELL.area_um2) are those of `signoff run
+signoff/NAME.toml` in the CI run of 8dcf822.
 
 The settled amplitude is the amplitude the product runs at for hours, while
 row 3's 300 held cycles end 12 us after the kick, inside the loop's settling
@@ -210,9 +216,9 @@ CI is counted in units of its own hold run at tt. Its record, against the
 budget of 8 units and 30 minutes on 8 cores, is in doc/design_review.rst (CI
 time). Clean clones of 4c2cb15, 7df7f93 and b763f2a took 13.2, 13.3 and
 12.7 units, and 29.8, 33.9 and 30.7 minutes on 8 cores. With every leaf
-drawn, the clean clone of a717449 took 17.8 units and 48.4 minutes, and
-failed on the model bench that its next commit mends. The budget is missed
-and stays open in signoff/pending (ci_time).
+drawn, the clean clone of 8dcf822 passed in 20.3 units and 71.4 minutes,
+with nothing else running. The budget is missed and stays open in
+signoff/pending (ci_time).
 
 ## Use
 
