@@ -429,8 +429,8 @@ XIN amplitude and duty cycle
    Middle and right, the XIN range over the 300 cycles that row 3 holds and
    the CLK_OUT duty cycle range after release, at each corner's temperature
    (ss corners drawn left, ff corners right of their temperature). Whole
-   circuit, long hold runs of ``signoff sim runs/cobtrel_runs.toml settle``
-   at revision 79050da, measured with the held window of this revision.
+   circuit with every leaf extracted, long hold runs of ``signoff sim
+   runs/cobtrel_runs.toml settle`` at revision 9e08364.
 
 .. list-table::
    :header-rows: 1
@@ -442,33 +442,33 @@ XIN amplitude and duty cycle
      - Clock, last 100 cycles
      - Supply current
    * - tt
-     - 0.698 to 0.755 Vpp
-     - 49.8 to 52.6%
-     - -21.1 ppm
-     - 423 uA
+     - 0.698 to 0.754 Vpp
+     - 49.6 to 52.6%
+     - -18.8 ppm
+     - 455.7 uA
    * - ss_hot
-     - 0.642 to 0.692 Vpp
-     - 50.2 to 53.0%
-     - -35.8 ppm
-     - 402 uA
+     - 0.642 to 0.691 Vpp
+     - 50.4 to 53.4%
+     - -34.6 ppm
+     - 421.3 uA
    * - ss_cold
-     - 0.644 to 0.695 Vpp
-     - 49.7 to 53.3%
-     - -32.4 ppm
-     - 384 uA
+     - 0.645 to 0.693 Vpp
+     - 49.7 to 53.5%
+     - -29.9 ppm
+     - 410.6 uA
    * - ff_hot
-     - 0.760 to 0.823 Vpp
-     - 50.3 to 52.1%
-     - -10.1 ppm
-     - 495 uA
+     - 0.759 to 0.821 Vpp
+     - 50.3 to 52.2%
+     - -8.0 ppm
+     - 529.6 uA
    * - ff_cold
-     - 0.762 to 0.826 Vpp
-     - 49.6 to 52.0%
-     - -8.8 ppm
-     - 436 uA
+     - 0.762 to 0.825 Vpp
+     - 49.3 to 51.9%
+     - -5.6 ppm
+     - 482.0 uA
 
 The clock figure of these runs is taken over the last 100 of the 969 cycles
-after release, at 36 to 40 us, where it drifts by under 0.26 ppm/us. The
+after release, at 36 to 40 us, where it drifts by under 0.2 ppm/us. The
 first 300 cycles equal those of the hold bench, whose runs end at 12.65 us.
 The envelope is still moving at 40 us, toward the settled amplitude that the
 loop model gives (0.678 Vpp at ss_hot to 0.781 Vpp at ff_cold). Two runs of

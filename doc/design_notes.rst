@@ -1074,6 +1074,12 @@ At the five crossings of runs/crossings.toml the loop bench gives 0.737 Vpp
 phase margins of 118.7 to 129.4 degrees (``signoff sim runs/crossings.toml
 loop``, revision c677ff7).
 
+With every leaf drawn and extracted the same command gives 0.767, 0.780,
+0.730, 0.806 and 0.716 Vpp at those crossings, share margins of 17.7 to 31.5
+points and phase margins of 120.2 to 135.6 degrees (revision 9e08364, whose
+runs/crossings.toml lists every leaf's extracted layout). The other benches
+of runs/crossings.toml were not run again with the drawn loop and buffer.
+
 The whole circuit holds XIN at 0.698 to 0.772 Vpp at tt, 0.642 to 0.698 Vpp at
 ss_hot and 0.760 to 0.833 Vpp at ff_hot over row 3's 300 cycles, steering 28.1,
 23.2 and 38.3 uA, with the clock at -31.8, -52.9 and -10.9 ppm and a supply

@@ -385,7 +385,7 @@ def hold_command(args):
     for axis in (middle, right):
         axis.set_xticks([0, 27, 100])
         axis.set_xlim(-10, 110)
-    save(plt, fig, args.out, f"settle, whole circuit, extracted core, bias and clamp leaf, run {run.label()}")
+    save(plt, fig, args.out, f"settle, whole circuit, every leaf extracted, run {run.label()}")
 
 
 def clamp_points(run, bench):
