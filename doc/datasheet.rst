@@ -562,17 +562,20 @@ Start-up from noise
 
    Left, the model's XIN envelope from noise after EN at each corner, with
    the release of CLK_OUT marked, at SETTLE = 4096. Right, the envelopes of
-   the 40 us hold runs (dashed) against the model's (solid), aligned at the
-   release. Model run at the five corners and hold runs of ``make settle`` at
-   revision 0ec7400, as the figure's footnote names them.
+   the 40 us hold runs (dashed), aligned at the release. The model's
+   envelope ends where the settle count starts, 164 us before the release,
+   so none of it falls inside the right panel's window. Model run at the five corners at revision f3ee763 (``make
+   datasheet-runs-model``) and hold runs of ``make settle`` at revision
+   9e08364, both with every leaf extracted, as the figure's footnote names
+   them.
 
 The model starts from the noise at XIN that .noise gives over the crystal's
-bandwidth (0.18 to 0.34 uVpp), grows it with the negative resistance of a
+bandwidth (0.16 to 0.29 uVpp), grows it with the negative resistance of a
 describing function of the core taken from short transistor runs, and adds
 the synchroniser, the loop's capture and the settle count. The start-up from
-EN to READY is 0.73 ms at tt, 1.01 ms at ss_hot, 0.86 ms at ss_cold, 0.68 ms
-at ff_hot and 0.60 ms at ff_cold, of which 164 us is the settle count (model
-run at revision 94a6536).
+EN to READY is 0.75 ms at tt, 1.04 ms at ss_hot, 0.90 ms at ss_cold, 0.70 ms
+at ff_hot and 0.62 ms at ff_cold, of which 164 us is the settle count (model
+run at revision f3ee763, every leaf extracted).
 doc/model.rst gives the equations and what is simulated for each parameter.
 
 Frequency pulling
@@ -588,7 +591,8 @@ Frequency pulling
 
 Added at both pads, 1 fF moves the clock by -0.011 to -0.016 ppm. The clamp's
 105 to 109 fF costs 1.2 to 1.7 ppm, and the six diode pairs' 301 to 329 fF
-would cost 3.5 to 4.9 ppm (model run at revision 94a6536). The frequency error that remains comes mostly from
+would cost 3.4 to 4.9 ppm (model run at revision f3ee763, every leaf
+extracted). The frequency error that remains comes mostly from
 the corners of the load capacitors, which the benches draw from the kit's
 cap_cmim.
 
@@ -600,12 +604,13 @@ Phase noise
    Phase noise in Leeson's form from the noise of the loaded port with the
    core at its regulated current and XIN at the loop model's settled
    amplitude, with the crystal's loaded Q. An estimate from .noise, because
-   ngspice has no periodic noise analysis. Model run at revision 94a6536.
+   ngspice has no periodic noise analysis. Model run at revision f3ee763,
+   every leaf extracted.
 
-At 10 kHz the estimate is -146.4 dBc/Hz at ss_cold to -143.7 dBc/Hz at
+At 10 kHz the estimate is -146.5 dBc/Hz at ss_cold to -143.8 dBc/Hz at
 ff_hot, so the stretch row of -140 dBc/Hz is met at every corner. The
-estimate takes the core at the current that the loop holds (23 to 30 uA of
-ICORE, 40 to 54% of the start-up current), and a clocked buffer's noise is
+estimate takes the core at the current that the loop holds (24.8 to 31.6 uA
+of ICORE) and XIN at the settled amplitude (0.699 to 0.815 Vpp), and a clocked buffer's noise is
 not in it. Taken at the start-up bias on the circuit before the set-voltage
 reference, the estimate read -135.9 to -140.2 dBc/Hz.
 
