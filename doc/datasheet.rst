@@ -471,10 +471,14 @@ The clock figure of these runs is taken over the last 100 of the 969 cycles
 after release, at 36 to 40 us, where it drifts by under 0.2 ppm/us. The
 first 300 cycles equal those of the hold bench, whose runs end at 12.65 us.
 The envelope is still moving at 40 us, toward the settled amplitude that the
-loop model gives (0.678 Vpp at ss_hot to 0.781 Vpp at ff_cold). Two runs of
-300 us (``make settled``) follow it until it settles: at ss_hot it settles at
-0.680 Vpp with a time constant of 72 us, against 0.678 Vpp from the model,
-and at ff_cold at 0.779 Vpp with 45 us against 0.781 Vpp. The model's rows
+loop model gives (0.699 Vpp at ss_hot to 0.815 Vpp at ff_cold, every leaf
+extracted). Two runs of 300 us (``make settled``) on the circuit of c677ff7,
+with the loop and buffer still schematics, followed it until it settled: at
+ss_hot at 0.680 Vpp with a time constant of 72 us, against 0.678 Vpp from the
+model of that circuit, and at ff_cold at 0.779 Vpp with 45 us against
+0.781 Vpp. With every leaf extracted, the 300 us run at ss_hot (revision
+9e08364) settles at 0.699 Vpp with 77 us, against 0.699 Vpp from the model;
+the run at ff_cold has not been completed. The model's rows
 of the settled amplitude therefore hold it within the window less a
 tolerance of 5 mVpp, and the bracket rows check the transistors in CI from
 each edge of the 0.6 to 0.9 Vpp window.

@@ -1479,3 +1479,16 @@ measures a set point up to 0.4 Vpp above the window's top. With it the
 fault's copy gives 1.007 Vpp at ff_hot, outside the 0.605 to 0.895 Vpp row,
 and the fault-free loop at tt settles at 0.763 Vpp with a share margin of
 25.2 points.
+
+With every leaf drawn, ``make settle`` (the five 40 us hold runs, revision
+9e08364) gives XIN 0.698 to 0.754 Vpp at tt, 0.642 to 0.691 Vpp at ss_hot and
+0.762 to 0.825 Vpp at ff_cold over the first 300 cycles, as the CI's hold
+rows do, and the envelope still moves at 40 us. Of the two 300 us runs of
+``make settled`` on the same revision, the one at ss_hot from 0.623 Vpp
+settled at 0.6994 Vpp with tau = 76.9 us (fit rms 0.05 mVpp, 2.2 mVpp left
+to go at 300 us), against 0.6987 Vpp from the loop model on the extracted
+leaves, 0.7 mVpp apart. The run at ff_cold was stopped unfinished after
+about 3 hours of wall time, at 200 ps steps on the extracted loop, so the
+settled state at the upper edge has no transistor-level figure on the drawn
+circuit yet; the loop model there (0.815 Vpp) and the bracket row from
+0.9 Vpp in CI stand for it.

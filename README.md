@@ -197,14 +197,19 @@ signoff/NAME.toml` in the CI run of 8dcf822.
 
 The settled amplitude is the amplitude the product runs at for hours, while
 row 3's 300 held cycles end 12 us after the kick, inside the loop's settling
-(time constant 55 to 90 us). The loop model settles XIN at 0.735 Vpp at tt and
-0.678 to 0.781 Vpp over the corners, and at 0.692 to 0.777 Vpp at the five
-crossings of runs/crossings.toml. The bracket runs show the whole circuit
-moving inward from both edges of the 0.6 to 0.9 Vpp window, and two 300 us
-runs outside CI (`make settled`, doc/design_notes.rst) follow the envelope
-until it settles: 0.680 Vpp at ss_hot and 0.779 Vpp at ff_cold, within
-2.4 mVpp of the model. The model's rows are therefore narrowed by a tolerance
-of 5 mVpp.
+(time constant 55 to 90 us). On the extracted leaves the loop model settles
+XIN at 0.763 Vpp at tt and 0.699 to 0.815 Vpp over the corners (CI of
+8dcf822), and at 0.716 to 0.806 Vpp at the five crossings of
+runs/crossings.toml (revision 9e08364). The bracket runs show the whole
+circuit moving inward from both edges of the 0.6 to 0.9 Vpp window. Two
+300 us runs outside CI (`make settled`, doc/design_notes.rst) followed the
+envelope until it settled on the circuit of c677ff7, with the loop and buffer
+still schematics: 0.680 Vpp at ss_hot and 0.779 Vpp at ff_cold, within
+2.4 mVpp of the model of that circuit. With every leaf drawn, the run at
+ss_hot (revision 9e08364) settles at 0.699 Vpp with a time constant of 77 us,
+0.7 mVpp from the model; the run at ff_cold was stopped unfinished
+(doc/design_notes.rst). The model's rows are narrowed by a tolerance of
+5 mVpp.
 
 The clock frequency is taken over the last 100 of the 300 held cycles. With
 SETTLE = 16 the clock is released about 0.9 us after the kick, and its
