@@ -133,7 +133,7 @@ CLK_OUT and READY rises. Do not use CLK_OUT before READY is high.
      - 4096
      - Product setting
 
-After a release at 16 cycles from a 0.7 Vpp start, the clock comes within
+After a release at 16 cycles from the hold bench's kick, the clock comes within
 100 ppm of its settled frequency 3.7 to 6.2 us (92 to 156 cycles) later at
 the five corners (whole circuit, 40 us hold runs of ``make settle`` at
 revision 79050da). Every product setting waits at least 1024 cycles, so
@@ -198,12 +198,12 @@ timer and the SCRs moved each row.
      - 340.1 ohm
      - ss_hot, sample 30
      - whole circuit
-   * - xin_amplitude_low
+   * - xin_amplitude_low, 300 cycles after the bench's 7.0 pC kick
      - at least 0.5 Vpp
      - 0.642 Vpp
      - ss_hot
      - whole circuit
-   * - xin_amplitude_high
+   * - xin_amplitude_high, the same cycles, largest at the start
      - at most 1.0 Vpp
      - 0.825 Vpp
      - ff_cold
@@ -233,7 +233,7 @@ timer and the SCRs moved each row.
      - 34.8 nA
      - ff_hot
      - extracted clamp leaf with the SCR model
-   * - esd_clamp_voltage, 1 A pulse
+   * - esd_clamp_voltage, 1 A pulse, pad against the macro's VSS
      - at most 3.6 V
      - 2.81 V
      - ff_cold, XOUT
@@ -363,19 +363,22 @@ timer and the SCRs moved each row.
      - 0.668 Vpp
      - ss_hot, sample 30
      - extracted loop and bias
-   * - esd_negative_clamp_voltage, -1 A pulse
+   * - esd_negative_clamp_voltage, -1 A pulse, pad against the macro's VSS
      - at least -3.6 V
      - -3.02 V
      - ss_cold, XIN
      - whole circuit
-   * - esd_oxide_voltage, 1 A pulse
+   * - esd_oxide_voltage, 1 A pulse, the same gates as below
      - at most 3.6 V
      - 2.71 V
      - ff_cold, XOUT
      - whole circuit
-   * - esd_negative_oxide_voltage, -1 A pulse
+   * - esd_negative_oxide_voltage, -1 A pulse, gates of the core's gm
+       device, the buffer's input pair and the detector follower
      - at most 3.6 V
-     - 3.37 V
+     - 3.37 V. The core's PMOS load, which the row does not measure,
+       exceeds 3.6 V from gate to drain, briefly, at the leading edge of a
+       pulse into XOUT, so it fails this bar.
      - ss_cold, XOUT
      - whole circuit
    * - hold_kick_offset
@@ -395,7 +398,10 @@ timer and the SCRs moved each row.
      - whole circuit
 
 The esd rows are taken at 1.32 V at every corner, with the pulse on each pad
-in turn.
+in turn. The clamp voltage rows give the pad against the macro's VSS, which is
+what the gates inside see. Against the board's ground, the pad also carries
+the voltage across the VSS bond wire, through which the pulse returns, so a
+reading at the package pins lies further from zero.
 
 Curves
 ------
@@ -466,6 +472,12 @@ XIN amplitude and duty cycle
      - 49.3 to 51.9%
      - -5.6 ppm
      - 482.0 uA
+
+Each run starts the crystal with a kick that puts 7.0 pC onto Cm, the same at
+every corner. The kick starts XIN above 0.7 Vpp at tt and the ff corners, and
+at every corner XIN then falls for several microseconds while the amplitude
+loop takes over (left). The upper end of each XIN range above therefore comes
+from the start, not from a rise over the 300 cycles.
 
 The clock figure of these runs is taken over the last 100 of the 969 cycles
 after release, at 36 to 40 us, where it drifts by under 0.2 ppm/us. The

@@ -459,6 +459,12 @@ Figures come from ``signoff run`` of each leaf's configuration and from
      - signoff/cobtrel.toml gives the kit cells of the top level the kit's
        GDS, which signoff extracts.
      - Every whole-circuit row in CI (exists).
+   * - RV15
+     - Documents put every pad-branch gate under 3.6 V, while the core's
+       PMOS load, which esdneg does not measure, exceeds it.
+     - minor
+     - README.md and the datasheet name the measured gates and this case.
+     - None, documents only.
 
 CI time
 -------

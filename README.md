@@ -25,8 +25,13 @@ beside it, triggered by two diodes from its N-well to the pad, takes pulses
 that drive the pad below VSS. The SCR has no kit model, so both are instances
 of a two-transistor Verilog-A model whose parameters come from published
 sources (doc/scr_model.rst). The core's gate takes XIN through 300 ohm with a
-clamp to VSS, and the buffer's coupled gates are clamped to both rails, so no
-gate oxide on a pad's branches sees more than 3.6 V in either polarity.
+clamp to VSS, and the buffer's coupled gates are clamped to both rails. Under
+a 1 A pulse of either polarity, the gates that the esd rows measure (the
+core's gm device, the buffer's input pair and the detector follower) see at
+most 3.6 V across their oxides. The core's PMOS load, with its gate on ICORE
+and its drain on XOUT, is not among them and fails that bar. At the leading
+edge of a -1 A pulse into XOUT it briefly sees more than 3.6 V from gate to
+drain.
 
 Every leaf is drawn by a Magic script in layout/: the core amplifier, the
 bias, the amplitude loop, the clock buffer, the EN timer and the clamp leaf
@@ -91,14 +96,14 @@ ff_cold) unless the row names fewer.
 |---|---|---|---|
 | negres_extracted, negative resistance | at least 250 ohm | 359.7 ohm (whole circuit) | ss_hot |
 | negres_mismatch, 100 samples | at least 250 ohm | 340.1 ohm (whole circuit) | ss_hot, sample 30 |
-| xin_amplitude_low | at least 0.5 Vpp | 0.642 Vpp (whole circuit) | ss_hot |
-| xin_amplitude_high | at most 1.0 Vpp | 0.825 Vpp (whole circuit) | ff_cold |
+| xin_amplitude_low, 300 cycles after the bench's 7.0 pC kick | at least 0.5 Vpp | 0.642 Vpp (whole circuit) | ss_hot |
+| xin_amplitude_high, the same cycles, largest at the start | at most 1.0 Vpp | 0.825 Vpp (whole circuit) | ff_cold |
 | duty_cycle | 45 to 55% | 49.3 to 53.5% (whole circuit) | ss_cold |
 | clock_typical | within 100 ppm | -29.3 ppm (whole circuit) | tt |
 | clock_corners | within 100 ppm | -57.8 ppm (whole circuit) | ss_cold |
 | clamp_capacitance | at most 120 fF | 108.8 fF (extracted leaf with the SCR model) | ss_hot |
 | clamp_leakage | at most 100 nA | 34.8 nA (extracted leaf with the SCR model) | ff_hot |
-| esd_clamp_voltage | at most 3.6 V | 2.81 V (whole circuit) | ff_cold, XOUT |
+| esd_clamp_voltage, 1 A pulse, pad against the macro's VSS | at most 3.6 V | 2.81 V (whole circuit) | ff_cold, XOUT |
 | esd_no_latch | at most 10 uA | 0.019 uA (whole circuit) | ff_cold, XIN |
 | esd_recovery_low | at least 0.5 Vpp | 0.643 Vpp (whole circuit) | ss_hot, XOUT |
 | esd_recovery_high | at most 1.0 Vpp | 0.776 Vpp (whole circuit) | ff_cold, XIN |
@@ -129,9 +134,9 @@ The project's own rows, from the same run:
 | flags_at_rest, flags with the crystal at rest for 8 us after EN | at most 10% of VDD | 0.039% (whole circuit) | ff_hot |
 | duty_mismatch, buffer alone, 30 samples | 45 to 55% | 47.8% (extracted buffer) | ff_cold, sample 22 |
 | setpoint_mismatch, amplitude where the steering balances, 30 samples | 0.5 to 1.0 Vpp | 0.668 Vpp (extracted loop and bias) | ss_hot, sample 30 |
-| esd_negative_clamp_voltage, -1 A pulse | at least -3.6 V | -3.02 V (whole circuit) | ss_cold, XIN |
-| esd_oxide_voltage, 1 A pulse | at most 3.6 V | 2.71 V (whole circuit) | ff_cold, XOUT |
-| esd_negative_oxide_voltage, -1 A pulse | at most 3.6 V | 3.37 V (whole circuit) | ss_cold, XOUT |
+| esd_negative_clamp_voltage, -1 A pulse, pad against the macro's VSS | at least -3.6 V | -3.02 V (whole circuit) | ss_cold, XIN |
+| esd_oxide_voltage, 1 A pulse, the same gates as below | at most 3.6 V | 2.71 V (whole circuit) | ff_cold, XOUT |
+| esd_negative_oxide_voltage, -1 A pulse, gates of the core's gm device, the buffer's input pair and the detector follower | at most 3.6 V | 3.37 V (whole circuit). The core's PMOS load, which the row does not measure, exceeds 3.6 V from gate to drain, briefly, at the leading edge of a pulse into XOUT, so it fails this bar | ss_cold, XOUT |
 | hold_kick_offset, XIN at the kick against its operating point | within 20 mV | 0.67 mV (whole circuit) | ff_hot |
 | loop_in_control, steered current in regulation | at least 2 uA | 15.4 uA (whole circuit) | ss_cold |
 | reenable_ready_after_flags, EN raised again while the crystal rings | at least 0 ns | 730 ns (whole circuit) | tt |
@@ -194,6 +199,13 @@ The leaves cover 54,147 um2 in all, with the clamp leaf counted for both
 pads. The top level (pads, decoupling, clock gate and sequencer) is not
 drawn. The figures and areas (CELL.area_um2) are those of `signoff run
 signoff/NAME.toml` in the CI run of 8dcf822.
+
+Row 3's XIN figures come from the 300 held cycles after the hold bench's
+kick, which puts 7.0 pC onto Cm at every corner (benches/board.spice). The
+kick starts XIN above 0.7 Vpp at tt and the ff corners, and at every corner
+XIN then falls for several microseconds while the amplitude loop takes over.
+The largest of the 300 cycles, 0.825 Vpp at ff_cold among them, therefore
+comes from the start and not from a rise (hold.png in doc/datasheet.rst).
 
 The settled amplitude is the amplitude the product runs at for hours, while
 row 3's 300 held cycles end 12 us after the kick, inside the loop's settling
