@@ -23,9 +23,10 @@ Cm xtal_a xtal_b 5f
 Rm xtal_b xout 50
 C0 xin xout 2p
 
-* Start the crystal at 0.7 Vpp on XIN at tkick, which each bench sets. The
-* kick puts 7.0 pC on Cm, which is 1.1 mA of motional current at 25 MHz, and
-* 0.35 V at XIN across 2 x 10 pF of port capacitance. A bench may scale it.
+* Start the crystal at tkick, which each bench sets. The kick puts 7.0 pC on
+* Cm at every corner, which is 1.1 mA of motional current at 25 MHz, and by
+* hand 0.35 V at XIN across 2 x 10 pF of port capacitance. In the whole
+* circuit it starts XIN above 0.7 Vpp at tt and ff. A bench may scale it.
 .param kick=7m
 Ikick xtal_b xtal_a pulse(0 {kick} {tkick} 50p 50p 950p 1)
 

@@ -1,4 +1,4 @@
-* Cobtrel hold: whole circuit started from the crystal at 0.7 Vpp
+* Cobtrel hold: whole circuit started by a crystal kick
 
 .include ../spice/cobtrel.spice
 .include board.spice

@@ -401,7 +401,11 @@ The esd rows are taken at 1.32 V at every corner, with the pulse on each pad
 in turn. The clamp voltage rows give the pad against the macro's VSS, which is
 what the gates inside see. Against the board's ground, the pad also carries
 the voltage across the VSS bond wire, through which the pulse returns, so a
-reading at the package pins lies further from zero.
+reading at the package pins lies further from zero. In the CI run of bca43dd
+(whole circuit, every leaf extracted) the pad reached 3.63 to 3.69 V on XIN
+and 3.70 to 4.03 V on XOUT against the board's ground under 1 A, the highest
+at ff_cold on XOUT, where it read 2.81 V against the macro's VSS. Under
+-1 A it reached -4.12 to -4.21 V on XIN and -3.23 to -3.68 V on XOUT.
 
 Curves
 ------

@@ -552,6 +552,14 @@ came before the hold bench printed its own CPU time, so they have no unit.
      - 4281 s (71.4 minutes)
      - 25,213 s (420 minutes); the hold run at tt took 1242.1 s of analysis,
        so 20.3 units
+   * - clean clone of bca43dd (documents only), nothing else running
+     - passed: cobtrel SIGNOFF PASS with its four faults caught, xo_aac,
+       xo_bias, xo_clkbuf, xo_core and xo_entimer SIGNOFF PASS, xo_clampleaf
+       SIGNOFF OPEN on its pending lvs row; cobtrel's spec check took 2656 s
+       and its faults 819 s
+     - 3720 s (62.0 minutes)
+     - 20,653 s (344 minutes); the hold run at tt took 975.6 s of analysis,
+       so 21.2 units
 
 The run of 4c2cb15 met 30 minutes on 8 cores and missed 8 units by 5.2; the
 run of 7df7f93, on the same machine, took 13.3 units and 33.9 minutes, with
@@ -570,7 +578,8 @@ benches more than they cost hold. The passing run of 8dcf822 took 20.3 units
 and 71.4 minutes; its hold run at tt took 1242.1 s of analysis against
 1063.3 s in the run of a717449 on the same deck, 17% longer, which points
 to the machine's speed rather than the design, and the set-string fault, whose five loop runs now ramp
-further, alone took 742 s of wall time. The miss stays open in
+further, alone took 742 s of wall time. The run of bca43dd, with the same
+circuit and benches, took 21.2 units and 62.0 minutes. The miss stays open in
 signoff/pending (ci_time) with the best figure.
 
 The budget in CPU minutes was missed too, and stayed open after three

@@ -204,8 +204,10 @@ Row 3's XIN figures come from the 300 held cycles after the hold bench's
 kick, which puts 7.0 pC onto Cm at every corner (benches/board.spice). The
 kick starts XIN above 0.7 Vpp at tt and the ff corners, and at every corner
 XIN then falls for several microseconds while the amplitude loop takes over.
-The largest of the 300 cycles, 0.825 Vpp at ff_cold among them, therefore
-comes from the start and not from a rise (hold.png in doc/datasheet.rst).
+The largest of the 300 cycles, 0.825 Vpp at ff_cold among them (CI of
+8dcf822, whole circuit), therefore comes from the start and not from a rise.
+The fall shows in hold.png of doc/datasheet.rst, from the whole-circuit
+settle runs at revision 9e08364, every leaf extracted.
 
 The settled amplitude is the amplitude the product runs at for hours, while
 row 3's 300 held cycles end 12 us after the kick, inside the loop's settling
@@ -233,9 +235,9 @@ CI is counted in units of its own hold run at tt. Its record, against the
 budget of 8 units and 30 minutes on 8 cores, is in doc/design_review.rst (CI
 time). Clean clones of 4c2cb15, 7df7f93 and b763f2a took 13.2, 13.3 and
 12.7 units, and 29.8, 33.9 and 30.7 minutes on 8 cores. With every leaf
-drawn, the clean clone of 8dcf822 passed in 20.3 units and 71.4 minutes,
-with nothing else running. The budget is missed and stays open in
-signoff/pending (ci_time).
+drawn, the clean clones of 8dcf822 and bca43dd passed in 20.3 and 21.2 units
+and 71.4 and 62.0 minutes, with nothing else running. The budget is missed
+and stays open in signoff/pending (ci_time).
 
 ## Use
 
